@@ -1,0 +1,24 @@
+.subckt bitswitch code leg vref vdd vss
+
+* CODE BUFFER
+XMn1 codeb code vss vss sg13_lv_nmos w=1u l=0.13u       ; drives 180 fF of gates in a few ns
+XMp1 codeb code vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMn2 codep codeb vss vss sg13_lv_nmos w=1u l=0.13u
+XMp2 codep codeb vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* GATE TO VREF
+* L = 0.3 um sits where the kit's threshold is lower than at 0.13 um. At ss, 1.08 V and 0 C this
+* gate measured 221 ohm at 0.5 V (92 at tt), against 1.37 kohm for 10/0.13 um, so Ron stays
+* below 0.05 % of R at wcs.
+XMnr leg codep vref vss sg13_lv_nmos w=30u l=0.3u ng=6
+XMpr leg codeb vref vdd sg13_lv_pmos w=30u l=0.3u ng=6
+
+* GATE TO VSS
+* Same devices as the vref side, so every leg sees one Ron whichever way it is switched.
+XMns leg codeb vss vss sg13_lv_nmos w=30u l=0.3u ng=6
+XMps leg codep vss vdd sg13_lv_pmos w=30u l=0.3u ng=6
+
+* WIRE LOADS
+XCw_codeb codeb vss cparasitic c=3f
+XCw_codep codep vss cparasitic c=3f
+.ends bitswitch

@@ -1,0 +1,36 @@
+.include ladder.spice
+.include bitswitch.spice
+.include buffer.spice
+.include bias.spice
+
+.subckt ginra_open vdd vss vref b0 b1 b2 b3 b4 b5 b6 b7 fb out
+
+* BIT SWITCHES
+Xsw0 b0 leg0 vref vdd vss bitswitch
+Xsw1 b1 leg1 vref vdd vss bitswitch
+Xsw2 b2 leg2 vref vdd vss bitswitch
+Xsw3 b3 leg3 vref vdd vss bitswitch
+Xsw4 b4 leg4 vref vdd vss bitswitch
+Xsw5 b5 leg5 vref vdd vss bitswitch
+Xsw6 b6 leg6 vref vdd vss bitswitch
+Xsw7 b7 leg7 vref vdd vss bitswitch
+
+* The terminating leg gets the same cell with its code held low, so its Ron equals every other leg's.
+Xswt vss term vref vdd vss bitswitch
+
+* LADDER
+Xlad leg0 leg1 leg2 leg3 leg4 leg5 leg6 leg7 term lad vss ladder
+
+* BUFFER AND BIAS
+Xbuf lad fb out ibias vdd vss buffer
+Xbias ibias vdd vss bias
+
+* WIRE LOADS
+XCw_vref vref vss cparasitic c=40f              ; reference rail along nine switches
+XCw_ibias ibias vss cparasitic c=5f
+XCw_out out vss cparasitic c=10f
+.ends ginra_open
+
+.subckt ginra vdd vss vref b0 b1 b2 b3 b4 b5 b6 b7 out
+Xcore vdd vss vref b0 b1 b2 b3 b4 b5 b6 b7 out out ginra_open
+.ends ginra

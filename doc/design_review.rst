@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and by arithmetic on the kit's parameters,
+with no circuit simulation, and the plan was fixed before the first cell was drawn. A second set
+of cases came from a later reading of the plan. The table keeps each failing case, its severity,
+the fix, and the test or run of this project that covers it. "Not built yet" means the part that
+would carry the test does not exist, and the case is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Block runs of the model in decks holding only the ladder or only the buffer draw other
+       devices than the whole-DAC run, because ngspice draws mismatch in netlist order from one
+       stream. Two offset draws differ by about 0.8 LSB against the 0.25 LSB agreement bound.
+     - serious
+     - Block runs use the unchanged ``ginra`` netlist and seed. Bit weights come from node lad at
+       the one-hot codes, the offset from out minus lad. A separate deck must show lad at code 128
+       within 1 uV of the transistor run or fail.
+     - Not built yet (model bench, its draw check, and a test that another seed fails it).
+   * - R2
+     - An offset from a buffer-alone deck would not come from the same mismatch runs as DNL and INL.
+     - serious
+     - The offset figure is taken in the linearity runs, as the worst of out minus lad at codes 8,
+       128 and 255.
+     - Linearity bench, row offset. Tests of ``ginra.measure.linearity`` with unequal offsets in
+       both orders.
+   * - R3
+     - A self-biased loop can sit at zero current after an operating point that failed silently,
+       and a failed ngspice measure keeps the previous value, so a worst-of-three can pass on a
+       stale figure.
+     - serious
+     - Every bench checks that the bias is alive (drop across RB within 0.5 to 2.5 times its
+       typical value) and that the output lies within 5 LSB of code times LSB, and prints no
+       figure when a check fails. The stability bench checks that each measure ran for its code.
+     - The checks in every bench and in ``ginra.post``, with tests that a dead bias fails. The
+       planted fault that disables the start-up is not built yet.
+   * - R4
+     - A start-up or settling figure taken as "stays within 0.5 LSB of its final value" passes a
+       circuit that never moves.
+     - moderate
+     - The start-up figure counts only with the final output at 128 LSB within 5 LSB. The settling
+       figure counts only with a step of 1 LSB within 0.5 LSB, and fails if the output never left
+       the band.
+     - Tests of ``ginra.measure`` with a flat output, a dead reference and a 3 LSB step, all of
+       which must fail.
+   * - R5
+     - At code 8 the output transistor has 15.6 mV across it, so its gain is about 0.6 and a loop
+       gain of 60 dB there is impossible.
+     - moderate
+     - The first stage has cascoded loads for 50 dB or more, so the loop error at code 8 stays
+       below 0.05 LSB. Code 8 stays in the stability and offset figures.
+     - Stability bench at code 8, INL at code 8 in the linearity bench.
+   * - R6
+     - The settling budget left out the ladder's own capacitance (about 0.27 pF a unit), which
+       makes the 127 to 128 glitch at lad about 43 LSB high.
+     - moderate
+     - Buffer targets raised to about 150 kHz GBW. The settling bench keeps the kit's resistor
+       capacitance and will use the extracted ladder once it is drawn.
+     - Settling bench at every corner. The extracted ladder is not built yet.
+   * - R7
+     - A current figure taken as the peak of a transient measures the switch drivers' gate charge
+       and the ladder's recharge, not the settled DAC.
+     - moderate
+     - The current figure is the mean of supply plus reference current over the last 10 us of
+       each code of the walk, worst code.
+     - Current bench, and a test with 1 mA spikes at every edge that must be left out.
+   * - R8
+     - Minimum-length switches might sit below threshold at slow.
+     - not confirmed
+     - The switch uses L = 0.3 um, where the kit's threshold is lower. The vref-side gate measured
+       221 ohm at 0.5 V at ss, 1.08 V and 0 C.
+     - DNL at slow in the linearity bench. The crossings run is not built yet.
+   * - R9
+     - The cost of one operating point of the linearity run was not known.
+     - note
+     - Measured on the first cut and recorded in the README.
+     - CI time of the linearity row.
+   * - S1
+     - The binding DNL and INL rows ask for the extracted ladder, but a linearity bench on the
+       schematic ladder could close them, and no row gates the re-simulation with the extracted
+       ladder.
+     - serious
+     - The linearity rows stay pending until the linearity bench runs the ladder netlist extracted
+       from the layout made in the same CI run, and fails when it is absent.
+     - Not built yet (ladder layout). Rows dnl and inl stay on the pending list until then.
+   * - S2
+     - The kit's DRC deck might apply only the minimum space beside wide metal, so a layout with
+       two 0.5 um Metal1 links 0.18 um apart over 3 um could pass DRC.
+     - serious
+     - A tested script of our own measures LU.b and the wide-metal spacing rules on the generated
+       ladder GDS, and CI fails on any violation.
+     - Not built yet (ladder layout and the rule script), on the pending list.
+   * - S3
+     - The direction of ibias was open to two readings, and a sourcing bias block with a sourcing
+       buffer diode would leave ibias with no path to ground.
+     - serious
+     - The bias block sinks about 100 nA from ibias to vss through an NMOS output, and this
+       current flows out of the buffer's own diode-connected PMOS.
+     - Every whole-DAC bench, through the alive and output checks.

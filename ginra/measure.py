@@ -1,0 +1,269 @@
+import bisect
+import math
+from typing import NamedTuple
+
+CODES = range(8, 256)
+OFFSET_CODES = (8, 128, 255)
+
+EDGE_TIME = 1e-6  # shorter code runs are edges
+MEAN_TIME = 1e-6
+CURRENT_TIME = 10e-6
+HOLD_TIME = 2e-6  # a settle instant must leave this much run after it
+VDD_OFF = 1e-3
+
+RANGE_LSB = 5  # output to ideal level, beyond this the buffer is dead or railed
+STEP_TOLERANCE_LSB = 0.5
+BAND_LSB = 0.5
+
+
+class MeasureError(Exception):
+    """The data cannot give the figure."""
+
+
+class Segment(NamedTuple):
+    start: float  # time of the first sample
+    stop: float  # time of the last sample
+    code: float
+
+
+def lsb(vref):
+    """One LSB in volts."""
+    return vref / 256
+
+
+# SAMPLED WAVEFORMS
+
+def check_time(time):
+    """Fail unless time has two samples or more and never runs backwards."""
+    if len(time) < 2:
+        raise MeasureError(f"{len(time)} samples, a transient needs at least 2")
+    for earlier, later in zip(time, time[1:]):
+        if later < earlier:
+            raise MeasureError(f"time runs backwards at {later:.6g} s")
+
+
+def interpolate(time, values, at):
+    """Value at time `at`, linear between samples."""
+    i = bisect.bisect_right(time, at) - 1
+    if i >= len(time) - 1:
+        return values[-1]
+    if time[i + 1] == time[i]:
+        return values[i + 1]
+    return values[i] + (values[i + 1] - values[i]) * (at - time[i]) / (time[i + 1] - time[i])
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted (trapezoidal) mean of values from start to stop."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} s to {stop:.6g} s lies outside the data")
+    inside = range(bisect.bisect_right(time, start), bisect.bisect_left(time, stop))
+    points = [(start, interpolate(time, values, start))]
+    points += [(time[i], values[i]) for i in inside]
+    points.append((stop, interpolate(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def settle_instant(time, values, final, band, after):
+    """Time after `after` from which values stay within band of final.
+
+    The last sample outside the band is interpolated to the band edge.
+    """
+    outside = [i for i, t in enumerate(time) if t > after and abs(values[i] - final) > band]
+    if not outside:
+        raise MeasureError(f"output never leaves the band after {after:.6g} s, so no step was seen")
+    i = outside[-1]
+    if i == len(time) - 1:
+        raise MeasureError("output is outside the band at the last sample")
+    edge = final + math.copysign(band, values[i] - final)
+    return time[i] + (time[i + 1] - time[i]) * (edge - values[i]) / (values[i + 1] - values[i])
+
+
+def check_alive(time, alive, start, stop):
+    """Fail unless alive is 1 at every sample from start to stop."""
+    for t, flag in zip(time, alive):
+        if start <= t <= stop and abs(flag - 1) > 1e-6:
+            raise MeasureError(f"bias not alive at {t:.6g} s (alive = {flag:g})")
+
+
+# CODE RUNS
+
+def as_code(value):
+    """Integer code where value is integer valued, else value itself."""
+    nearest = round(value)
+    return nearest if abs(value - nearest) <= 1e-6 else value
+
+
+def segments(time, code):
+    """Maximal runs of constant code."""
+    codes = [as_code(c) for c in code]
+    runs = []
+    first = 0
+    for i in range(1, len(codes) + 1):
+        if i == len(codes) or codes[i] != codes[first]:
+            runs.append(Segment(time[first], time[i - 1], codes[first]))
+            first = i
+    return runs
+
+
+def judged_segments(time, code):
+    """Code runs of 1 us or longer, each with an integer code."""
+    judged = [s for s in segments(time, code) if s.stop - s.start >= EDGE_TIME]
+    for s in judged:
+        if not isinstance(s.code, int):
+            raise MeasureError(f"code {s.code:g} from {s.start:.6g} s is not an integer")
+    return judged
+
+
+def walk_segments(time, code):
+    """Judged runs of a code walk, at least two."""
+    check_time(time)
+    judged = judged_segments(time, code)
+    if len(judged) < 2:
+        raise MeasureError(f"{len(judged)} code held for 1 us or longer, the walk needs at least 2")
+    return judged
+
+
+# LINEARITY
+
+def linearity(code, out, lad, alive, vref):
+    """DNL, INL and offset of a DC sweep over codes 8 to 255."""
+    step = lsb(vref)
+
+    # one row a code
+    rows = {}
+    for value, level, ladder, flag in zip(code, out, lad, alive):
+        k = as_code(value)
+        if not isinstance(k, int):
+            raise MeasureError(f"code {value:g} is not an integer")
+        if k in rows:
+            raise MeasureError(f"code {k} appears twice")
+        rows[k] = (level, ladder, flag)
+    missing = sorted(set(CODES) - rows.keys())
+    extra = sorted(rows.keys() - set(CODES))
+    if missing or extra:
+        raise MeasureError(f"codes must be exactly 8 to 255, missing {missing}, extra {extra}")
+
+    # alive and in range
+    for k in CODES:
+        level, ladder, flag = rows[k]
+        if abs(flag - 1) > 1e-6:
+            raise MeasureError(f"bias not alive at code {k} (alive = {flag:g})")
+        if abs(level - k * step) > RANGE_LSB * step:
+            raise MeasureError(f"output {level:.6g} V at code {k} is more than {RANGE_LSB} LSB from ideal")
+
+    # endpoint line of codes 8 and 255
+    v = {k: rows[k][0] for k in CODES}
+    gain = (v[255] - v[8]) / 247
+    dnl = {k: (v[k] - v[k - 1]) / gain - 1 for k in CODES[1:]}
+    inl = {k: (v[k] - v[8] - (k - 8) * gain) / gain for k in CODES}
+    dnl_code = max(dnl, key=lambda k: abs(dnl[k]))
+    inl_code = max(inl, key=lambda k: abs(inl[k]))
+    offset = max(abs(rows[k][0] - rows[k][1]) for k in OFFSET_CODES)
+
+    return {
+        "dnl_lsb": abs(dnl[dnl_code]),
+        "inl_lsb": abs(inl[inl_code]),
+        "offset_mv": offset * 1e3,
+        "dnl_code": dnl_code,
+        "inl_code": inl_code,
+        "gain_lsb_mv": gain * 1e3,
+    }
+
+
+# CODE WALK
+
+def function_error(time, code, out, alive, vref):
+    """Worst settled output error of a code walk, in LSB."""
+    step = lsb(vref)
+    worst = 0.0
+    for s in walk_segments(time, code):
+        start = s.stop - MEAN_TIME
+        check_alive(time, alive, start, s.stop)
+        level = window_mean(time, out, start, s.stop)
+        worst = max(worst, abs(level - s.code * step) / step)
+    return {"error_lsb": worst}
+
+
+def supply_current(time, code, itotal, alive):
+    """Worst settled supply plus reference current of a code walk, in uA.
+
+    Only the last 10 us of each code is averaged, which leaves out the spikes at the code edges.
+    """
+    worst, worst_code = None, None
+    for s in walk_segments(time, code):
+        if s.stop - s.start < CURRENT_TIME:
+            raise MeasureError(f"code {s.code} is held {(s.stop - s.start) * 1e6:.6g} us, less than 10 us")
+        start = s.stop - CURRENT_TIME
+        check_alive(time, alive, start, s.stop)
+        level = window_mean(time, itotal, start, s.stop)
+        if level <= 0:
+            raise MeasureError(f"current {level:.6g} A at code {s.code} is not positive")
+        if worst is None or level > worst:
+            worst, worst_code = level, s.code
+    return {"total_ua": worst * 1e6, "worst_code": worst_code}
+
+
+# SETTLING
+
+def settling(time, code, out, alive, vref):
+    """Settling of the code 127 to 128 step, from the code edge."""
+    step = lsb(vref)
+    check_time(time)
+
+    # code 127, then 128 to the end of the run
+    runs = segments(time, code)
+    judged = judged_segments(time, code)
+    if [s.code for s in judged] != [127, 128] or runs[-1] != judged[-1]:
+        raise MeasureError(f"code must step once from 127 to 128 and hold, found {[s.code for s in judged]}")
+    edge = judged[0].stop
+    end = time[-1]
+    if end - MEAN_TIME < judged[1].start:
+        raise MeasureError("code 128 is held less than 1 us")
+
+    # step size
+    check_alive(time, alive, edge - MEAN_TIME, end)
+    before = window_mean(time, out, edge - MEAN_TIME, edge)
+    final = window_mean(time, out, end - MEAN_TIME, end)
+    step_lsb = (final - before) / step
+    if abs(step_lsb - 1) > STEP_TOLERANCE_LSB:
+        raise MeasureError(f"output step is {step_lsb:.6g} LSB, not 1 LSB")
+
+    # settle instant
+    settled = settle_instant(time, out, final, BAND_LSB * step, edge)
+    if settled > end - HOLD_TIME:
+        raise MeasureError(f"output settles at {settled:.6g} s, within the last 2 us of the run")
+    return {"settle_us": (settled - edge) * 1e6, "step_lsb": step_lsb}
+
+
+# STARTUP
+
+def startup(time, vdd, code, out, alive, vref):
+    """Time from the start of the supply ramp until the output settles."""
+    step = lsb(vref)
+    check_time(time)
+
+    # ramp start
+    if vdd[0] > VDD_OFF:
+        raise MeasureError(f"vdd starts at {vdd[0]:.6g} V, above 1 mV")
+    t0 = max(t for t, v in zip(time, vdd) if v <= VDD_OFF)
+
+    # held code
+    # The code flag of the deck reads 0 while vdd is 0, so the code is taken after t0 only.
+    held = {as_code(c) for t, c in zip(time, code) if t > t0}
+    if len(held) != 1 or not isinstance(next(iter(held)), int):
+        raise MeasureError(f"code must be one integer after the ramp start, found {sorted(held)}")
+    level = held.pop() * step
+
+    # final level
+    end = time[-1]
+    check_alive(time, alive, end - MEAN_TIME, end)
+    final = window_mean(time, out, end - MEAN_TIME, end)
+    if abs(final - level) > RANGE_LSB * step:
+        raise MeasureError(f"final output {final:.6g} V is more than {RANGE_LSB} LSB from {level:.6g} V")
+
+    # settle instant
+    settled = settle_instant(time, out, final, BAND_LSB * step, t0)
+    if settled > end - HOLD_TIME:
+        raise MeasureError(f"output settles at {settled:.6g} s, within the last 2 us of the run")
+    return {"time_us": (settled - t0) * 1e6}

@@ -1,0 +1,326 @@
+import math
+
+import pytest
+
+from ginra import measure
+from ginra.measure import MeasureError
+
+VREF = 0.5
+LSB = VREF / 256
+
+
+# WAVEFORM HELPERS
+
+def grid(stop, marks=(), steps=(2e-9, 7e-9, 11e-9)):
+    """Uneven sample times from 0 to stop, with every mark as a sample."""
+    times, t, i = [], 0.0, 0
+    while t < stop:
+        times.append(t)
+        t += steps[i % len(steps)]
+        i += 1
+    return sorted(set(times) | {stop} | set(marks))
+
+
+def constant(value):
+    return lambda since: value
+
+
+def exponential(height, tau):
+    return lambda since: height * (1 - math.exp(-since / tau))
+
+
+def staircase(steps=None):
+    """Output levels by code, with extra LSB added at the given code steps."""
+    steps = steps or {}
+    return {k: (k + sum(e for c, e in steps.items() if k >= c)) * LSB for k in measure.CODES}
+
+
+def sweep(levels, offsets=None):
+    """Linearity columns from output levels, lad below out by offsets (V)."""
+    offsets = offsets or {}
+    codes = list(levels)
+    return {
+        "code": [float(k) for k in codes],
+        "out": [levels[k] for k in codes],
+        "lad": [levels[k] - offsets.get(k, 0.0) for k in codes],
+        "alive": [1.0] * len(codes),
+    }
+
+
+def walk(values, hold=20e-6, spike=0.0, dead_until=0.0):
+    """Walk over the codes of values, each held for hold.
+
+    The value is values[code](time since the code edge), replaced by spike for 5 ns after each edge.
+    """
+    codes = list(values)
+    edges = [i * hold for i in range(len(codes))]
+    marks = [e + d for e in edges for d in (0.0, 5e-9, 6e-9)] + [e - 1e-9 for e in edges[1:]]
+    time = grid(len(codes) * hold - 1e-9, marks, steps=(37e-9, 113e-9, 251e-9))
+    trace = {"time": time, "code": [], "value": [], "alive": []}
+    for t in time:
+        i = min(int(t / hold), len(codes) - 1)
+        since = t - edges[i]
+        in_spike = i > 0 and since <= 5e-9
+        trace["code"].append(float(codes[i]))
+        trace["value"].append(spike if in_spike else values[codes[i]](since))
+        trace["alive"].append(0.0 if t < dead_until else 1.0)
+    return trace
+
+
+def step_trace(edge, stop, response, start=127 * LSB):
+    """Code 127 then 128 at edge, out = start + response(t - edge) after the edge.
+
+    The code reads 0 at t = 0, as the code flag of a deck does while vdd is 0.
+    """
+    time = grid(stop, [edge])
+    return {
+        "time": time,
+        "code": [0.0 if t == 0 else 127.0 if t <= edge else 128.0 for t in time],
+        "out": [start if t <= edge else start + response(t - edge) for t in time],
+        "alive": [1.0] * len(time),
+    }
+
+
+def ramp_trace(t0, stop, response, code=128):
+    """Supply ramp of 20 us from t0, out = response(t - t0) after t0.
+
+    The code reads 0 until t0, as the code flag of a deck does while vdd is 0.
+    """
+    time = grid(stop, [t0], steps=(20e-9, 70e-9, 110e-9))
+    return {
+        "time": time,
+        "vdd": [min(max(t - t0, 0.0) / 20e-6, 1.0) * 1.2 for t in time],
+        "code": [float(code) if t > t0 else 0.0 for t in time],
+        "out": [response(t - t0) if t > t0 else 0.0 for t in time],
+        "alive": [1.0] * len(time),
+    }
+
+
+# TIME-WEIGHTED MEAN
+
+def test_window_mean_weights_uneven_samples():
+    time = [0.0, 0.1e-6, 0.2e-6, 0.3e-6, 1.0e-6]
+    values = [t * 1e6 for t in time]
+    assert measure.window_mean(time, values, 0.0, 1e-6) == pytest.approx(0.5, abs=1e-12)
+    assert measure.window_mean(time, values, 0.5e-6, 1e-6) == pytest.approx(0.75, abs=1e-12)
+
+
+def test_window_outside_data_fails():
+    with pytest.raises(MeasureError):
+        measure.window_mean([0.0, 1e-6], [0.0, 1.0], -1e-7, 1e-6)
+
+
+def test_segments_leave_short_runs_as_edges():
+    time = [0.0, 0.9e-6, 1e-6, 2e-6, 2.001e-6, 2.002e-6, 4e-6, 5e-6]
+    code = [0.0, 0.0, 127.0, 127.0, 127.4, 128.0, 128.0, 128.0]
+    assert [(s.code, s.start, s.stop) for s in measure.judged_segments(time, code)] == [
+        (127, 1e-6, 2e-6),
+        (128, 2.002e-6, 5e-6),
+    ]
+
+
+def test_settle_instant_interpolates():
+    time = [0.0, 1e-6, 2e-6, 3e-6, 4e-6]
+    values = [0.0, 0.0, 1.0, 1.0, 1.0]
+    assert measure.settle_instant(time, values, 1.0, 0.25, 0.0) == pytest.approx(1.75e-6, abs=1e-15)
+
+
+# LINEARITY
+
+def test_ideal_staircase():
+    result = measure.linearity(**sweep(staircase()), vref=VREF)
+    assert result["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["offset_mv"] == pytest.approx(0, abs=1e-9)
+    assert result["gain_lsb_mv"] == pytest.approx(1.953125, abs=1e-9)
+
+
+@pytest.mark.parametrize("error", [0.3, -0.3])
+def test_msb_step_error(error):
+    # gain-corrected LSB in ideal LSB, then the definitions at code 128
+    gain = (247 + error) / 247
+    dnl_128 = (1 + error) / gain - 1
+    inl_128 = (120 + error) / gain - 120
+    result = measure.linearity(**sweep(staircase({128: error})), vref=VREF)
+    assert result["dnl_code"] == 128
+    assert result["dnl_lsb"] == pytest.approx(abs(dnl_128), abs=1e-9)
+    assert result["inl_code"] == 128
+    assert result["inl_lsb"] == pytest.approx(abs(inl_128), abs=1e-9)
+    assert result["gain_lsb_mv"] == pytest.approx(gain * LSB * 1e3, abs=1e-12)
+
+
+@pytest.mark.parametrize("errors, worst_code", [({64: 0.2, 192: -0.35}, 192), ({64: -0.35, 192: 0.2}, 64)])
+def test_dnl_worst_of_two(errors, worst_code):
+    gain = (247 + 0.2 - 0.35) / 247
+    result = measure.linearity(**sweep(staircase(errors)), vref=VREF)
+    assert result["dnl_code"] == worst_code
+    assert result["dnl_lsb"] == pytest.approx(abs(0.65 / gain - 1), abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "offsets",
+    [
+        {8: 3e-3, 128: 1e-3, 255: -2e-3, 100: 9e-3},
+        {8: 1e-3, 128: -3e-3, 255: 2e-3, 100: 9e-3},
+        {8: -1e-3, 128: 2e-3, 255: -3e-3, 100: 9e-3},
+    ],
+)
+def test_offset_worst_of_three_codes(offsets):
+    result = measure.linearity(**sweep(staircase(), offsets), vref=VREF)
+    assert result["offset_mv"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_dead_bias_fails():
+    columns = sweep(staircase())
+    columns["alive"][50] = 0.0
+    with pytest.raises(MeasureError, match="alive"):
+        measure.linearity(**columns, vref=VREF)
+
+
+def test_railed_output_fails():
+    levels = {k: min(v, 240 * LSB) for k, v in staircase().items()}
+    with pytest.raises(MeasureError, match="from ideal"):
+        measure.linearity(**sweep(levels), vref=VREF)
+
+
+@pytest.mark.parametrize("change", ["missing", "duplicate", "fraction", "extra"])
+def test_code_set_fails(change):
+    columns = sweep(staircase())
+    if change == "missing":
+        for values in columns.values():
+            del values[92]
+    elif change == "duplicate":
+        columns["code"][92] = 101.0
+    elif change == "fraction":
+        columns["code"][92] = 100.5
+    else:
+        for values in columns.values():
+            values.append(values[0])
+        columns["code"][-1] = 7.0
+    with pytest.raises(MeasureError):
+        measure.linearity(**columns, vref=VREF)
+
+
+# FUNCTION
+
+def late_level(code, error_lsb, delay=2e-6):
+    """Output at 0 V for delay after the code edge, then off the ideal level by error_lsb."""
+    return lambda since: 0.0 if since < delay else (code + error_lsb) * LSB
+
+
+@pytest.mark.parametrize("errors", [{64: 0.5, 192: -1.5}, {64: -1.5, 192: 0.5}])
+def test_function_worst_code(errors):
+    trace = walk({k: late_level(k, e) for k, e in errors.items()}, dead_until=5e-6)
+    result = measure.function_error(trace["time"], trace["code"], trace["value"], trace["alive"], VREF)
+    assert result["error_lsb"] == pytest.approx(1.5, abs=1e-9)
+
+
+def test_function_single_code_fails():
+    trace = walk({64: constant(64 * LSB)})
+    with pytest.raises(MeasureError, match="at least 2"):
+        measure.function_error(trace["time"], trace["code"], trace["value"], trace["alive"], VREF)
+
+
+def test_function_dead_at_end_fails():
+    trace = walk({64: constant(64 * LSB), 192: constant(192 * LSB)})
+    trace["alive"][-1] = 0.0
+    with pytest.raises(MeasureError, match="alive"):
+        measure.function_error(trace["time"], trace["code"], trace["value"], trace["alive"], VREF)
+
+
+# CURRENT
+
+def current_walk(levels_ua, hold=20e-6):
+    """Code walk of settled currents with a 1 mA spike after each code edge."""
+    return walk({code: constant(level * 1e-6) for code, level in levels_ua.items()}, hold=hold, spike=1e-3)
+
+
+@pytest.mark.parametrize("levels, worst_code", [({100: 3.0, 200: 4.0}, 200), ({100: 4.0, 200: 3.0}, 100)])
+def test_current_settled_worst(levels, worst_code):
+    trace = current_walk(levels)
+    assert max(trace["value"]) == 1e-3
+    result = measure.supply_current(trace["time"], trace["code"], trace["value"], trace["alive"])
+    assert result["total_ua"] == pytest.approx(4.0, abs=1e-9)
+    assert result["worst_code"] == worst_code
+
+
+def test_current_short_code_fails():
+    trace = current_walk({100: 3.0, 200: 4.0}, hold=8e-6)
+    with pytest.raises(MeasureError, match="less than 10 us"):
+        measure.supply_current(trace["time"], trace["code"], trace["value"], trace["alive"])
+
+
+def test_current_negative_fails():
+    trace = current_walk({100: -3.0, 200: -4.0})
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.supply_current(trace["time"], trace["code"], trace["value"], trace["alive"])
+
+
+# SETTLING
+
+@pytest.mark.parametrize("edge", [10e-6, 25e-6])
+def test_settling_exponential(edge):
+    tau = 2e-6
+    result = measure.settling(**step_trace(edge, edge + 30e-6, exponential(LSB, tau)), vref=VREF)
+    assert result["settle_us"] == pytest.approx(tau * math.log(2) * 1e6, rel=0.01)
+    assert result["step_lsb"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_settling_flat_fails():
+    with pytest.raises(MeasureError, match="step"):
+        measure.settling(**step_trace(10e-6, 40e-6, constant(0.0)), vref=VREF)
+
+
+def test_settling_three_lsb_step_fails():
+    with pytest.raises(MeasureError, match="not 1 LSB"):
+        measure.settling(**step_trace(10e-6, 40e-6, exponential(3 * LSB, 2e-6)), vref=VREF)
+
+
+def test_settling_instant_step_fails():
+    with pytest.raises(MeasureError, match="no step was seen"):
+        measure.settling(**step_trace(10e-6, 40e-6, constant(LSB)), vref=VREF)
+
+
+def test_settling_glitch_near_end_fails():
+    def response(since):
+        return LSB * (3 if 28.7e-6 < since < 28.8e-6 else 1)
+
+    with pytest.raises(MeasureError, match="last 2 us"):
+        measure.settling(**step_trace(10e-6, 40e-6, response), vref=VREF)
+
+
+def test_settling_second_edge_fails():
+    trace = step_trace(10e-6, 40e-6, exponential(LSB, 2e-6))
+    trace["code"] = [127.0 if 20e-6 < t <= 25e-6 else c for t, c in zip(trace["time"], trace["code"])]
+    with pytest.raises(MeasureError, match="step once"):
+        measure.settling(**trace, vref=VREF)
+
+
+# STARTUP
+
+@pytest.mark.parametrize("t0", [0.0, 5e-6])
+def test_startup_exponential(t0):
+    tau = 5e-6
+    trace = ramp_trace(t0, 100e-6, exponential(128 * LSB, tau))
+    result = measure.startup(**trace, vref=VREF)
+    # 0.5 LSB band on a 128 LSB step
+    assert result["time_us"] == pytest.approx(tau * math.log(256) * 1e6, rel=0.01)
+
+
+def test_startup_dead_reference_fails():
+    with pytest.raises(MeasureError, match="LSB from"):
+        measure.startup(**ramp_trace(0.0, 100e-6, constant(0.0)), vref=VREF)
+
+
+def test_startup_not_alive_fails():
+    trace = ramp_trace(0.0, 100e-6, exponential(128 * LSB, 5e-6))
+    trace["alive"][-1] = 0.0
+    with pytest.raises(MeasureError, match="alive"):
+        measure.startup(**trace, vref=VREF)
+
+
+def test_startup_supply_already_up_fails():
+    trace = ramp_trace(0.0, 100e-6, exponential(128 * LSB, 5e-6))
+    trace["vdd"] = [max(v, 0.6) for v in trace["vdd"]]
+    with pytest.raises(MeasureError, match="above 1 mV"):
+        measure.startup(**trace, vref=VREF)

@@ -1,0 +1,125 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# An ideal sweep over codes 8 to 255 in the wrdata layout, the base of every linearity run below.
+LINEARITY_IDEAL = ROOT / "tests" / "cases" / "linearity_ideal.dat"
+
+
+def post(bench, directory=None, vref="0.5", env=None):
+    """Run the post script as the sign-off command does."""
+    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    environment.update(env or {})
+    command = [sys.executable, "-m", "ginra.post", bench]
+    if directory is not None:
+        command += ["--dir", str(directory)]
+    if vref is not None:
+        command += ["--vref", vref]
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def figures(run):
+    assert run.returncode == 0, run.stderr
+    pairs = [line.split(" = ") for line in run.stdout.splitlines()]
+    return {name: float(value) for name, value in pairs}
+
+
+def assert_fails(run):
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert run.stderr.strip()
+
+
+def write_dat(path, names, rows):
+    path.write_text("\n".join(["".join(f" {n:<16} " for n in names)]
+                              + ["".join(f"{x: .10e} " for x in row) for row in rows]) + "\n")
+
+
+def linearity_lines():
+    return LINEARITY_IDEAL.read_text().splitlines()
+
+
+# PASSING RUNS
+
+def test_linearity_ideal(tmp_path):
+    (tmp_path / "linearity.dat").write_text(LINEARITY_IDEAL.read_text())
+    result = figures(post("linearity", tmp_path))
+    assert result["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+    assert result["inl_lsb"] == pytest.approx(0, abs=1e-6)
+    assert result["offset_mv"] == pytest.approx(0, abs=1e-6)
+    assert result["gain_lsb_mv"] == pytest.approx(1.953125, abs=1e-6)
+
+
+def test_environment_sets_dir_and_vref(tmp_path):
+    (tmp_path / "linearity.dat").write_text(LINEARITY_IDEAL.read_text())
+    run = post("linearity", vref=None, env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VREF": "0.5"})
+    assert figures(run)["dnl_lsb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_current_spikes_left_out(tmp_path):
+    rows = []
+    for start, code, level in ((0.0, 100, 3e-6), (20e-6, 200, 4e-6)):
+        if start:
+            rows += [(start, code, 1e-3), (start + 5e-9, code, 1e-3)]
+        rows += [(start + t, code, level) for t in (6e-9, 5e-6, 10e-6, 15e-6, 19.999e-6)]
+    write_dat(tmp_path / "current.dat", ["time", "code", "itotal", "alive"], [row + (1.0,) for row in rows])
+    result = figures(post("current", tmp_path))
+    assert result["total_ua"] == pytest.approx(4.0, rel=1e-9)
+    assert result["worst_code"] == 200
+
+
+# FAILING RUNS
+
+def drop_column(lines, name):
+    index = lines[0].split().index(name)
+    return [" ".join(f for i, f in enumerate(line.split()) if i != index) for line in lines]
+
+
+def replace_field(lines, row, column, text):
+    fields = lines[row].split()
+    fields[column] = text
+    return lines[:row] + [" ".join(fields)] + lines[row + 1:]
+
+
+BROKEN = {
+    "missing column": (lambda lines: drop_column(lines, "lad"), "no column 'lad'"),
+    "garbled number": (lambda lines: replace_field(lines, 50, 2, "1.2x5e-01"), "not a finite number"),
+    "nan": (lambda lines: replace_field(lines, 50, 2, "nan"), "not a finite number"),
+    "short row": (lambda lines: lines[:50] + [" ".join(lines[50].split()[:-1])] + lines[51:], "4 fields"),
+    "missing code": (lambda lines: lines[:93] + lines[94:], "missing [100]"),
+    "duplicate code": (lambda lines: replace_field(lines, 93, 1, "1.0100000000e+02"), "code 101 appears twice"),
+    "header only": (lambda lines: lines[:1], "no data rows"),
+}
+
+
+@pytest.mark.parametrize("damage", BROKEN)
+def test_broken_file_fails(tmp_path, damage):
+    change, reason = BROKEN[damage]
+    (tmp_path / "linearity.dat").write_text("\n".join(change(linearity_lines())) + "\n")
+    run = post("linearity", tmp_path)
+    assert_fails(run)
+    assert reason in run.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    run = post("linearity", tmp_path)
+    assert_fails(run)
+    assert "cannot read" in run.stderr
+
+
+def test_no_dir_fails():
+    assert_fails(post("linearity", vref="0.5"))
+
+
+def test_no_vref_fails(tmp_path):
+    (tmp_path / "linearity.dat").write_text(LINEARITY_IDEAL.read_text())
+    assert_fails(post("linearity", tmp_path, vref=None))
+
+
+def test_unknown_bench_fails(tmp_path):
+    assert_fails(post("stability", tmp_path))
