@@ -3,6 +3,12 @@ ginra transfer over codes 8 to 255
 .include ../cells/ginra.spice
 .include checks.inc
 
+* A point of the sweep where many legs flip can stop at a false solution 1.5 mV off at reltol=1e-4,
+* and the rhigh model can leave the ladder's matrix singular on a wild Newton step. A tighter reltol
+* and a 1e14 ohm shunt at every node cure both at no cost in time. The shunt moves a ladder node by
+* about 4e-9 of its value.
+.option reltol=1e-5 rshunt=1e14
+
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
 Vref vref_source 0 {vref}

@@ -55,17 +55,18 @@ XM2 d3c inn tail vdd sg13_lv_pmos w=7u l=6u
 * below the pair's 25.8, so the mirror adds less than the pair to the offset.
 XM3 d3 d3c vss vss sg13_lv_nmos w=2u l=20u
 XM4 n4 d3c vss vss sg13_lv_nmos w=2u l=20u
-* Self-biased cascodes 16/2 um at 4.7 nA/um, gm/ID 32.2 at L = 2 um, tt. Weak-inversion nMOS gm/gds
-* is only about 35 here, so the first stage needs them to reach 55 dB. Their gates share the mirror
-* gate, which leaves the mirror about 0.13 V of VDS and needs no bias branch.
-XM3C d3c d3c d3 vss sg13_lv_nmos w=16u l=2u
-XM4C out1 d3c n4 vss sg13_lv_nmos w=16u l=2u
+* Self-biased cascodes 8/2 um at 9.4 nA/um, gm/ID 32 at L = 2 um, tt. Weak-inversion nMOS gm/gds
+* is only about 50 here, so the first stage needs them to reach 55 dB. Their gates share the mirror
+* gate, which leaves the mirror about 0.11 V of VDS and needs no bias branch.
+XM3C d3c d3c d3 vss sg13_lv_nmos w=8u l=2u
+XM4C out1 d3c n4 vss sg13_lv_nmos w=8u l=2u
 
 * OUTPUT STAGE
-* 5/0.26 um at 1.7 uA (346 nA/um): gm/ID 27.9 at L = 0.26 um, tt, so gm2 is about 46 uS.
-* The short length keeps VGS near 0.28 V for the cascodes while the device stays weak enough
-* to give a gain of about 0.4 in triode at code 8.
-XM6 out out1 vss vss sg13_lv_nmos w=5u l=0.26u
+* 15/0.26 um at 1.7 uA (113 nA/um): gm/ID 30 at L = 0.26 um, tt, so gm2 is about 50 uS.
+* The width sets VGS, and with it the first stage's drain. At code 8 the device is in triode and
+* needs about 50 mV more VGS, which the pair's VSD pays for. Wider starves the cascodes at fast,
+* narrower costs loop gain at code 8.
+XM6 out out1 vss vss sg13_lv_nmos w=15u l=0.26u ng=3
 
 * COMPENSATION
 * Cc about 2 pF. Rz of 241 kohm is near (1 + CL/Cc)/gm2 and has the bias resistor's width,

@@ -1,0 +1,146 @@
+ginra buffer loop gain into 20 pF at codes 8, 128 and 255
+
+.include ../cells/ginra.spice
+.include checks.inc
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref vref_source 0 {vref}
+Rref vref_source vref 100
+
+* CODE PINS
+* Each bit level is 0 or 1 and is scaled by vdd, so the control block sets a code with alter alone.
+Vbit0 bit0 0 0
+Vbit1 bit1 0 0
+Vbit2 bit2 0 0
+Vbit3 bit3 0 0
+Vbit4 bit4 0 0
+Vbit5 bit5 0 0
+Vbit6 bit6 0 0
+Vbit7 bit7 0 0
+Bb0 b0_drive 0 V = v(vdd) * v(bit0)
+Bb1 b1_drive 0 V = v(vdd) * v(bit1)
+Bb2 b2_drive 0 V = v(vdd) * v(bit2)
+Bb3 b3_drive 0 V = v(vdd) * v(bit3)
+Bb4 b4_drive 0 V = v(vdd) * v(bit4)
+Bb5 b5_drive 0 V = v(vdd) * v(bit5)
+Bb6 b6_drive 0 V = v(vdd) * v(bit6)
+Bb7 b7_drive 0 V = v(vdd) * v(bit7)
+Rb0 b0_drive b0 1k
+Rb1 b1_drive b1 1k
+Rb2 b2_drive b2 1k
+Rb3 b3_drive b3 1k
+Rb4 b4_drive b4 1k
+Rb5 b5_drive b5 1k
+Rb6 b6_drive b6 1k
+Rb7 b7_drive b7 1k
+
+* DAC WITH THE LOOP OPENED AT FB
+* The injection source sits in front of a gate, so the voltage ratio alone gives the loop gain.
+Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 fb out ginra_open
+Vinj fb out dc 0 ac 1
+Cload out 0 20p
+
+.control
+set num_threads=1
+set passed = 1
+
+* CODE 8
+alter vbit3 dc = 1
+op
+let code = 8
+let rb = v(xdut.xbias.rb)
+let error = abs(v(out) - code*v(check_lsb))/v(check_lsb)
+let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi)) and (error lt 5)
+echo "code 8 operating point: rb $&rb V, output error $&error LSB, alive $&alive"
+if alive = 0
+  set passed = 0
+end
+ac dec 40 10 100meg
+let loop = -v(out)/v(fb)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+let unity = -1
+let phase = -999
+meas ac unity when loop_db=0 fall=1
+meas ac phase find loop_phase when loop_db=0 fall=1
+let dc_gain = loop_db[0]
+if (unity le 0) or (dc_gain le 0)
+  set passed = 0
+end
+let margin = 180 + phase
+set margin8 = "$&margin"
+echo "code 8 loop: dc gain $&dc_gain dB, unity gain at $&unity Hz, margin $&margin deg"
+
+* CODE 128
+alter vbit3 dc = 0
+alter vbit7 dc = 1
+op
+let code = 128
+let rb = v(xdut.xbias.rb)
+let error = abs(v(out) - code*v(check_lsb))/v(check_lsb)
+let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi)) and (error lt 5)
+echo "code 128 operating point: rb $&rb V, output error $&error LSB, alive $&alive"
+if alive = 0
+  set passed = 0
+end
+ac dec 40 10 100meg
+let loop = -v(out)/v(fb)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+let unity = -1
+let phase = -999
+meas ac unity when loop_db=0 fall=1
+meas ac phase find loop_phase when loop_db=0 fall=1
+let dc_gain = loop_db[0]
+if (unity le 0) or (dc_gain le 0)
+  set passed = 0
+end
+let margin = 180 + phase
+set margin128 = "$&margin"
+echo "code 128 loop: dc gain $&dc_gain dB, unity gain at $&unity Hz, margin $&margin deg"
+
+* CODE 255
+alter vbit0 dc = 1
+alter vbit1 dc = 1
+alter vbit2 dc = 1
+alter vbit3 dc = 1
+alter vbit4 dc = 1
+alter vbit5 dc = 1
+alter vbit6 dc = 1
+op
+let code = 255
+let rb = v(xdut.xbias.rb)
+let error = abs(v(out) - code*v(check_lsb))/v(check_lsb)
+let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi)) and (error lt 5)
+echo "code 255 operating point: rb $&rb V, output error $&error LSB, alive $&alive"
+if alive = 0
+  set passed = 0
+end
+ac dec 40 10 100meg
+let loop = -v(out)/v(fb)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+let unity = -1
+let phase = -999
+meas ac unity when loop_db=0 fall=1
+meas ac phase find loop_phase when loop_db=0 fall=1
+let dc_gain = loop_db[0]
+if (unity le 0) or (dc_gain le 0)
+  set passed = 0
+end
+let margin = 180 + phase
+set margin255 = "$&margin"
+echo "code 255 loop: dc gain $&dc_gain dB, unity gain at $&unity Hz, margin $&margin deg"
+
+* WORST MARGIN
+* A code whose operating point or measure failed leaves the figure unprinted, so the row fails.
+if $passed = 1
+  compose margins values $margin8 $margin128 $margin255
+  let pm_deg = vecmin(margins)
+  print pm_deg
+else
+  echo "stability: a code failed its checks, no figure printed"
+end
+.endc
+.end
