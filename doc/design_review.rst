@@ -55,8 +55,12 @@ would carry the test does not exist, and the case is on the pending list.
      - At code 8 the output transistor has 15.6 mV across it, so its gain is about 0.6 and a loop
        gain of 60 dB there is impossible.
      - moderate
-     - The first stage has cascoded loads for 50 dB or more, so the loop error at code 8 stays
-       below 0.05 LSB. Code 8 stays in the stability and offset figures.
+     - The first stage has self-biased cascodes on its mirror, and the output device is sized so
+       that the input pair keeps its VSD at code 8. The stability bench measured 37.8 dB of loop
+       gain at code 8 at tt (0.13 LSB of error), short of the 50 dB first stage that the plan
+       asked for, because the pair's VSD and the cascodes' headroom pull the output device's size
+       in opposite directions. The error fades smoothly over the next codes, so DNL holds. Code 8
+       stays in the stability and offset figures.
      - Stability bench at code 8, INL at code 8 in the linearity bench.
    * - R6
      - The settling budget left out the ladder's own capacitance (about 0.27 pF a unit), which
@@ -81,8 +85,9 @@ would carry the test does not exist, and the case is on the pending list.
    * - R9
      - The cost of one operating point of the linearity run was not known.
      - note
-     - Measured on the first cut and recorded in the README.
-     - CI time of the linearity row.
+     - Measured on the first cut. One mismatch sample of 248 operating points took about 7 s at
+       tt on one thread (28 ms a point), and the 40 samples of one corner took 37 s on 8 cores.
+     - The linearity row's time in the CI run, recorded in the README.
    * - S1
      - The binding DNL and INL rows ask for the extracted ladder, but a linearity bench on the
        schematic ladder could close them, and no row gates the re-simulation with the extracted
