@@ -7,9 +7,9 @@ XMn2 codep codeb vss vss sg13_lv_nmos w=1u l=0.13u
 XMp2 codep codeb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * GATE TO VREF
-* L = 0.3 um sits where the kit's threshold is lower than at 0.13 um. At ss, 1.08 V and 0 C this
-* gate measured 221 ohm at 0.5 V (92 at tt), against 1.37 kohm for 10/0.13 um, so Ron stays
-* below 0.05 % of R at wcs.
+* L = 0.3 um sits where the kit's threshold is lower than at 0.13 um. A deck of this cell alone
+* measured 221 ohm at 0.5 V at ss, 1.08 V and 0 C (92 at tt), against 1.37 kohm for 10/0.13 um,
+* so Ron stays below 0.05 % of R at wcs.
 XMnr leg codep vref vss sg13_lv_nmos w=30u l=0.3u ng=6
 XMpr leg codeb vref vdd sg13_lv_pmos w=30u l=0.3u ng=6
 

@@ -1,7 +1,7 @@
 .subckt buffer inp inn out ibias vdd vss
 
 * BIAS DIODE AND MIRRORS
-* Unit 2/2 um carries 50 nA (25 nA/um): gm/ID 27.0, VSG 0.325 V at L = 2 um, tt.
+* Unit 2/2 um carries 50 nA (25 nA/um): gm/ID 27.5, VSG 0.32 V at L = 2 um, tt.
 * Ratios are whole units, 2 in the diode, 3 in the tail, 34 in the output load.
 XMPB1 ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u
 XMPB2 ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u
