@@ -45,99 +45,44 @@ Cload out 0 20p
 set num_threads=1
 set passed = 1
 
-* CODE 8
-alter vbit3 dc = 1
-op
-let code = 8
-let rb = v(xdut.xbias.rb)
-let error = abs(v(out) - code*v(check_lsb))/v(check_lsb)
-let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi)) and (error lt 5)
-echo "code 8 operating point: rb $&rb V, output error $&error LSB, alive $&alive"
-if alive = 0
-  set passed = 0
+* CODES 8, 128 AND 255
+* Each code gets fresh defaults before its measures, because a failed measure keeps its old value.
+set margins = ( )
+foreach code 8 128 255
+  foreach bit 0 1 2 3 4 5 6 7
+    let level = floor($code/2^$bit) - 2*floor($code/2^($bit+1))
+    alter vbit$bit dc = $&level
+  end
+  op
+  let rb = v(xdut.xbias.rb)
+  let error = abs(v(out) - $code*v(check_lsb))/v(check_lsb)
+  let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi)) and (error lt 5)
+  echo "code $code operating point: rb $&rb V, output error $&error LSB, alive $&alive"
+  if alive = 0
+    set passed = 0
+  end
+  ac dec 40 10 100meg
+  let loop = -v(out)/v(fb)
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  let unity = -1
+  let phase = -999
+  meas ac unity when loop_db=0 fall=1
+  meas ac phase find loop_phase when loop_db=0 fall=1
+  let dc_gain = loop_db[0]
+  if (unity le 0) or (dc_gain le 0)
+    set passed = 0
+  end
+  let margin = 180 + phase
+  set margins = ( $margins $&margin )
+  echo "code $code loop: dc gain $&dc_gain dB, unity gain at $&unity Hz, margin $&margin deg"
 end
-ac dec 40 10 100meg
-let loop = -v(out)/v(fb)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-let unity = -1
-let phase = -999
-meas ac unity when loop_db=0 fall=1
-meas ac phase find loop_phase when loop_db=0 fall=1
-let dc_gain = loop_db[0]
-if (unity le 0) or (dc_gain le 0)
-  set passed = 0
-end
-let margin = 180 + phase
-set margin8 = "$&margin"
-echo "code 8 loop: dc gain $&dc_gain dB, unity gain at $&unity Hz, margin $&margin deg"
-
-* CODE 128
-alter vbit3 dc = 0
-alter vbit7 dc = 1
-op
-let code = 128
-let rb = v(xdut.xbias.rb)
-let error = abs(v(out) - code*v(check_lsb))/v(check_lsb)
-let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi)) and (error lt 5)
-echo "code 128 operating point: rb $&rb V, output error $&error LSB, alive $&alive"
-if alive = 0
-  set passed = 0
-end
-ac dec 40 10 100meg
-let loop = -v(out)/v(fb)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-let unity = -1
-let phase = -999
-meas ac unity when loop_db=0 fall=1
-meas ac phase find loop_phase when loop_db=0 fall=1
-let dc_gain = loop_db[0]
-if (unity le 0) or (dc_gain le 0)
-  set passed = 0
-end
-let margin = 180 + phase
-set margin128 = "$&margin"
-echo "code 128 loop: dc gain $&dc_gain dB, unity gain at $&unity Hz, margin $&margin deg"
-
-* CODE 255
-alter vbit0 dc = 1
-alter vbit1 dc = 1
-alter vbit2 dc = 1
-alter vbit3 dc = 1
-alter vbit4 dc = 1
-alter vbit5 dc = 1
-alter vbit6 dc = 1
-op
-let code = 255
-let rb = v(xdut.xbias.rb)
-let error = abs(v(out) - code*v(check_lsb))/v(check_lsb)
-let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi)) and (error lt 5)
-echo "code 255 operating point: rb $&rb V, output error $&error LSB, alive $&alive"
-if alive = 0
-  set passed = 0
-end
-ac dec 40 10 100meg
-let loop = -v(out)/v(fb)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-let unity = -1
-let phase = -999
-meas ac unity when loop_db=0 fall=1
-meas ac phase find loop_phase when loop_db=0 fall=1
-let dc_gain = loop_db[0]
-if (unity le 0) or (dc_gain le 0)
-  set passed = 0
-end
-let margin = 180 + phase
-set margin255 = "$&margin"
-echo "code 255 loop: dc gain $&dc_gain dB, unity gain at $&unity Hz, margin $&margin deg"
 
 * WORST MARGIN
 * A code whose operating point or measure failed leaves the figure unprinted, so the row fails.
 if $passed = 1
-  compose margins values $margin8 $margin128 $margin255
-  let pm_deg = vecmin(margins)
+  compose margin_list values $margins
+  let pm_deg = vecmin(margin_list)
   print pm_deg
 else
   echo "stability: a code failed its checks, no figure printed"
