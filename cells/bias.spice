@@ -25,9 +25,9 @@ XRB rb vss vss rhigh w=1u l=375u b=0
 XMN3 ibias n1 vss vss sg13_lv_nmos w=4u l=4u
 
 * START-UP
-* Two 0.15/100 um PMOS in series leak about 25 nA into node s. While the core is off, s is high and
-* MS3 pulls the mirror gate down. Once n1 rises, MS2 holds s near vss. The dead state has no DC
-* solution, so an operating point finds the running state too.
+* Two 0.15/100 um PMOS in series leak 28 nA into node s at tt (19 at ss, 35 at ff). While the
+* core is off, s is high and MS3 pulls the mirror gate down. Once n1 rises, MS2 holds s near vss.
+* The dead state has no DC solution, so an operating point finds the running state too.
 XMS1a s1 vss vdd vdd sg13_lv_pmos w=0.15u l=100u
 XMS1b s vss s1 vdd sg13_lv_pmos w=0.15u l=100u
 XMS2 s n1 vss vss sg13_lv_nmos w=4u l=4u

@@ -56,7 +56,7 @@ would carry the test does not exist, and the case is on the pending list.
        gain of 60 dB there is impossible.
      - moderate
      - The first stage has self-biased cascodes on its mirror, and the output device is sized so
-       that the input pair keeps its VSD at code 8. The stability bench measured 37.8 dB of loop
+       that the input pair keeps its VSD at code 8. The stability bench measured 38.7 dB of loop
        gain at code 8 at tt (0.13 LSB of error), short of the 50 dB first stage that the plan
        asked for, because the pair's VSD and the cascodes' headroom pull the output device's size
        in opposite directions. The error fades smoothly over the next codes, so DNL holds. Code 8

@@ -8,7 +8,7 @@ The first sweep deck computed the drain current as `let id = -1i(vd)`, which ngs
 
 ## Buffer loop gain at code 8
 
-The first buffer had a 5/0.26 um output device. At code 8 it runs in triode with 15.6 mV across it and needs about 60 mV more VGS than in saturation, which lifted the first stage's drain to 0.357 V. With the tail at 0.485 V the input pair was left 0.128 V of VSD, and the loop gain at code 8 fell to 26 dB (0.33 LSB of error) at tt. Widening the output device to 15/0.26 um lowers its VGS and gives 37.8 dB there (0.13 LSB). The error falls smoothly over the next codes, so it adds little to DNL.
+The first buffer had a 5/0.26 um output device. At code 8 it runs in triode with 15.6 mV across it and needs about 60 mV more VGS than in saturation, which lifted the first stage's drain to 0.357 V. With the tail at 0.485 V the input pair was left 0.128 V of VSD, and the loop gain at code 8 fell to 26 dB (0.33 LSB of error) at tt. Widening the output device to 15/0.26 um lowers its VGS and gives 38.7 dB there (0.13 LSB). The error falls smoothly over the next codes, so it adds little to DNL.
 
 ## Buffer cascodes starved at fast
 
