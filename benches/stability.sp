@@ -46,8 +46,10 @@ set num_threads=1
 set passed = 1
 
 * CODES 8, 128 AND 255
+* The loop gain figure leaves out code 8, where the output device is in triode and A2 is below 1.
 * Each code gets fresh defaults before its measures, because a failed measure keeps its old value.
 set margins = ( )
+set gains = ( )
 foreach code 8 128 255
   foreach bit 0 1 2 3 4 5 6 7
     let level = floor($code/2^$bit) - 2*floor($code/2^($bit+1))
@@ -75,15 +77,21 @@ foreach code 8 128 255
   end
   let margin = 180 + phase
   set margins = ( $margins $&margin )
+  if $code > 8
+    set gains = ( $gains $&dc_gain )
+  end
   echo "code $code loop: dc gain $&dc_gain dB, unity gain at $&unity Hz, margin $&margin deg"
 end
 
-* WORST MARGIN
+* WORST MARGIN AND LOOP GAIN
 * A code whose operating point or measure failed leaves the figure unprinted, so the row fails.
 if $passed = 1
   compose margin_list values $margins
   let pm_deg = vecmin(margin_list)
   print pm_deg
+  compose gain_list values $gains
+  let loop_db = vecmin(gain_list)
+  print loop_db
 else
   echo "stability: a code failed its checks, no figure printed"
 end

@@ -20,6 +20,10 @@ class MeasureError(Exception):
     """The data cannot give the figure."""
 
 
+class CircuitFault(MeasureError):
+    """The data is sound, but the circuit in it is dead or wrong, so the bench has no figure."""
+
+
 class Segment(NamedTuple):
     start: float  # time of the first sample
     stop: float  # time of the last sample
@@ -71,10 +75,10 @@ def settle_instant(time, values, final, band, after):
     """
     outside = [i for i, t in enumerate(time) if t > after and abs(values[i] - final) > band]
     if not outside:
-        raise MeasureError(f"output never leaves the band after {after:.6g} s, so no step was seen")
+        raise CircuitFault(f"output never leaves the band after {after:.6g} s, so no step was seen")
     i = outside[-1]
     if i == len(time) - 1:
-        raise MeasureError("output is outside the band at the last sample")
+        raise CircuitFault("output is outside the band at the last sample")
     edge = final + math.copysign(band, values[i] - final)
     return time[i] + (time[i + 1] - time[i]) * (edge - values[i]) / (values[i + 1] - values[i])
 
@@ -83,7 +87,7 @@ def check_alive(time, alive, start, stop):
     """Fail unless alive is 1 at every sample from start to stop."""
     for t, flag in zip(time, alive):
         if start <= t <= stop and abs(flag - 1) > 1e-6:
-            raise MeasureError(f"bias not alive at {t:.6g} s (alive = {flag:g})")
+            raise CircuitFault(f"bias not alive at {t:.6g} s (alive flag {flag:g})")
 
 
 # CODE RUNS
@@ -126,37 +130,47 @@ def walk_segments(time, code):
 
 # LINEARITY
 
-def linearity(code, out, lad, alive, vref):
-    """DNL, INL and offset of a DC sweep over codes 8 to 255."""
-    step = lsb(vref)
-
-    # one row a code
+def by_code(code, *columns):
+    """One tuple of column values a code, for codes exactly 8 to 255."""
     rows = {}
-    for value, level, ladder, flag in zip(code, out, lad, alive):
+    for value, *fields in zip(code, *columns):
         k = as_code(value)
         if not isinstance(k, int):
             raise MeasureError(f"code {value:g} is not an integer")
         if k in rows:
             raise MeasureError(f"code {k} appears twice")
-        rows[k] = (level, ladder, flag)
+        rows[k] = tuple(fields)
     missing = sorted(set(CODES) - rows.keys())
     extra = sorted(rows.keys() - set(CODES))
     if missing or extra:
         raise MeasureError(f"codes must be exactly 8 to 255, missing {missing}, extra {extra}")
+    return rows
+
+
+def transfer_errors(levels):
+    """Gain, DNL and INL in LSB of levels by code, against the endpoint line of codes 8 and 255."""
+    gain = (levels[255] - levels[8]) / 247
+    if gain <= 0:
+        raise CircuitFault(f"levels fall from code 8 to 255 (gain {gain:.6g} V a code)")
+    dnl = {k: (levels[k] - levels[k - 1]) / gain - 1 for k in CODES[1:]}
+    inl = {k: (levels[k] - levels[8] - (k - 8) * gain) / gain for k in CODES}
+    return gain, dnl, inl
+
+
+def linearity(code, out, lad, alive, vref):
+    """DNL, INL and offset of a DC sweep over codes 8 to 255."""
+    step = lsb(vref)
+    rows = by_code(code, out, lad, alive)
 
     # alive and in range
     for k in CODES:
         level, ladder, flag = rows[k]
         if abs(flag - 1) > 1e-6:
-            raise MeasureError(f"bias not alive at code {k} (alive = {flag:g})")
+            raise CircuitFault(f"bias not alive at code {k} (alive flag {flag:g})")
         if abs(level - k * step) > RANGE_LSB * step:
-            raise MeasureError(f"output {level:.6g} V at code {k} is more than {RANGE_LSB} LSB from ideal")
+            raise CircuitFault(f"output {level:.6g} V at code {k} is more than {RANGE_LSB} LSB from ideal")
 
-    # endpoint line of codes 8 and 255
-    v = {k: rows[k][0] for k in CODES}
-    gain = (v[255] - v[8]) / 247
-    dnl = {k: (v[k] - v[k - 1]) / gain - 1 for k in CODES[1:]}
-    inl = {k: (v[k] - v[8] - (k - 8) * gain) / gain for k in CODES}
+    gain, dnl, inl = transfer_errors({k: rows[k][0] for k in CODES})
     dnl_code = max(dnl, key=lambda k: abs(dnl[k]))
     inl_code = max(inl, key=lambda k: abs(inl[k]))
     offset = max(abs(rows[k][0] - rows[k][1]) for k in OFFSET_CODES)
@@ -169,6 +183,14 @@ def linearity(code, out, lad, alive, vref):
         "inl_code": inl_code,
         "gain_lsb_mv": gain * 1e3,
     }
+
+
+def ladder(code, lad):
+    """Worst DNL of the ladder alone over codes 8 to 255, and its signed DNL at code 128."""
+    rows = by_code(code, lad)
+    _, dnl, _ = transfer_errors({k: rows[k][0] for k in CODES})
+    dnl_code = max(dnl, key=lambda k: abs(dnl[k]))
+    return {"dnl_lsb": abs(dnl[dnl_code]), "dnl128_lsb": dnl[128], "dnl_code": dnl_code}
 
 
 # CODE WALK
@@ -198,7 +220,7 @@ def supply_current(time, code, itotal, alive):
         check_alive(time, alive, start, s.stop)
         level = window_mean(time, itotal, start, s.stop)
         if level <= 0:
-            raise MeasureError(f"current {level:.6g} A at code {s.code} is not positive")
+            raise CircuitFault(f"current {level:.6g} A at code {s.code} is not positive")
         if worst is None or level > worst:
             worst, worst_code = level, s.code
     return {"total_ua": worst * 1e6, "worst_code": worst_code}
@@ -227,12 +249,12 @@ def settling(time, code, out, alive, vref):
     final = window_mean(time, out, end - MEAN_TIME, end)
     step_lsb = (final - before) / step
     if abs(step_lsb - 1) > STEP_TOLERANCE_LSB:
-        raise MeasureError(f"output step is {step_lsb:.6g} LSB, not 1 LSB")
+        raise CircuitFault(f"output step is {step_lsb:.6g} LSB, not 1 LSB")
 
     # settle instant
     settled = settle_instant(time, out, final, BAND_LSB * step, edge)
     if settled > end - HOLD_TIME:
-        raise MeasureError(f"output settles at {settled:.6g} s, within the last 2 us of the run")
+        raise CircuitFault(f"output settles at {settled:.6g} s, within the last 2 us of the run")
     return {"settle_us": (settled - edge) * 1e6, "step_lsb": step_lsb}
 
 
@@ -260,10 +282,10 @@ def startup(time, vdd, code, out, alive, vref):
     check_alive(time, alive, end - MEAN_TIME, end)
     final = window_mean(time, out, end - MEAN_TIME, end)
     if abs(final - level) > RANGE_LSB * step:
-        raise MeasureError(f"final output {final:.6g} V is more than {RANGE_LSB} LSB from {level:.6g} V")
+        raise CircuitFault(f"final output {final:.6g} V is more than {RANGE_LSB} LSB from {level:.6g} V")
 
     # settle instant
     settled = settle_instant(time, out, final, BAND_LSB * step, t0)
     if settled > end - HOLD_TIME:
-        raise MeasureError(f"output settles at {settled:.6g} s, within the last 2 us of the run")
+        raise CircuitFault(f"output settles at {settled:.6g} s, within the last 2 us of the run")
     return {"time_us": (settled - t0) * 1e6}

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from ginra import measure
-from ginra.measure import MeasureError
+from ginra.measure import CircuitFault, MeasureError
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
@@ -16,6 +16,7 @@ COLUMNS = {
     "current": ("time", "code", "itotal", "alive"),
     "settling": ("time", "code", "out", "alive"),
     "startup": ("time", "vdd", "code", "out", "alive"),
+    "ladder": ("code", "lad"),
 }
 
 
@@ -68,6 +69,8 @@ def figures(bench, directory, vref):
         return measure.supply_current(data["time"], data["code"], data["itotal"], data["alive"])
     if bench == "settling":
         return measure.settling(data["time"], data["code"], data["out"], data["alive"], vref)
+    if bench == "ladder":
+        return measure.ladder(data["code"], data["lad"])
     return measure.startup(data["time"], data["vdd"], data["code"], data["out"], data["alive"], vref)
 
 
@@ -78,7 +81,9 @@ def main(argv=None):
     parser.add_argument("--vref", help="reference voltage in V (default: SIGNOFF_VREF)")
     args = parser.parse_args(argv)
 
-    # Every figure is computed before the first is printed, so a failing check leaves stdout empty.
+    # Every figure is computed before the first is printed, so a failing check prints no figure.
+    # A dead or wrong circuit exits 0 with its reason, so that sign-off records a failed row and a
+    # planted fault counts as caught. Only a missing or garbled input is an error.
     try:
         directory = args.dir or os.environ.get("SIGNOFF_DIR")
         if not directory:
@@ -90,6 +95,9 @@ def main(argv=None):
         if vref <= 0:
             raise MeasureError(f"reference voltage {vref:g} V is not positive")
         results = figures(args.bench, directory, vref)
+    except CircuitFault as fault:
+        print(f"ginra.post {args.bench}: no figure, {str(fault).replace('=', 'is')}")
+        return 0
     except MeasureError as error:
         print(f"ginra.post {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from ginra import measure
-from ginra.measure import MeasureError
+from ginra.measure import CircuitFault, MeasureError
 
 VREF = 0.5
 LSB = VREF / 256
@@ -173,13 +173,13 @@ def test_offset_worst_of_three_codes(offsets):
 def test_dead_bias_fails():
     columns = sweep(staircase())
     columns["alive"][50] = 0.0
-    with pytest.raises(MeasureError, match="alive"):
+    with pytest.raises(CircuitFault, match="alive"):
         measure.linearity(**columns, vref=VREF)
 
 
 def test_railed_output_fails():
     levels = {k: min(v, 240 * LSB) for k, v in staircase().items()}
-    with pytest.raises(MeasureError, match="from ideal"):
+    with pytest.raises(CircuitFault, match="from ideal"):
         measure.linearity(**sweep(levels), vref=VREF)
 
 
@@ -197,8 +197,52 @@ def test_code_set_fails(change):
         for values in columns.values():
             values.append(values[0])
         columns["code"][-1] = 7.0
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError) as raised:
         measure.linearity(**columns, vref=VREF)
+    assert not isinstance(raised.value, CircuitFault)
+
+
+# LADDER ALONE
+
+def ladder_columns(levels):
+    codes = list(levels)
+    return [float(k) for k in codes], [levels[k] for k in codes]
+
+
+def test_ladder_ideal():
+    result = measure.ladder(*ladder_columns(staircase()))
+    assert result["dnl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert result["dnl128_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("error", [0.3, -0.3])
+def test_ladder_msb_sign(error):
+    gain = (247 + error) / 247
+    result = measure.ladder(*ladder_columns(staircase({128: error})))
+    assert result["dnl128_lsb"] == pytest.approx((1 + error) / gain - 1, abs=1e-9)
+    assert result["dnl_lsb"] == pytest.approx(abs((1 + error) / gain - 1), abs=1e-9)
+    assert result["dnl_code"] == 128
+
+
+@pytest.mark.parametrize("errors, worst_code", [({64: 0.2, 192: -0.35}, 192), ({64: -0.35, 192: 0.2}, 64)])
+def test_ladder_worst_of_two(errors, worst_code):
+    gain = (247 + 0.2 - 0.35) / 247
+    result = measure.ladder(*ladder_columns(staircase(errors)))
+    assert result["dnl_code"] == worst_code
+    assert result["dnl_lsb"] == pytest.approx(abs(0.65 / gain - 1), abs=1e-9)
+    assert result["dnl128_lsb"] == pytest.approx(1 / gain - 1, abs=1e-9)
+
+
+def test_ladder_missing_code_fails():
+    code, lad = ladder_columns(staircase())
+    with pytest.raises(MeasureError, match="missing"):
+        measure.ladder(code[:120] + code[121:], lad[:120] + lad[121:])
+
+
+def test_ladder_flat_is_a_dead_circuit():
+    code, lad = ladder_columns({k: 0.1 for k in measure.CODES})
+    with pytest.raises(CircuitFault, match="gain"):
+        measure.ladder(code, lad)
 
 
 # FUNCTION
@@ -224,7 +268,7 @@ def test_function_single_code_fails():
 def test_function_dead_at_end_fails():
     trace = walk({64: constant(64 * LSB), 192: constant(192 * LSB)})
     trace["alive"][-1] = 0.0
-    with pytest.raises(MeasureError, match="alive"):
+    with pytest.raises(CircuitFault, match="alive"):
         measure.function_error(trace["time"], trace["code"], trace["value"], trace["alive"], VREF)
 
 
@@ -252,7 +296,7 @@ def test_current_short_code_fails():
 
 def test_current_negative_fails():
     trace = current_walk({100: -3.0, 200: -4.0})
-    with pytest.raises(MeasureError, match="not positive"):
+    with pytest.raises(CircuitFault, match="not positive"):
         measure.supply_current(trace["time"], trace["code"], trace["value"], trace["alive"])
 
 
@@ -267,17 +311,17 @@ def test_settling_exponential(edge):
 
 
 def test_settling_flat_fails():
-    with pytest.raises(MeasureError, match="step"):
+    with pytest.raises(CircuitFault, match="step"):
         measure.settling(**step_trace(10e-6, 40e-6, constant(0.0)), vref=VREF)
 
 
 def test_settling_three_lsb_step_fails():
-    with pytest.raises(MeasureError, match="not 1 LSB"):
+    with pytest.raises(CircuitFault, match="not 1 LSB"):
         measure.settling(**step_trace(10e-6, 40e-6, exponential(3 * LSB, 2e-6)), vref=VREF)
 
 
 def test_settling_instant_step_fails():
-    with pytest.raises(MeasureError, match="no step was seen"):
+    with pytest.raises(CircuitFault, match="no step was seen"):
         measure.settling(**step_trace(10e-6, 40e-6, constant(LSB)), vref=VREF)
 
 
@@ -285,7 +329,7 @@ def test_settling_glitch_near_end_fails():
     def response(since):
         return LSB * (3 if 28.7e-6 < since < 28.8e-6 else 1)
 
-    with pytest.raises(MeasureError, match="last 2 us"):
+    with pytest.raises(CircuitFault, match="last 2 us"):
         measure.settling(**step_trace(10e-6, 40e-6, response), vref=VREF)
 
 
@@ -308,14 +352,14 @@ def test_startup_exponential(t0):
 
 
 def test_startup_dead_reference_fails():
-    with pytest.raises(MeasureError, match="LSB from"):
+    with pytest.raises(CircuitFault, match="LSB from"):
         measure.startup(**ramp_trace(0.0, 100e-6, constant(0.0)), vref=VREF)
 
 
 def test_startup_not_alive_fails():
     trace = ramp_trace(0.0, 100e-6, exponential(128 * LSB, 5e-6))
     trace["alive"][-1] = 0.0
-    with pytest.raises(MeasureError, match="alive"):
+    with pytest.raises(CircuitFault, match="alive"):
         measure.startup(**trace, vref=VREF)
 
 

@@ -73,6 +73,53 @@ def test_current_spikes_left_out(tmp_path):
     assert result["worst_code"] == 200
 
 
+def test_ladder_figures(tmp_path):
+    # lad 0.3 LSB high from code 128 on, so the MSB step is 1.3 LSB
+    rows = [(code, (code + (0.3 if code >= 128 else 0.0)) * 0.5 / 256) for code in range(8, 256)]
+    write_dat(tmp_path / "ladder.dat", ["code", "lad"], rows)
+    result = figures(post("ladder", tmp_path))
+    gain = (247 + 0.3) / 247
+    assert result["dnl128_lsb"] == pytest.approx(1.3 / gain - 1, abs=1e-6)
+    assert result["dnl_lsb"] == pytest.approx(1.3 / gain - 1, abs=1e-6)
+
+
+# DEAD CIRCUITS
+# The reason goes to stdout with no figure and the exit status is 0, so sign-off fails the row.
+
+def assert_no_figure(run, reason):
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.splitlines()
+    assert len(lines) == 1
+    assert "no figure" in lines[0] and reason in lines[0]
+    assert "=" not in lines[0]
+
+
+def test_dead_bias_gives_reason(tmp_path):
+    lines = linearity_lines()
+    (tmp_path / "linearity.dat").write_text("\n".join(replace_field(lines, 50, 4, "0.0")) + "\n")
+    assert_no_figure(post("linearity", tmp_path), "not alive")
+
+
+def test_railed_output_gives_reason(tmp_path):
+    lines = linearity_lines()
+    (tmp_path / "linearity.dat").write_text("\n".join(replace_field(lines, 200, 2, "0.0")) + "\n")
+    assert_no_figure(post("linearity", tmp_path), "from ideal")
+
+
+def test_flat_startup_gives_reason(tmp_path):
+    rows = [(t * 1e-6, min(t / 20, 1) * 1.2, 128.0, 0.0, 1.0) for t in range(0, 151)]
+    write_dat(tmp_path / "startup.dat", ["time", "vdd", "code", "out", "alive"], rows)
+    assert_no_figure(post("startup", tmp_path), "LSB from")
+
+
+def test_truncated_file_fails(tmp_path):
+    text = LINEARITY_IDEAL.read_text()
+    (tmp_path / "linearity.dat").write_text(text[:len(text) // 2])
+    run = post("linearity", tmp_path)
+    assert_fails(run)
+    assert "fields" in run.stderr or "missing" in run.stderr
+
+
 # FAILING RUNS
 
 def drop_column(lines, name):

@@ -1,0 +1,47 @@
+ginra bit switch on-resistance and off-leakage
+
+.include ../cells/bitswitch.spice
+
+* SUPPLY, REFERENCE AND CODE
+* The reference is held stiff, so its current is the switch's alone.
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Vcode code_drive 0 0
+Rcode code_drive code 1k
+
+* LEG
+* Ileg pushes 1 uA into the leg for the on-resistance, about the ladder's leg current, and is 0 for leakage.
+Ileg 0 leg 0
+Xsw code leg vref vdd 0 bitswitch
+
+.control
+set num_threads=1
+
+* Each result is kept as a variable, because every op starts a new plot.
+* CODE LOW
+alter ileg dc = 1u
+op
+let ron = v(leg)/1u
+set ron_vss = $&ron
+alter ileg dc = 0
+op
+let leak = -i(vref)*1e9
+set leak_low = $&leak
+
+* CODE HIGH
+alter vcode dc = $&v(vdd)
+alter ileg dc = 1u
+op
+let ron = (v(leg) - v(vref))/1u
+set ron_vref = $&ron
+alter ileg dc = 0
+op
+let leak = -i(vref)*1e9
+set leak_high = $&leak
+
+echo "ron_vss_ohm = $ron_vss"
+echo "ron_vref_ohm = $ron_vref"
+echo "leak_low_na = $leak_low"
+echo "leak_high_na = $leak_high"
+.endc
+.end
