@@ -41,7 +41,7 @@ would carry the test does not exist, and the case is on the pending list.
        typical value) and that the output lies within 5 LSB of code times LSB, and prints no
        figure when a check fails. The stability bench checks that each measure ran for its code.
      - The checks in every bench and in ``ginra.post``, with tests that a dead bias fails. The
-       planted fault that disables the start-up is not built yet.
+       planted fault ``startup_never_released`` fails the start-up row at every corner.
    * - R4
      - A start-up or settling figure taken as "stays within 0.5 LSB of its final value" passes a
        circuit that never moves.
@@ -66,9 +66,9 @@ would carry the test does not exist, and the case is on the pending list.
      - The settling budget left out the ladder's own capacitance (about 0.27 pF a unit), which
        makes the 127 to 128 glitch at lad about 43 LSB high.
      - moderate
-     - Buffer targets raised to about 150 kHz GBW. The settling bench keeps the kit's resistor
-       capacitance and will use the extracted ladder once it is drawn.
-     - Settling bench at every corner. The extracted ladder is not built yet.
+     - Buffer targets raised to about 150 kHz GBW. The settling bench runs the ladder as
+       extracted from its drawn array, with its wiring and body capacitance.
+     - Settling bench at every corner, on the extracted ladder.
    * - R7
      - A current figure taken as the peak of a transient measures the switch drivers' gate charge
        and the ladder's recharge, not the settled DAC.
@@ -81,7 +81,8 @@ would carry the test does not exist, and the case is on the pending list.
      - not confirmed
      - The switch uses L = 0.3 um, where the kit's threshold is lower. The vref-side gate measured
        221 ohm at 0.5 V at ss, 1.08 V and 0 C.
-     - DNL at slow in the linearity bench. The crossings run is not built yet.
+     - DNL at slow in the linearity bench, and the switch bench in the crossings record
+       (``doc/crossings.md``).
    * - R9
      - The cost of one operating point of the linearity run was not known.
      - note
@@ -93,16 +94,19 @@ would carry the test does not exist, and the case is on the pending list.
        schematic ladder could close them, and no row gates the re-simulation with the extracted
        ladder.
      - serious
-     - The linearity rows stay pending until the linearity bench runs the ladder netlist extracted
-       from the layout made in the same CI run, and fails when it is absent.
-     - Not built yet (ladder layout). Rows dnl and inl stay on the pending list until then.
+     - The ladder has its layout key in the whole-DAC configuration, so every bench of the DAC
+       runs the ladder netlist extracted from the GDS that the same CI run draws, and a missing
+       GDS fails the run.
+     - Rows dnl, inl, offset, settling and function of ``signoff/ginra.toml``, on the extracted
+       ladder.
    * - S2
      - The kit's DRC deck might apply only the minimum space beside wide metal, so a layout with
        two 0.5 um Metal1 links 0.18 um apart over 3 um could pass DRC.
      - serious
      - A tested script of our own measures LU.b and the wide-metal spacing rules on the generated
        ladder GDS, and CI fails on any violation.
-     - Not built yet (ladder layout and the rule script), on the pending list.
+     - ``ginra.rules`` on the drawn ladder in every CI run, and its tests with small layouts that
+       pass and fail each rule.
    * - S3
      - The direction of ibias was open to two readings, and a sourcing bias block with a sourcing
        buffer diode would leave ibias with no path to ground.

@@ -1,0 +1,90 @@
+import sys
+from pathlib import Path
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from matplotlib.collections import PolyCollection
+from matplotlib.patches import Patch
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# LAYERS, DRAWN BOTTOM TO TOP
+STYLE = [
+    ((1, 0), "Activ (substrate tie)", "#3a9a3a", 0.8),
+    ((128, 0), "PolyRes (rhigh body)", "#e8a0a0", 0.9),
+    ((5, 0), "GatPoly (head)", "#c03030", 0.9),
+    ((8, 0), "Metal1", "#3060d0", 0.55),
+    ((10, 0), "Metal2", "#c040c0", 0.45),
+    ((19, 0), "Via1", "#202020", 1.0),
+]
+PORT_TEXT = {(8, 25), (10, 25)}
+LABEL_ROOM = 14.0  # um left of the array kept free for port names
+
+
+def draw_layers(axes, cell):
+    for layer, _, colour, alpha in STYLE:
+        polygons = [polygon.points for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+        axes.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=alpha))
+    axes.set_aspect("equal")
+
+
+def body_span(cell):
+    boxes = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (128, 0)]
+    return min(box[0][1] for box in boxes), max(box[1][1] for box in boxes)
+
+
+def plot(gds, png):
+    cell = gdstk.read_gds(str(gds)).top_level()[0]
+    (left, bottom), (right, top) = cell.bounding_box()
+    body_low, body_high = body_span(cell)
+
+    figure = plt.figure(figsize=(12, 5.4))
+    grid = figure.add_gridspec(2, 2, width_ratios=[1, 12], hspace=0.3, wspace=0.08, left=0.05, right=0.99,
+                               top=0.9, bottom=0.12)
+
+    # WHOLE ARRAY
+    whole = figure.add_subplot(grid[:, 0])
+    draw_layers(whole, cell)
+    whole.set_xlim(left - 2, right + 2)
+    whole.set_ylim(bottom - 2, top + 2)
+    whole.set_xticks([])
+    whole.set_ylabel("um")
+    whole.set_title("array", fontsize=9)
+
+    # ENDS OF THE ARRAY, WITH PORT LABELS
+    for row, (name, low, high) in enumerate((("top end", body_high - 4, top + 1),
+                                             ("bottom end", bottom - 1, body_low + 4))):
+        axes = figure.add_subplot(grid[row, 1])
+        draw_layers(axes, cell)
+        axes.set_xlim(left - LABEL_ROOM, right + 1)
+        axes.set_ylim(low, high)
+        axes.set_title(name, fontsize=9)
+        axes.tick_params(labelsize=7)
+
+        # Port tracks lie 0.9 um apart, so their labels alternate between two columns.
+        ports = sorted((label for label in cell.labels
+                        if (label.layer, label.texttype) in PORT_TEXT and low < label.origin[1] < high),
+                       key=lambda label: label.origin[1])
+        for k, label in enumerate(ports):
+            axes.annotate(label.text, label.origin, xytext=(-4 - 22 * (k % 2), 0), textcoords="offset points",
+                          ha="right", va="center", fontsize=5.5,
+                          arrowprops={"arrowstyle": "-", "linewidth": 0.3, "color": "grey"})
+    whole.axhspan(body_high - 4, top + 1, color="orange", alpha=0.3)
+    whole.axhspan(bottom - 1, body_low + 4, color="orange", alpha=0.3)
+
+    handles = [Patch(facecolor=colour, alpha=alpha, label=name) for _, name, colour, alpha in STYLE]
+    figure.legend(handles=handles, loc="lower center", ncol=len(STYLE), fontsize=7, frameon=False)
+    figure.suptitle("ginra R-2R ladder, 25 rhigh units and 2 dummies (w=3u l=840u)", fontsize=10)
+
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png, dpi=100)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    plot(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "gds" / "ladder.gds",
+         sys.argv[2] if len(sys.argv) > 2 else ROOT / "doc" / "ladder_layout.png")

@@ -25,3 +25,7 @@ The first bias resistor (325 um, 460 kohm) gave 115 nA in the core and a little 
 ## No min() in ngspice control
 
 The stability deck took the worst margin with min(), which ngspice control does not have, so the run stopped with an error and no figure. The worst of the three margins is now taken with vecmin() over a composed vector.
+
+## Start-up fault that the start-up row cannot see
+
+The first start-up fault tied the gate of the start-up pull-down (XMS3) to vss. The core still left its zero-current state, because the leakage of the mirror and the pair at VGS = 0 is enough to set the beta multiplier's loop gain above one. Held in the dead state by an initial condition, the core started by itself after 6.8 us at tt, 84 us at slow and 0.53 us at fast, and from the supply ramp the start-up row read the clean figures (20.7, 30.8 and 20.3 us). No row can catch this slip, so it stays in the fault list as a listed miss. The slip that the row does catch is the sense device's gate (XMS2) tied to vss, which leaves the start-up device on for good and pulls the mirror gate down, so the bias never reaches its level at any corner. The design was not changed to make the first slip visible.
