@@ -1,8 +1,9 @@
 .subckt buffer inp inn out ibias vdd vss
 
 * BIAS DIODE AND MIRRORS
-* Unit 2/2 um carries 50 nA (25 nA/um): gm/ID 27.5, VSG 0.32 V at L = 2 um, tt.
-* Ratios are whole units, 2 in the diode, 3 in the tail, 34 in the output load.
+* Unit 2/2 um, VSG 0.34 V. It carries about 74 nA at tt rather than the bias core's 50 nA a unit,
+* because the bias sink's drain sits 0.7 V above its diode's.
+* Ratios are whole units: 2 in the diode, 3 in the tail, 34 in the output load, 1 in each regulator.
 XMPB1 ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u
 XMPB2 ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u
 XMPT1 tail ibias vdd vdd sg13_lv_pmos w=2u l=2u
@@ -44,33 +45,47 @@ XMPO33 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
 XMPO34 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
 
 * INPUT PAIR
-* 7/6 um (42 um2, about 0.35 mV of VT sigma) at 75 nA, weak inversion: gm/ID 27.5 at L = 4 um, tt,
-* and 25.8 in the operating point. The bulk is tied to vdd so that the body effect adds VSG near code 8,
-* where the pair would otherwise run out of VSD.
-XM1 out1 inp tail vdd sg13_lv_pmos w=7u l=6u
-XM2 d3c inn tail vdd sg13_lv_pmos w=7u l=6u
+* 4/10.5 um (42 um2, about 0.34 mV of VT sigma) at 110 nA: gm/ID 17.6 at tt, 12.8 at fast.
+* The narrow pair and its bulk on vdd both add VSG, which the pair needs at code 8, where its
+* drain sits at XM6's triode VGS. 7/6 um left it 0.12 V of VSD and 0.30 LSB of error at code 8
+* in the sf corner. At code 255 in the ss corners the tail sources keep 0.11 V.
+XM1 out1 inp tail vdd sg13_lv_pmos w=4u l=10.5u
+XM2 d3c inn tail vdd sg13_lv_pmos w=4u l=10.5u
 
 * MIRROR LOAD
-* 2/20 um (40 um2) at 37.5 nA/um, moderate inversion: gm/ID 19.8 in the tt operating point,
-* below the pair's 25.8, so the mirror adds less than the pair to the offset.
+* 2/20 um (40 um2) at 55 nA/um: gm/ID 17.5 at tt, the pair's own, so its 0.62 mV of VT sigma
+* reaches the input almost in full. At fast it runs in triode with 72 mV across it, which costs
+* no gain because the regulators hold both drains at the same level.
 XM3 d3 d3c vss vss sg13_lv_nmos w=2u l=20u
 XM4 n4 d3c vss vss sg13_lv_nmos w=2u l=20u
-* Self-biased cascodes 8/2 um at 9.4 nA/um, gm/ID 32 at L = 2 um, tt. Weak-inversion nMOS gm/gds
-* is only about 50 here, so the first stage needs them to reach 55 dB. Their gates share the mirror
-* gate, which leaves the mirror about 0.11 V of VDS and needs no bias branch.
-XM3C d3c d3c d3 vss sg13_lv_nmos w=8u l=2u
-XM4C out1 d3c n4 vss sg13_lv_nmos w=8u l=2u
+XM3C d3c cascode3 d3 vss sg13_lv_nmos w=8u l=3u      ; gm/gds about 30 at 0.13 V, gm/ID 31 at tt
+XM4C out1 cascode4 n4 vss sg13_lv_nmos w=8u l=3u
+
+* CASCODE REGULATION
+* Each regulator holds its mirror drain at its own VGS and drives the cascode gate, which lifts
+* the cascode's output resistance by 27 dB at fast and 32 dB at slow. The VGS falls with
+* temperature as XM6's does (0.16 V at slow, 0.12 V at tt, 0.07 V at fast), so XM4C keeps more
+* than 0.1 V while out1 falls to 0.17 V at ff.
+* The loop crosses unity at 3 to 5 MHz with at least 77 deg of margin, far above the buffer's
+* 0.23 MHz, so it needs no capacitor.
+XMPR3 cascode3 ibias vdd vdd sg13_lv_pmos w=2u l=2u
+XMPR4 cascode4 ibias vdd vdd sg13_lv_pmos w=2u l=2u
+* 7/4 um sets the mirror's VDS. Narrower lifts it and starves XM4C at fast, wider lets it
+* collapse (20/1 um pulled n4 to 4 mV at fast and railed the output). A regulator's VT mismatch
+* moves the output by 0.7 mV per mV at fast, so each keeps 28 um2 (0.74 mV sigma).
+XMR3 cascode3 d3 vss vss sg13_lv_nmos w=7u l=4u
+XMR4 cascode4 n4 vss vss sg13_lv_nmos w=7u l=4u
 
 * OUTPUT STAGE
-* 15/0.26 um at 1.7 uA (113 nA/um): gm/ID 30 at L = 0.26 um, tt, so gm2 is about 50 uS.
-* The width sets VGS, and with it the first stage's drain. At code 8 the device is in triode and
-* needs about 50 mV more VGS, which the pair's VSD pays for. Wider starves the cascodes at fast,
-* narrower costs loop gain at code 8.
-XM6 out out1 vss vss sg13_lv_nmos w=15u l=0.26u ng=3
+* 12/0.26 um in three 4 um fingers at 2.5 uA: gm/ID 28 at tt, so gm2 is about 70 uS.
+* Its VGS is the first stage's drain level, 0.26 V at tt, 0.18 V at fast (code 255) and 0.38 V at
+* code 8 in the ss crossings, where the device is in triode. Wider leaves XM4C under 0.1 V at
+* fast, narrower leaves the pair too little VSD at code 8 in the slow corners.
+XM6 out out1 vss vss sg13_lv_nmos w=12u l=0.26u ng=3
 
 * COMPENSATION
-* Cc about 2 pF. Rz of 241 kohm is near (1 + CL/Cc)/gm2 and has the bias resistor's width,
-* so it tracks 1/gm2.
+* Cc about 2 pF. Rz of 241 kohm has the bias resistor's width, so it tracks 1/gm2. It sits above
+* (1 + CL/Cc)/gm2 (157 kohm at tt), and the phase margin stays above 75 deg.
 XRZ out1 nz vss rhigh w=1u l=170u b=0
 XCC nz out cap_cmim w=36.5u l=36.5u
 
@@ -80,4 +95,6 @@ XCW2 out vss cparasitic c=10f
 XCW3 out1 vss cparasitic c=5f
 XCW4 tail vss cparasitic c=2f
 XCW5 d3c vss cparasitic c=3f
+XCW6 cascode3 vss cparasitic c=2f
+XCW7 cascode4 vss cparasitic c=2f
 .ends buffer

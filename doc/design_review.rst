@@ -114,3 +114,84 @@ would carry the test does not exist, and the case is on the pending list.
      - The bias block sinks about 100 nA from ibias to vss through an NMOS output, and this
        current flows out of the buffer's own diode-connected PMOS.
      - Every whole-DAC bench, through the alive and output checks.
+
+Second review: corners, layout and model
+----------------------------------------
+
+The first circuit was measured at the three corners, over the 40 samples and at the crossings,
+and the plan for the drawn ladder and the model was then read against the landed project. The
+cases below come from those measurements and that reading. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - At ff and 70 C the output device's VGS falls below the mirror's gate, so the first stage
+       sits at the edge of its self-biased cascodes. The loop gain at codes 128 and 255 falls to
+       55 dB and the code walk reads 0.65 LSB of error at 1.32 V and at 1.08 V (tt 0.13).
+     - serious
+     - Regulated cascodes. A small nMOS on each mirror drain drives its cascode's gate, so the
+       mirror drains sit at a VGS that tracks the output device's over temperature. A replica
+       stack alone reached only 55 to 58 dB at fast (see the design failures). The schematic now
+       reads 75.1 dB and 0.208 LSB at fast, and 4.61 uA at tt.
+     - Own rows ``walk_error`` (0.25 LSB) and ``loop_gain`` (60 dB) of the whole DAC at tt, slow
+       and fast, and the same rows in the crossings record.
+   * - C2
+     - The crossings that the specification's ranges allow had not been run.
+     - serious
+     - ``make crossings`` runs each block's shortest bench once at slow and cold, fast and hot at
+       1.08 V, ss with passives bcs and ff with passives wcs, and, beyond those, ss at 70 C, ff at
+       0 C and the mixed corners sf and fs. The switch on-resistance at slow and the leakage of a
+       leg at fast are written down against the 380 kohm unit.
+     - The crossings record ``doc/crossings.md``, outside CI.
+   * - C3
+     - The 127 to 128 step glitches by 16 to 20 LSB at the output for 0.6 to 1.3 us, and no row
+       bounds it.
+     - note
+     - The settling bench is to print the glitch peak and impulse, and the datasheet is to give
+       them.
+     - Not covered yet. The glitch figures and the datasheet are not built.
+   * - T1
+     - A fault that kills the bias made the measurement script exit 1, which signoff records as an
+       error and not as a catch.
+     - serious
+     - A bench that finds the circuit dead prints one line with the reason and no figure, and
+       exits 0, so the row fails. A non-zero exit is kept for a missing, empty or garbled file.
+     - Tests of ``ginra.post`` (a dead waveform gives the reason and no figure, a truncated file
+       fails), and the fault ``startup_never_released``, caught by the start-up row at tt, slow
+       and fast.
+   * - T2
+     - A check that the extracted median worst DNL lies within 30 % of the schematic's fails about
+       one time in ten, because Magic lists the units in another order and each seed draws a
+       fresh set.
+     - serious
+     - No comparison of medians. A row of our own bounds the standard deviation of the DNL at code
+       128 of the extracted ladder from below at half the kit's mismatch law (0.115 LSB for the
+       drawn unit, bound 0.0576 LSB).
+     - Row ``ladder_dnl128_sigma`` in the ladder configuration, 40 samples at tt.
+   * - T3
+     - A layout fault that leaves out a tie strip moves nothing, because LVS treats ties as wires
+       and the ladder has no N+ area for LU.b.
+     - moderate
+     - Only the wrong-node join is planted, with ``fails = "lvs"``.
+     - Fault ``ladder_wrong_node`` (leg3_b joined to n5), caught by LVS.
+   * - T4
+     - A buffer slip cannot move model_agreement, because the weights are read at lad and the
+       quadratic offset absorbs a smooth error.
+     - moderate
+     - The model fault is to be a switch slip that shifts one leg's on-resistance by more than
+       about 1.5 kohm between its states.
+     - Not covered yet. The model, its bench and the fault are not built.
+   * - T5
+     - The ladder row drives the legs from the reference net and ground, not through the switches.
+     - not adopted
+     - The drawn ladder has one row on that block alone, and the switches are judged in every row
+       of the whole DAC, which simulates the extracted ladder. The row says that no supply acts
+       on it.
+     - Rows dnl, inl and offset of the whole DAC, on the extracted ladder.

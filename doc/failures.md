@@ -12,7 +12,7 @@ The first buffer had a 5/0.26 um output device. At code 8 it runs in triode with
 
 ## Buffer cascodes starved at fast
 
-Widening the output device further (30/0.26 um) gave 42.9 dB at code 8 but left the first stage's drain at 0.15 V at fast (ff, 1.32 V, 70 C), only 10 mV above the source of the mirror cascode. The cascode fell into triode, the loop gain at codes 128 and 255 dropped to 48 dB and the output sat 1.4 LSB below lad. The cause is that the output device is in weak inversion, so its VGS falls with temperature much faster than the mirror's gate voltage. We settled on 15/0.26 um with 8/2 um cascodes, which gives 55 dB at fast and 73 dB at tt and slow. The stability bench still reads an output error of up to 0.7 LSB at fast, so the mirror and output stage must be reworked so that their levels track before the fast corner can close.
+Widening the output device further (30/0.26 um) gave 42.9 dB at code 8 but left the first stage's drain at 0.15 V at fast (ff, 1.32 V, 70 C), only 10 mV above the source of the mirror cascode. The cascode fell into triode, the loop gain at codes 128 and 255 dropped to 48 dB and the output sat 1.4 LSB below lad. The cause is that the output device is in weak inversion, so its VGS falls with temperature much faster than the mirror's gate voltage. We settled on 15/0.26 um with 8/2 um cascodes, which gives 55 dB at fast and 73 dB at tt and slow. The stability bench still reads an output error of up to 0.7 LSB at fast, so the mirror and output stage must be reworked so that their levels track before the fast corner can close. The entry "Walk error at the fast corner" below gives the fix.
 
 ## False operating points in the linearity sweep
 
@@ -29,3 +29,17 @@ The stability deck took the worst margin with min(), which ngspice control does 
 ## Start-up fault that the start-up row cannot see
 
 The first start-up fault tied the gate of the start-up pull-down (XMS3) to vss. The core still left its zero-current state, because the leakage of the mirror and the pair at VGS = 0 is enough to set the beta multiplier's loop gain above one. Held in the dead state by an initial condition, the core started by itself after 6.8 us at tt, 84 us at slow and 0.53 us at fast, and from the supply ramp the start-up row read the clean figures (20.7, 30.8 and 20.3 us). No row can catch this slip, so it stays in the fault list as a listed miss. The slip that the row does catch is the sense device's gate (XMS2) tied to vss, which leaves the start-up device on for good and pulls the mirror gate down, so the bias never reaches its level at any corner. The design was not changed to make the first slip visible.
+
+## Walk error at the fast corner
+
+The walk error at each code is close to the first stage's output swing divided by its gain. At fast (ff, 70 C) the first stage's output moves 84 mV between code 8, where the output device is in triode, and code 255, and the first stage's gain there was only 36 to 39 dB. Three designs were tried:
+
+1. Cascode gates fed from a replica stack of the output device's type and length, every other size as before. The loop gain at fast stayed at 55 to 58 dB and the walk error at -0.68 to -0.94 LSB, because the first stage's output of 0.171 V at fast cannot hold both the mirror and its cascode in saturation.
+2. The replica stack with the pair, mirror, cascodes and output device resized by grid and optimizer searches over every corner and crossing. The best candidate read 60.5 dB and 0.34 LSB.
+3. Regulated cascodes: a 7/4 um nMOS on each mirror drain drives its cascode's gate, with one 2/2 um pMOS unit as its load. The mirror drains sit at the regulator's VGS, which falls with temperature as the output device's does, and the cascodes' output resistance rises by 27 to 32 dB. This is kept. The loop gain at fast is 75.1 dB and the walk error 0.208 LSB, both from the schematic by `signoff sim` at each corner.
+
+A first regulator of 20/1 um pulled the mirror drain to 4 mV at fast and railed the output, so it is 7/4 um. At fast the mirror runs in triode at 56 to 72 mV with both drains held equal, which costs no gain but lets its mismatch reach the input in full.
+
+## Walk error at the sf crossing
+
+With the first buffer the sf crossing (slow nMOS, fast pMOS) read 0.256 LSB of walk error at code 8, because slow nMOS raises the first stage's output while fast pMOS lowers the tail, and the pair ran out of VSD. The pair is now 4/10.5 um instead of 7/6 um (the same area), which adds VSG, and sf reads 0.209 LSB.
