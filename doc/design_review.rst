@@ -138,8 +138,9 @@ cases below come from those measurements and that reading. No limit was eased.
      - serious
      - Regulated cascodes. A small nMOS on each mirror drain drives its cascode's gate, so the
        mirror drains sit at a VGS that tracks the output device's over temperature. A replica
-       stack alone reached only 55 to 58 dB at fast (see the design failures). The schematic now
-       reads 75.1 dB and 0.208 LSB at fast, and 4.61 uA at tt.
+       stack alone reached only 55 to 58 dB at fast (see the design failures). The CI run now
+       reads 75.1 dB and 0.209 LSB at fast, and 4.61 uA at tt (extracted ladder, the other
+       blocks from their schematics).
      - Own rows ``walk_error`` (0.25 LSB) and ``loop_gain`` (60 dB) of the whole DAC at tt, slow
        and fast, and the same rows in the crossings record.
    * - C2

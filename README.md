@@ -17,36 +17,45 @@ Every ratio comes from matched units. The ladder is 25 identical rhigh units (3/
 
 ## Results
 
-All figures come from the schematic (no block is drawn yet), in the run `signoff run signoff/ginra.toml` of 2026-12-25 on this commit's circuit. Each is the worst over the corner's runs, and linearity and offset are the worst of 40 fixed mismatch seeds.
+Every figure below comes from the CI run `.ci/run` (`make test`, which calls `signoff run` on both configurations) on a clean clone of the circuit in this commit. Each is the worst over the corner's runs, and the sampled rows are the worst of 40 fixed mismatch seeds. The whole-DAC rows simulate the ladder as extracted from its drawn array (Magic, `parasitics = "rc"`), with the bit switches, buffer and bias from their schematics. signoff's own table marks these rows "met on the schematic", while the run's netlists are the ladder extracted by Magic and the other three blocks as schematics. The ladder row runs the extracted ladder alone.
 
-| row | limit | tt | slow | fast | unit |
-|---|---|---|---|---|---|
-| DNL, codes 8 to 255 | at most 0.5 | 0.321 | 0.327 | 0.318 | LSB |
-| DNL, stretch | at most 0.25 | 0.321 | 0.327 | 0.318 | LSB |
-| INL, endpoint line of codes 8 and 255 | at most 1 | 0.238 | 0.242 | 0.298 | LSB |
-| offset, out minus lad at codes 8, 128, 255 | at most 10 | 2.09 | 2.27 | 2.84 | mV |
-| settling, code 127 to 128 | at most 20 | 4.41 | 6.50 | 2.70 | us |
-| phase margin, codes 8, 128, 255 | at least 55 | 89.0 | 91.0 | 84.6 | deg |
-| start-up, 20 us supply ramp | at most 100 | 20.7 | 30.8 | 20.3 | us |
-| code walk from power-up | at most 5 | 0.129 | 0.216 | 0.664 | LSB |
-| settled supply plus reference current | at most 7 | 4.46 | | | uA |
-| model against transistors | at most 0.25 | not built | | | LSB |
+| row | netlist | limit | tt | slow | fast | unit |
+|---|---|---|---|---|---|---|
+| DNL, codes 8 to 255 | extracted ladder | at most 0.5 | 0.325 | 0.319 | 0.327 | LSB |
+| DNL, stretch | extracted ladder | at most 0.25 | 0.325 | 0.319 | 0.327 | LSB |
+| INL, endpoint line of codes 8 and 255 | extracted ladder | at most 1 | 0.202 | 0.205 | 0.202 | LSB |
+| offset, out minus lad at codes 8, 128, 255 | extracted ladder | at most 10 | 2.79 | 2.76 | 3.28 | mV |
+| settling, code 127 to 128 | extracted ladder | at most 20 | 5.13 | 7.42 | 2.99 | us |
+| phase margin, codes 8, 128, 255 | extracted ladder | at least 55 | 88.5 | 90.6 | 79.0 | deg |
+| start-up, 20 us supply ramp | extracted ladder | at most 100 | 21.0 | 32.9 | 20.3 | us |
+| code walk from power-up | extracted ladder | at most 5 | 0.104 | 0.139 | 0.209 | LSB |
+| settled supply plus reference current | extracted ladder | at most 7 | 4.61 | | | uA |
+| model against transistors | | at most 0.25 | not built | | | LSB |
+| ladder alone, DNL at lad (ladder_dnl) | extracted ladder alone | at most 0.5 | 0.289 | 0.291 | 0.285 | LSB |
 
-The stretch DNL row is printed and gates nothing. It misses, as the plan expected at a unit sigma of 0.10 %. The rows for DNL and INL are met on the schematic ladder only, while the specification binds them on the extracted ladder, so they are still open (see the pending list).
+Rows of our own:
 
-Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs), all with vref at 0.5 V.
+| row | netlist | bound | tt | slow | fast | unit |
+|---|---|---|---|---|---|---|
+| code-walk error (walk_error) | extracted ladder | at most 0.25 | 0.104 | 0.139 | 0.209 | LSB |
+| buffer loop gain at codes 128 and 255 (loop_gain) | extracted ladder | at least 60 | 78.9 | 77.9 | 75.1 | dB |
+| sigma of the ladder's DNL at code 128 (ladder_dnl128_sigma) | extracted ladder alone | at least 0.0576 | 0.112 | | | LSB |
 
-The walk at tt settles as follows (`make`, schematic).
+The drawn ladder has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS, and `ginra.rules` finds no violation (zero N+ areas for LU.b, 208 wide Metal1 spaces measured with 3.28 um of margin). The stretch DNL row is printed and gates nothing. It misses, as expected at a unit sigma of 0.10 %. The whole-DAC configuration ends in SIGNOFF OPEN, because the model row is not built and one planted fault is a listed miss. The ladder's configuration ends in SIGNOFF PASS.
+
+Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs), all with vref at 0.5 V. The crossings are recorded in `doc/crossings.md`.
+
+The walk at tt settles as follows (`make`, extracted ladder with the other blocks from their schematics, on this commit's circuit).
 
 | code | ideal (mV) | out (mV) | error (LSB) | current (uA) |
 |---|---|---|---|---|
-| 8 | 15.625 | 15.878 | +0.129 | 3.632 |
-| 64 | 125.000 | 125.031 | +0.016 | 3.601 |
-| 85 | 166.016 | 166.001 | -0.008 | 4.462 |
-| 127 | 248.047 | 248.020 | -0.014 | 3.913 |
-| 128 | 250.000 | 249.980 | -0.010 | 3.514 |
-| 171 | 333.984 | 333.881 | -0.053 | 4.448 |
-| 255 | 498.047 | 497.972 | -0.039 | 3.571 |
+| 8 | 15.625 | 15.828 | +0.104 | 3.780 |
+| 64 | 125.000 | 125.034 | +0.017 | 3.748 |
+| 85 | 166.016 | 166.008 | -0.004 | 4.611 |
+| 127 | 248.047 | 248.035 | -0.006 | 4.062 |
+| 128 | 250.000 | 249.992 | -0.004 | 3.662 |
+| 171 | 333.984 | 333.900 | -0.043 | 4.596 |
+| 255 | 498.047 | 498.004 | -0.022 | 3.719 |
 
 ## Pins
 
@@ -61,13 +70,21 @@ The walk at tt settles as follows (`make`, schematic).
 
 | cell | file | content |
 |---|---|---|
-| ladder | `cells/ladder.spice` | 25 rhigh units and 2 dummies, typed out by `cells/ladder.py` |
+| ladder | `cells/ladder.spice`, `layout/ladder.py` | 25 rhigh units and 2 dummies, typed out by `cells/ladder.py` and drawn by `layout/ladder.py` |
 | bitswitch | `cells/bitswitch.spice` | two inverters, a 30/0.3 um transmission gate to vref and one to vss |
-| buffer | `cells/buffer.spice` | PMOS pair 7/6 um, cascoded NMOS mirror, NMOS output 15/0.26 um, Cc of 2 pF in cap_cmim, Rz in rhigh |
+| buffer | `cells/buffer.spice` | PMOS pair 4/10.5 um, NMOS mirror with regulated cascodes, NMOS output 12/0.26 um, Cc of 2 pF in cap_cmim, Rz in rhigh |
 | bias | `cells/bias.spice` | NMOS beta multiplier with K = 4 and 530 kohm of rhigh, NMOS output sink, start-up that acts in DC |
 | ginra | `cells/ginra.spice` | the top cell, nine bit switches, ladder, buffer at unity gain, bias |
 
-The device comments cite the gm/ID tables that `make tables` writes to `build/gmid/` (sg13_lv_nmos and sg13_lv_pmos, L from 0.13 to 4 um, tt at 27 C and ss at 0 C). Long nets carry estimated wire loads as the kit's `cparasitic`. No project subcircuit uses `m=`.
+The device comments cite the gm/ID tables that `make tables` writes to `build/gmid/` (sg13_lv_nmos and sg13_lv_pmos, L from 0.13 to 4 um, tt at 27 C and ss at 0 C). Long nets of the schematic blocks carry estimated wire loads as the kit's `cparasitic`. The ladder has none, because it is simulated as extracted. No project subcircuit uses `m=`.
+
+## Ladder layout
+
+![ladder layout](doc/ladder_layout.png)
+
+`make gds` draws the ladder with gdstk as `build/gds/ladder.gds` (no GDS is committed). The 27 stripes stand side by side, each running the full height of the array, so a gradient along them reaches every unit equally. Across the row each unit pair of bits 5 to 7 lies symmetric about the centre stripe, and the series units are spread between them, which cancels a linear gradient across the row in the MSB weights. Adjacent ends are joined on Metal1, the legs and nodes reach the port tracks on Metal2, and a substrate-tie strip runs around the array. `tests/test_layout.py` reads the GDS back and checks the unit count, every unit's W and L against the netlist, the orientation, the MSB symmetry and every port label on metal. LVS cannot do the length check, because the kit's LVS merges series resistors and does not compare resistor bodies.
+
+`python3 -m ginra.rules build/gds/ladder.gds` measures two of the kit's rules of our own on the drawn GDS and prints each figure: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the space beside wide lines on Metal1 to Metal5 and TopMetal2. The ladder has no N+ area, so LU.b reports zero areas measured. CI runs it, and a violation fails CI. `make plots` draws the PNG above from the GDS.
 
 ## Use
 
@@ -75,22 +92,35 @@ Two commands do all the set-up on a fresh machine. Each installs what it needs.
 
 ```
 make          # the whole DAC at tt through its code walk: prints the rows it meets and the transfer
-make test     # pytest suite, then signoff run on every configuration in signoff/, then the pending list
+make test     # pytest suite, the ladder GDS and its rule script, signoff run on every configuration in signoff/, the pending list
 ```
 
-`make tables` writes the gm/ID tables. `make clean` removes `build/`. The tools are ngspice, Python 3 with pytest (installed by `make test` when missing) and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
+`make gds` draws the ladder, `make plots` its PNG, `make tables` writes the gm/ID tables, and `make crossings` runs the crossings record outside CI (`doc/crossings.md`). `make clean` removes `build/`. The tools are ngspice, KLayout, Magic and netgen (through `signoff`), Python 3 with pytest, gdstk and matplotlib (installed by `make test` when missing) and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
 
 ## Sign-off
 
-The project needs the command `signoff`, the sign-off tool installed on this machine. It judges the benches in `benches/` against the rows of `signoff/ginra.limits.toml`, an exact copy of the locked limits, which `signoff/ginra.toml` includes. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list holds the rows not yet met and, under keys with no colon, the parts that are not built yet: the ladder's layout and its configuration, the extracted-ladder linearity, our own layout-rule script, the model and its bench, the crossings run, the datasheet and the three planted faults.
+The project needs the command `signoff`, the sign-off tool installed on this machine. It judges two configurations, each including an exact copy of its locked limits. `signoff/ginra.toml` holds the whole DAC's rows, with the ladder simulated as extracted from its layout and the other blocks from their schematics. `signoff/ladder.toml` holds the drawn ladder alone, with DRC, LVS, extraction, the row ladder_dnl and a row of our own that shows that mismatch still acts on the extracted units. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list holds the rows not yet met and, under keys with no colon, the parts that are not built yet: the model and its bench, the datasheet and the model's planted fault. It also lists the start-up fault that no row can catch.
 
 ginra has no logic. The code pins are static, and the IP has no clock, register or reset, so no OpenROAD flow, Icarus reset test or logic fault applies.
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| fault | slip | must fail | result |
+|---|---|---|---|
+| startup_never_released | the start-up sense device's gate tied to vss, so the start-up device never lets go | row startup | caught by the start-up row at tt, slow and fast (bias not alive) |
+| startup_gate_vss | the start-up device's gate tied to vss | row startup | a listed miss: the core leaves its zero-current state through leakage, so no row can see it (see the design failures) |
+| ladder_wrong_node | one leg unit joined to the wrong ladder node in the layout script | lvs | caught by LVS |
+
+The model's fault is not built yet.
+
 ## Run time
 
-The whole `signoff run signoff/ginra.toml` above spent 154 s in its spec check on 8 cores. The linearity bench alone, 40 mismatch samples a corner run by `signoff sim`, took 37 s at tt, 20 s at slow and 67 s at fast on 8 cores. One sample of 248 operating points takes about 7 s on one thread at tt, that is 28 ms an operating point.
+The CI run above (`.ci/run` on a clean clone with an empty HOME) took 13 min 16 s on 8 cores. Of that, the whole DAC's spec check took 464 s and its faults 296 s, and the ladder's checks 47 s (DRC 9 s, extraction 10 s, spec 26 s, LVS and its fault 3 s).
 
 ## Records
 
 - `doc/design_review.rst` holds the review of the plan, with each case's fix and the run that covers it.
 - `doc/failures.md` keeps each design failure met so far, with its cause and fix.
+- `doc/crossings.md` records the whole DAC at the crossings of process, supply, temperature and passives, with the command that made it.

@@ -36,9 +36,9 @@ The walk error at each code is close to the first stage's output swing divided b
 
 1. Cascode gates fed from a replica stack of the output device's type and length, every other size as before. The loop gain at fast stayed at 55 to 58 dB and the walk error at -0.68 to -0.94 LSB, because the first stage's output of 0.171 V at fast cannot hold both the mirror and its cascode in saturation.
 2. The replica stack with the pair, mirror, cascodes and output device resized by grid and optimizer searches over every corner and crossing. The best candidate read 60.5 dB and 0.34 LSB.
-3. Regulated cascodes: a 7/4 um nMOS on each mirror drain drives its cascode's gate, with one 2/2 um pMOS unit as its load. The mirror drains sit at the regulator's VGS, which falls with temperature as the output device's does, and the cascodes' output resistance rises by 27 to 32 dB. This is kept. The loop gain at fast is 75.1 dB and the walk error 0.208 LSB, both from the schematic by `signoff sim` at each corner.
+3. Regulated cascodes: a 7/4 um nMOS on each mirror drain drives its cascode's gate, with one 2/2 um pMOS unit as its load. The mirror drains sit at the regulator's VGS, which falls with temperature as the output device's does, and the cascodes' output resistance rises by 27 to 32 dB. This is kept. In the CI run of `signoff/ginra.toml` (extracted ladder, the other blocks from their schematics) the loop gain at fast is 75.1 dB and the walk error 0.209 LSB.
 
-A first regulator of 20/1 um pulled the mirror drain to 4 mV at fast and railed the output, so it is 7/4 um. At fast the mirror runs in triode at 56 to 72 mV with both drains held equal, which costs no gain but lets its mismatch reach the input in full.
+A first regulator of 20/1 um pulled the mirror drain to 4 mV at fast and railed the output, so it is 7/4 um. At fast the mirror runs in triode at 56 to 72 mV with both drains held equal, which costs no gain but lets its mismatch reach the input in full. An operating point of the schematic buffer at codes 128 and 255 gives the output-side cascode at least 109 mV of VDS at every corner and at the crossings fast_hot_low, ss_passives_bcs and ff_passives_wcs, and the diode-side cascode 100 mV at slow. At fast the 109 mV lies up to 16 mV below the model's saturation voltage, so the cascode is at the edge of saturation there, and the loop gain rows hold with that.
 
 ## Walk error at the sf crossing
 
