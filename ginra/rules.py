@@ -207,6 +207,7 @@ def wide_spaces(polygons, rules, name, keep_out=()):
     The kit reports only the spaces below the value. Every space is kept here, so its margin can be given.
     """
     metal = rectangles(polygons, name)
+    turned_metal = [[turn(r, direction) for r in metal] for direction in range(4)]
     drawn = gdstk.boolean(polygons, keep_out, "not", precision=1) if keep_out else polygons
     spaces = {}
     for rule in rules:
@@ -217,8 +218,7 @@ def wide_spaces(polygons, rules, name, keep_out=()):
 
         for direction in range(4):
             turned_wide = [turn(r, direction) for r in wide]
-            turned_metal = [turn(r, direction) for r in metal]
-            for gap in clear_gaps(turned_wide, turned_metal):
+            for gap in clear_gaps(turned_wide, turned_metal[direction]):
                 x0, x1, y0, y1 = gap
                 if y1 - y0 <= rule.run:
                     continue
