@@ -2,11 +2,13 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 export PDK ?= ihp-sg13g2
 
+JOBS ?= 4
+
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all packages netlists gds rules plots tables walk crossings test pytest signoff clean
+.PHONY: all packages netlists model gds rules plots tables walk crossings yield datasheet test pytest signoff clean
 
 all: netlists walk
 
@@ -14,6 +16,13 @@ netlists: cells/ladder.spice
 
 cells/ladder.spice: cells/ladder.py
 	$(PYTHON) cells/ladder.py
+
+# VERILOG-A MODEL
+model: build/model/ginra.osdi
+
+build/model/ginra.osdi: model/ginra.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 tables:
 	$(PYTHON) -m ginra.gmid --out build/gmid
@@ -51,11 +60,11 @@ packages:
 	$(PYTHON) -c "import pytest, gdstk, matplotlib" 2>/dev/null || \
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check pytest gdstk matplotlib
 
-pytest: packages
+pytest: packages model
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed whatever the verdict, and a failed configuration fails the target.
-signoff: netlists gds
+signoff: netlists gds model
 	@status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -56,14 +56,20 @@ def interpolate(time, values, at):
     return values[i] + (values[i + 1] - values[i]) * (at - time[i]) / (time[i + 1] - time[i])
 
 
-def window_mean(time, values, start, stop):
-    """Time-weighted (trapezoidal) mean of values from start to stop."""
+def window_points(time, values, start, stop):
+    """Samples from start to stop, with values interpolated at both ends."""
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.6g} s to {stop:.6g} s lies outside the data")
     inside = range(bisect.bisect_right(time, start), bisect.bisect_left(time, stop))
     points = [(start, interpolate(time, values, start))]
     points += [(time[i], values[i]) for i in inside]
     points.append((stop, interpolate(time, values, stop)))
+    return points
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted (trapezoidal) mean of values from start to stop."""
+    points = window_points(time, values, start, stop)
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / (stop - start)
 
@@ -289,3 +295,57 @@ def startup(time, vdd, code, out, alive, vref):
     if settled > end - HOLD_TIME:
         raise CircuitFault(f"output settles at {settled:.6g} s, within the last 2 us of the run")
     return {"time_us": (settled - t0) * 1e6}
+
+
+# GLITCH
+
+class Glitch(NamedTuple):
+    edge: float  # last sample at code 127
+    final: float  # output level at the end of the run
+    settled: float  # settle instant
+    peak_time: float
+    peak: float  # signed, out - final
+    area: float  # of |out - final|, from edge to settled
+
+
+def absolute_area(time, values, start, stop):
+    """Area of |values| from start to stop.
+
+    Values are taken as linear between samples, and a segment that crosses zero is split there.
+    """
+    points = window_points(time, values, start, stop)
+    area = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 * v1 >= 0:
+            area += (t1 - t0) * (abs(v0) + abs(v1)) / 2
+        else:
+            area += (t1 - t0) * (v0 * v0 + v1 * v1) / (2 * (abs(v0) + abs(v1)))
+    return area
+
+
+def step_glitch(time, code, out, alive, vref):
+    """Marks of the code 127 to 128 step as glitch() defines them, with the peak kept signed."""
+    settling(time, code, out, alive, vref)
+    edge = judged_segments(time, code)[0].stop
+    end = time[-1]
+    final = window_mean(time, out, end - MEAN_TIME, end)
+    settled = settle_instant(time, out, final, BAND_LSB * lsb(vref), edge)
+
+    deviation = [v - final for v in out]
+    after = [i for i, t in enumerate(time) if t > edge]
+    worst = max(after, key=lambda i: abs(deviation[i]))
+    area = absolute_area(time, deviation, edge, settled)
+    return Glitch(edge, final, settled, time[worst], deviation[worst], area)
+
+
+def glitch(time, code, out, alive, vref):
+    """Glitch peak and impulse of the code 127 to 128 step.
+
+    The code edge, final level (mean of the last 1 us) and settle instant are those of settling().
+    glitch_mv is the largest |out - final level| at any sample after the code edge, in mV.
+    glitch_nvs is the absolute area of |out - final level| from the code edge to the settle instant,
+    in nV*s. Lobes of both signs add, so a net area near zero still gives a large figure, and the
+    ordinary 1 LSB approach to the new level is part of it.
+    """
+    marks = step_glitch(time, code, out, alive, vref)
+    return {"glitch_mv": abs(marks.peak) * 1e3, "glitch_nvs": marks.area * 1e9}

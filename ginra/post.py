@@ -68,10 +68,31 @@ def figures(bench, directory, vref):
     if bench == "current":
         return measure.supply_current(data["time"], data["code"], data["itotal"], data["alive"])
     if bench == "settling":
-        return measure.settling(data["time"], data["code"], data["out"], data["alive"], vref)
+        step = (data["time"], data["code"], data["out"], data["alive"], vref)
+        return {**measure.settling(*step), **measure.glitch(*step)}
     if bench == "ladder":
         return measure.ladder(data["code"], data["lad"])
     return measure.startup(data["time"], data["vdd"], data["code"], data["out"], data["alive"], vref)
+
+
+def report(program, compute):
+    """Print the figures that compute() returns, and give the exit status of a bench command.
+
+    Every figure is computed before the first is printed, so a failing check prints no figure.
+    A dead or wrong circuit exits 0 with its reason, so that sign-off records a failed row and a
+    planted fault counts as caught. Only a missing or garbled input is an error.
+    """
+    try:
+        results = compute()
+    except CircuitFault as fault:
+        print(f"{program}: no figure, {str(fault).replace('=', 'is')}")
+        return 0
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.9g}")
+    return 0
 
 
 def main(argv=None):
@@ -81,10 +102,7 @@ def main(argv=None):
     parser.add_argument("--vref", help="reference voltage in V (default: SIGNOFF_VREF)")
     args = parser.parse_args(argv)
 
-    # Every figure is computed before the first is printed, so a failing check prints no figure.
-    # A dead or wrong circuit exits 0 with its reason, so that sign-off records a failed row and a
-    # planted fault counts as caught. Only a missing or garbled input is an error.
-    try:
+    def compute():
         directory = args.dir or os.environ.get("SIGNOFF_DIR")
         if not directory:
             raise MeasureError("no run folder, give --dir or set SIGNOFF_DIR")
@@ -94,17 +112,9 @@ def main(argv=None):
         vref = number(vref_text.strip())
         if vref <= 0:
             raise MeasureError(f"reference voltage {vref:g} V is not positive")
-        results = figures(args.bench, directory, vref)
-    except CircuitFault as fault:
-        print(f"ginra.post {args.bench}: no figure, {str(fault).replace('=', 'is')}")
-        return 0
-    except MeasureError as error:
-        print(f"ginra.post {args.bench}: {error}", file=sys.stderr)
-        return 1
+        return figures(args.bench, directory, vref)
 
-    for name, value in results.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.9g}")
-    return 0
+    return report(f"ginra.post {args.bench}", compute)
 
 
 if __name__ == "__main__":

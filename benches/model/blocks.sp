@@ -1,0 +1,34 @@
+ginra model parameters from block runs at ten codes
+
+.include header.spice
+.include cells.spice
+.include top.spice
+.include checks.inc
+.include codes.inc
+
+* The draw check compares lad at code 128 with the sweep's to 1 uV, so both decks solve to 1 nV.
+.option reltol=1e-7 vntol=1e-9 rshunt=1e14
+
+* CODES 0, 1, 2, 4 ... 128 AND 255
+Vindex index 0 0
+Bcode code 0 V = pwl(v(index), 0,0, 1,1, 2,2, 3,4, 4,8, 5,16, 6,32, 7,64, 8,128, 9,255)
+
+* DAC AND LOAD
+Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out ginra
+Cload out 0 20p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(code) v(out) v(xdut.xcore.lad) v(xdut.xcore.xbias.rb) v(check_rblo) v(check_rbhi)
+dc vindex 0 9 1
+
+let code = v(code)
+let out = v(out)
+let lad = v(xdut.xcore.lad)
+let rb = v(xdut.xcore.xbias.rb)
+let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
+wrdata blocks.dat code out lad alive
+.endc
+.end

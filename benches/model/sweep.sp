@@ -1,0 +1,31 @@
+ginra model reference sweep over codes 8 to 255
+
+.include header.spice
+.include cells.spice
+.include top.spice
+.include checks.inc
+.include codes.inc
+
+.option reltol=1e-7 vntol=1e-9 rshunt=1e14
+
+Vcode code 0 8
+
+* DAC AND LOAD
+Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out ginra
+Cload out 0 20p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(code) v(out) v(xdut.xcore.lad) v(xdut.xcore.xbias.rb) v(check_rblo) v(check_rbhi)
+dc vcode 8 255 1
+
+let code = v(code)
+let out = v(out)
+let lad = v(xdut.xcore.lad)
+let rb = v(xdut.xcore.xbias.rb)
+let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
+wrdata sweep.dat code out lad alive
+.endc
+.end

@@ -1,0 +1,71 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ginra(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out);
+    inout vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out;
+    electrical vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out;
+    electrical settled;
+
+    // LADDER
+    // Levels are taken at vref_cal and scale with the reference.
+    parameter real vref_cal = 0.5 from (0:inf);
+    parameter real level0 = 0.0;                        // lad at code 0, V
+    parameter real weight0 = 0.5/256;                   // lad step of each bit alone, V
+    parameter real weight1 = 0.5/128;
+    parameter real weight2 = 0.5/64;
+    parameter real weight3 = 0.5/32;
+    parameter real weight4 = 0.5/16;
+    parameter real weight5 = 0.5/8;
+    parameter real weight6 = 0.5/4;
+    parameter real weight7 = 0.5/2;
+
+    // BUFFER
+    parameter real offset8 = 0.0;                       // out - lad at codes 8, 128 and 255, V
+    parameter real offset128 = 0.0;
+    parameter real offset255 = 0.0;
+    parameter real bandwidth = 148e3 from (0:inf);      // closed-loop, Hz, the loop's unity gain at code 128, tt
+    parameter real supply_current = 4.6e-6 from [0:inf);
+
+    // CODE PINS
+    // A bit is a tanh step at half the supply, so the model stays continuous.
+    parameter real threshold_width = 10e-3 from (0:inf);
+
+    real scale, d0, d1, d2, d3, d4, d5, d6, d7;
+    real lad, x8, x128, x255, offset, tau;
+
+    analog begin
+        scale = V(vref, vss)/vref_cal;
+
+        // BITS
+        d0 = 0.5*(1 + tanh((V(b0, vss) - 0.5*V(vdd, vss))/threshold_width));
+        d1 = 0.5*(1 + tanh((V(b1, vss) - 0.5*V(vdd, vss))/threshold_width));
+        d2 = 0.5*(1 + tanh((V(b2, vss) - 0.5*V(vdd, vss))/threshold_width));
+        d3 = 0.5*(1 + tanh((V(b3, vss) - 0.5*V(vdd, vss))/threshold_width));
+        d4 = 0.5*(1 + tanh((V(b4, vss) - 0.5*V(vdd, vss))/threshold_width));
+        d5 = 0.5*(1 + tanh((V(b5, vss) - 0.5*V(vdd, vss))/threshold_width));
+        d6 = 0.5*(1 + tanh((V(b6, vss) - 0.5*V(vdd, vss))/threshold_width));
+        d7 = 0.5*(1 + tanh((V(b7, vss) - 0.5*V(vdd, vss))/threshold_width));
+
+        // LADDER LEVEL
+        lad = scale*(level0 + weight0*d0 + weight1*d1 + weight2*d2 + weight3*d3
+                     + weight4*d4 + weight5*d5 + weight6*d6 + weight7*d7);
+
+        // OFFSET THROUGH CODES 8, 128 AND 255
+        // The offset follows the output level, so its nodes stay at the levels taken at vref_cal.
+        x8 = level0 + weight3;
+        x128 = level0 + weight7;
+        x255 = level0 + weight0 + weight1 + weight2 + weight3 + weight4 + weight5 + weight6 + weight7;
+        offset = offset8*(lad - x128)*(lad - x255)/((x8 - x128)*(x8 - x255))
+               + offset128*(lad - x8)*(lad - x255)/((x128 - x8)*(x128 - x255))
+               + offset255*(lad - x8)*(lad - x128)/((x255 - x8)*(x255 - x128));
+
+        // ONE POLE
+        tau = 1/(`M_TWO_PI*bandwidth);
+        I(settled) <+ V(settled) - (lad + offset);
+        I(settled) <+ ddt(tau*V(settled));
+        V(out, vss) <+ V(settled);
+
+        // SUPPLY
+        I(vdd, vss) <+ supply_current;
+    end
+endmodule

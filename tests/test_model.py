@@ -1,0 +1,270 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ginra import model
+from ginra.measure import CODES, CircuitFault, MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+VREF = 0.5
+STEP = VREF / 256
+
+# Unequal weights and offsets, so that a swapped bit order or a wrong weight moves the output.
+PARAMETERS = {
+    "level0": 11.3e-6,
+    "weight0": 1.9473e-3, "weight1": 3.8980e-3, "weight2": 7.8029e-3, "weight3": 15.6139e-3,
+    "weight4": 31.2294e-3, "weight5": 62.5602e-3, "weight6": 124.9698e-3, "weight7": 249.9561e-3,
+    "offset8": 2.1e-3, "offset128": 2.9e-3, "offset255": 3.4e-3,
+}
+
+
+def expected(code, parameters=PARAMETERS, order=range(8), scale=1.0):
+    """The model's output by its equations: bit weights, then the offset through codes 8, 128 and 255."""
+    p = parameters
+    weights = [p[f"weight{bit}"] for bit in order]
+    lad = scale * (p["level0"] + sum(w for bit, w in enumerate(weights) if code >> bit & 1))
+    x = [p["level0"] + weights[3], p["level0"] + weights[7], p["level0"] + sum(weights)]
+    y = [p["offset8"], p["offset128"], p["offset255"]]
+    offset = 0.0
+    for i in range(3):
+        term = y[i]
+        for j in range(3):
+            if j != i:
+                term *= (lad - x[j]) / (x[i] - x[j])
+        offset += term
+    return lad + offset
+
+
+# COMPILED MODEL
+
+@pytest.fixture(scope="module")
+def osdi():
+    path = ROOT / "build" / "model" / "ginra.osdi"
+    if not path.is_file():
+        subprocess.run(["make", "model"], cwd=ROOT, check=True)
+    return path
+
+
+def model_op(folder, osdi, code, parameters=PARAMETERS, vdd=1.2):
+    """Output of the compiled model at one code, from one operating point."""
+    pins = "\n".join(f"Vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(8))
+    deck = folder / f"op{code}.sp"
+    deck.write_text(
+        "ginra model operating point\n"
+        f"{model.model_card(parameters, vdd, VREF)}"
+        "Vdd vdd 0 {vdd}\nVref vref 0 {vref}\n"
+        f"{pins}\n"
+        "Ndut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out dac\n"
+        ".control\n"
+        f"pre_osdi {osdi}\n"
+        "op\n"
+        "echo \"out = $&v(out)\"\n"
+        ".endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    lines = [line for line in run.stdout.splitlines() if line.startswith("out = ")]
+    assert run.returncode == 0 and len(lines) == 1, run.stdout + run.stderr
+    return float(lines[0].split(" = ")[1])
+
+
+@pytest.mark.parametrize("code", [8, 37, 128, 170, 255])
+def test_model_known_answer(tmp_path, osdi, code):
+    assert abs(model_op(tmp_path, osdi, code) - expected(code)) < 1e-6
+
+
+def test_model_offset_nodes(tmp_path, osdi):
+    # At codes 8, 128 and 255 the offset is exactly its parameter.
+    for code, name in ((8, "offset8"), (128, "offset128"), (255, "offset255")):
+        lad = PARAMETERS["level0"] + sum(PARAMETERS[f"weight{bit}"] for bit in range(8) if code >> bit & 1)
+        assert abs(model_op(tmp_path, osdi, code) - lad - PARAMETERS[name]) < 1e-6
+
+
+def test_swapped_bit_order_is_caught(tmp_path, osdi):
+    out = model_op(tmp_path, osdi, 37)
+    assert abs(out - expected(37, order=reversed(range(8)))) > 100e-6
+
+
+def test_doubled_weight_is_caught(tmp_path, osdi):
+    doubled = dict(PARAMETERS, weight2=2 * PARAMETERS["weight2"])
+    assert abs(model_op(tmp_path, osdi, 37, doubled) - expected(37)) > 100e-6
+
+
+def test_model_follows_reference(tmp_path, osdi):
+    # Levels scale with vref, and the offset follows the output level.
+    card = model.model_card(PARAMETERS, 1.2, VREF).replace(".param vref=0.5\n", ".param vref=0.25\n")
+    deck = tmp_path / "half.sp"
+    pins = "\n".join(f"Vb{bit} b{bit} 0 {1.2 if 37 >> bit & 1 else 0}" for bit in range(8))
+    deck.write_text("ginra model at half the reference\n" + card + "Vdd vdd 0 1.2\nVref vref 0 {vref}\n" + pins
+                    + "\nNdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out dac\n.control\n"
+                    + f"pre_osdi {osdi}\nop\necho \"out = $&v(out)\"\n.endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    lines = [line for line in run.stdout.splitlines() if line.startswith("out = ")]
+    assert run.returncode == 0 and len(lines) == 1, run.stdout + run.stderr
+    assert abs(float(lines[0].split(" = ")[1]) - expected(37, scale=0.5)) < 1e-6
+
+
+# PARAMETERS FROM BLOCK RUNS
+
+def block_table(parameters=PARAMETERS):
+    code, out, lad = [], [], []
+    for c in model.BLOCK_CODES:
+        level = parameters["level0"] + sum(parameters[f"weight{bit}"] for bit in range(8) if c >> bit & 1)
+        code.append(float(c))
+        lad.append(level)
+        out.append(level + parameters.get(f"offset{c}", 1e-3))
+    return code, out, lad, [1.0] * len(code)
+
+
+def test_block_parameters_known_answer():
+    found = model.block_parameters(*block_table())
+    assert set(found) == set(PARAMETERS)
+    for name, value in PARAMETERS.items():
+        assert found[name] == pytest.approx(value, abs=1e-12)
+
+
+def test_block_parameters_in_any_order():
+    code, out, lad, alive = block_table()
+    found = model.block_parameters(code[::-1], out[::-1], lad[::-1], alive)
+    assert found["weight7"] == pytest.approx(PARAMETERS["weight7"], abs=1e-12)
+    assert found["offset8"] == pytest.approx(PARAMETERS["offset8"], abs=1e-12)
+
+
+def test_block_parameters_missing_code_fails():
+    code, out, lad, alive = block_table()
+    with pytest.raises(MeasureError, match="must hold codes"):
+        model.block_parameters(code[:-1], out[:-1], lad[:-1], alive[:-1])
+
+
+def test_block_parameters_repeated_or_fractional_code_fails():
+    code, out, lad, alive = block_table()
+    with pytest.raises(MeasureError, match="twice"):
+        model.block_parameters(code[:-1] + [128.0], out, lad, alive)
+    with pytest.raises(MeasureError, match="not an integer"):
+        model.block_parameters(code[:-1] + [254.5], out, lad, alive)
+
+
+def test_block_parameters_dead_bias_is_a_circuit_fault():
+    code, out, lad, alive = block_table()
+    alive[4] = 0.0
+    with pytest.raises(CircuitFault):
+        model.block_parameters(code, out, lad, alive)
+
+
+# DRAW CHECK
+
+@pytest.mark.parametrize("gap", [0.9e-6, -0.9e-6])
+def test_draw_within_1uv_passes(gap):
+    assert model.draw_difference([64, 128], [0.125, 0.25 + gap], [127, 128], [0.248, 0.25]) == pytest.approx(gap)
+
+
+@pytest.mark.parametrize("gap", [1.5e-6, -1.5e-6])
+def test_draw_over_1uv_fails(gap):
+    with pytest.raises(model.DrawError, match="1.5 uV|-1.5 uV"):
+        model.draw_difference([64, 128], [0.125, 0.25 + gap], [127, 128], [0.248, 0.25])
+
+
+def test_draw_without_code_128_fails():
+    with pytest.raises(MeasureError, match="missing"):
+        model.draw_difference([64, 255], [0.125, 0.5], [127, 128], [0.248, 0.25])
+
+
+# AGREEMENT
+
+def ideal_levels(shift=0.0):
+    return {c: c * STEP + shift for c in CODES}
+
+
+def test_model_error_known_answer():
+    transistors = ideal_levels()
+    fitted = ideal_levels()
+    fitted[100] += 0.5 * STEP
+    assert model.model_error(transistors, fitted, VREF) == (pytest.approx(0.5), 100)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, -0.3), (-0.3, 0.2)])
+def test_model_error_picks_the_worst_in_either_order(first, second):
+    transistors = ideal_levels()
+    fitted = ideal_levels()
+    fitted[20] += first * STEP
+    fitted[200] += second * STEP
+    error, worst = model.model_error(transistors, fitted, VREF)
+    assert error == pytest.approx(0.3)
+    assert worst == (20 if abs(first) > abs(second) else 200)
+
+
+def test_model_error_needs_every_code():
+    fitted = ideal_levels()
+    del fitted[255]
+    with pytest.raises(MeasureError):
+        model.model_error(ideal_levels(), fitted, VREF)
+
+
+def test_sweep_levels_within_5_lsb():
+    code = [float(c) for c in CODES]
+    out = [c * STEP + 4.9 * STEP for c in CODES]
+    assert model.sweep_levels(code, out, VREF)[8] == pytest.approx(12.9 * STEP)
+
+
+def test_sweep_level_beyond_5_lsb_is_a_circuit_fault():
+    code = [float(c) for c in CODES]
+    out = [c * STEP for c in CODES]
+    out[100] -= 5.1 * STEP
+    with pytest.raises(CircuitFault, match="more than 5 LSB"):
+        model.sweep_levels(code, out, VREF)
+
+
+def test_sweep_missing_codes_fails():
+    with pytest.raises(MeasureError, match="codes 8 to 255"):
+        model.sweep_levels([8.0, 9.0], [8 * STEP, 9 * STEP], VREF)
+
+
+def test_garbled_block_file_fails(tmp_path):
+    from ginra.post import read_table
+    data = tmp_path / "blocks.dat"
+    data.write_text(" code out lad alive\n 0 1e-3 nan 1\n")
+    with pytest.raises(MeasureError):
+        read_table(data, ("code", "out", "lad", "alive"))
+
+
+# THE BENCH
+
+def bench(tmp_path, *options):
+    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    environment.update(SPICE_USERINIT_DIR=str(KIT), PDK_ROOT=str(KIT.parents[2]), PDK="ihp-sg13g2")
+    return subprocess.run([sys.executable, "-m", "ginra.model", "--dir", str(tmp_path / "run"), *options],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_bench_without_header_fails(tmp_path):
+    run = bench(tmp_path, "--vdd", "1.2", "--vref", "0.5")
+    assert run.returncode == 1 and run.stdout == "" and "SIGNOFF_HEADER" in run.stderr
+
+
+def header(path, seed):
+    """A typical-corner header with mismatch, in the form that signoff writes."""
+    models = KIT / "models"
+    path.write_text(
+        f".lib {models}/cornerMOSlv.lib mos_tt_mismatch\n"
+        f".lib {models}/cornerMOShv.lib mos_tt_mismatch\n"
+        f".lib {models}/cornerRES.lib res_typ_mismatch\n"
+        f".lib {models}/cornerCAP.lib cap_typ_mismatch\n"
+        f".lib {models}/cornerHBT.lib hbt_typ_mismatch\n"
+        f".lib {models}/cornerDIO.lib dio_tt\n"
+        f".option seed={seed} reltol=1e-4 method=gear\n"
+        ".temp 27\n.param vdd=1.2\n.param vref=0.5\n")
+    return path
+
+
+def test_bench_with_two_seeds_fails_the_draw_check(tmp_path, osdi):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n"
+                               for cell in ("ladder", "bitswitch", "buffer", "bias")))
+    run = bench(tmp_path, "--header", str(header(tmp_path / "seed1.spice", 1)),
+                "--sweep-header", str(header(tmp_path / "seed2.spice", 2)),
+                "--netlist", str(netlist), "--vdd", "1.2", "--vref", "0.5", "--osdi", str(osdi))
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "drew different devices" in run.stderr
