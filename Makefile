@@ -53,6 +53,31 @@ crossings: netlists gds
 	$(SIGNOFF) run benches/crossings.toml --out build/crossings; status=$$?; \
 	cp build/crossings/spec/table.md build/crossings.md 2>/dev/null; exit $$status
 
+# DATASHEET
+# Outside CI. Noise, supply rejection, glitch and current against code at tt, slow and fast, then the
+# plots from runs at tt. signoff draws two mismatch samples at least, so the transfer plot takes the first.
+datasheet: netlists gds model plots
+	$(SIGNOFF) run benches/datasheet.toml -j $(JOBS) --out build/datasheet/records; status=$$?; \
+	cp build/datasheet/records/spec/table.md build/datasheet.md 2>/dev/null; exit $$status
+	$(SIGNOFF) sim signoff/ginra.toml linearity --corner tt --samples 2 -j $(JOBS) --out build/datasheet/linearity
+	$(SIGNOFF) sim signoff/ginra.toml settling stability startup --corner tt -j $(JOBS) --out build/datasheet/benches
+	$(PYTHON) -m ginra.datasheet doc build/datasheet/linearity/spec/linearity/tt_sample_1 build/datasheet/benches \
+	  build/datasheet/records/spec/current_code/tt
+
+# LINEARITY YIELD
+# Outside CI. The model's DNL and INL with each seed's block-run parameters, over 1000 fixed seeds at tt
+# and 200 at slow and fast. A draw over a row's bound is counted in the record, so a failed row does not
+# stop the target, while a missing or short run does.
+YIELD_DRAWS := tt=1000 slow=200 fast=200
+
+yield: netlists gds model
+	for draw in $(YIELD_DRAWS); do \
+	  $(SIGNOFF) sim benches/yield.toml yield --corner $${draw%=*} --samples $${draw#*=} -j $(JOBS) \
+	    --out build/yield/$${draw%=*} > build/yield.$${draw%=*}.log 2>&1; \
+	done; true
+	$(PYTHON) -m ginra.yields record $(foreach draw,$(YIELD_DRAWS),build/yield/$(firstword $(subst =, ,$(draw)))/spec/values.csv) \
+	  $(addprefix --draws ,$(YIELD_DRAWS)) --doc doc/yield.md --plot doc/yield.png --made-by "make yield"
+
 # TESTS AND SIGN-OFF
 test: pytest rules signoff
 

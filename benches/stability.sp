@@ -43,6 +43,8 @@ Cload out 0 20p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 set passed = 1
 
 * CODES 8, 128 AND 255
@@ -67,6 +69,8 @@ foreach code 8 128 255
   let loop = -v(out)/v(fb)
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
+  * The braces end the variable name, because ngspice reads $code.dat as a variable called code.dat.
+  wrdata stability_{$code}.dat loop_db loop_phase
   let unity = -1
   let phase = -999
   meas ac unity when loop_db=0 fall=1

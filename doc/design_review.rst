@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reading and by arithmetic on the kit's parameters,
 with no circuit simulation, and the plan was fixed before the first cell was drawn. A second set
 of cases came from a later reading of the plan. The table keeps each failing case, its severity,
-the fix, and the test or run of this project that covers it. "Not built yet" means the part that
-would carry the test does not exist, and the case is on the pending list.
+the fix, and the test or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +23,10 @@ would carry the test does not exist, and the case is on the pending list.
      - Block runs use the unchanged ``ginra`` netlist and seed. Bit weights come from node lad at
        the one-hot codes, the offset from out minus lad. A separate deck must show lad at code 128
        within 1 uV of the transistor run or fail.
-     - Not built yet (model bench, its draw check, and a test that another seed fails it).
+     - Model bench of ``signoff/ginra.toml`` (row model_agreement, 2 samples at tt). It runs the
+       block deck and the sweep deck of the unchanged netlist with one header, and prints no figure
+       and exits 1 when lad at code 128 differs by more than 1 uV. ``tests/test_model.py`` runs the
+       two decks with seeds 1 and 2 and sees the check fail (421 uV apart on the schematic ladder).
    * - R2
      - An offset from a buffer-alone deck would not come from the same mismatch runs as DNL and INL.
      - serious
@@ -155,9 +157,12 @@ cases below come from those measurements and that reading. No limit was eased.
      - The 127 to 128 step glitches by 16 to 20 LSB at the output for 0.6 to 1.3 us, and no row
        bounds it.
      - note
-     - The settling bench is to print the glitch peak and impulse, and the datasheet is to give
-       them.
-     - Not covered yet. The glitch figures and the datasheet are not built.
+     - The settling bench prints the glitch peak and impulse beside its settling time, and the
+       datasheet gives them at the three corners. ``make datasheet`` read 30.0, 26.6 and 30.6 mV
+       (15.4, 13.6 and 15.7 LSB) and 53.5, 68.6 and 37.4 nV s at tt, slow and fast, on the
+       extracted ladder. That is a little below the 16 to 20 LSB of the case.
+     - Settling bench (``glitch_mv`` and ``glitch_nvs``, tests in ``tests/test_glitch.py``), and
+       the datasheet.
    * - T1
      - A fault that kills the bias made the measurement script exit 1, which signoff records as an
        error and not as a catch.
@@ -186,9 +191,12 @@ cases below come from those measurements and that reading. No limit was eased.
      - A buffer slip cannot move model_agreement, because the weights are read at lad and the
        quadratic offset absorbs a smooth error.
      - moderate
-     - The model fault is to be a switch slip that shifts one leg's on-resistance by more than
-       about 1.5 kohm between its states.
-     - Not covered yet. The model, its bench and the fault are not built.
+     - The model fault is a switch slip. The bit switch's nMOS to vref has its gate on vss, so
+       every leg reaches vref through the pMOS alone (3.8 kohm at tt against 35 ohm to vss, switch
+       deck). In a run of the model bench at tt, sample 1, the patched transistor outputs stayed
+       within 0.24 LSB of ideal, and signoff's run of the fault at tt read model.error_lsb 0.723
+       and 0.724 LSB at its two samples.
+     - Fault ``switch_nmos_gate_vss``, with ``fails = "spec:model_agreement"``.
    * - T5
      - The ladder row drives the legs from the reference net and ground, not through the switches.
      - not adopted

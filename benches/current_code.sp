@@ -1,0 +1,66 @@
+ginra supply plus reference current over codes 0 to 255
+
+.include ../cells/ginra.spice
+.include checks.inc
+
+* The same tight reltol and node shunt as the linearity sweep, for the same false solutions where
+* many legs flip. The shunt adds about 1e-14 A a node, far below the pA resolution of the figure.
+.option reltol=1e-5 rshunt=1e14
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref vref_source 0 {vref}
+Rref vref_source vref 100
+
+* CODE PINS
+Vcode code 0 0
+Bb0 b0_drive 0 V = {vdd} * (floor(v(code)/1 + 0.01) - 2*floor(v(code)/2 + 0.01/2))
+Bb1 b1_drive 0 V = {vdd} * (floor(v(code)/2 + 0.01/2) - 2*floor(v(code)/4 + 0.01/4))
+Bb2 b2_drive 0 V = {vdd} * (floor(v(code)/4 + 0.01/4) - 2*floor(v(code)/8 + 0.01/8))
+Bb3 b3_drive 0 V = {vdd} * (floor(v(code)/8 + 0.01/8) - 2*floor(v(code)/16 + 0.01/16))
+Bb4 b4_drive 0 V = {vdd} * (floor(v(code)/16 + 0.01/16) - 2*floor(v(code)/32 + 0.01/32))
+Bb5 b5_drive 0 V = {vdd} * (floor(v(code)/32 + 0.01/32) - 2*floor(v(code)/64 + 0.01/64))
+Bb6 b6_drive 0 V = {vdd} * (floor(v(code)/64 + 0.01/64) - 2*floor(v(code)/128 + 0.01/128))
+Bb7 b7_drive 0 V = {vdd} * (floor(v(code)/128 + 0.01/128) - 2*floor(v(code)/256 + 0.01/256))
+Rb0 b0_drive b0 1k
+Rb1 b1_drive b1 1k
+Rb2 b2_drive b2 1k
+Rb3 b3_drive b3 1k
+Rb4 b4_drive b4 1k
+Rb5 b5_drive b5 1k
+Rb6 b6_drive b6 1k
+Rb7 b7_drive b7 1k
+
+* DAC AND LOAD
+Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out ginra
+Cload out 0 20p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(code) v(out) i(vdd) i(vref) v(xdut.xcore.xbias.rb) v(check_rblo) v(check_rbhi)
+dc vcode 0 255 1
+
+let code = v(code)
+let out = v(out)
+let itotal = -i(vdd) - i(vref)
+let rb = v(xdut.xcore.xbias.rb)
+let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
+wrdata current_code.dat code out itotal alive
+
+* WORST AND SPREAD
+* A dead bias at any code, or a current that is not positive, leaves the figures unprinted.
+let sound = vecmin(alive) * (vecmin(itotal) gt 0) * (length(code) eq 256)
+if sound = 1
+  let total_ua = 1e6*vecmax(itotal)
+  let spread_ua = 1e6*(vecmax(itotal) - vecmin(itotal))
+  let worst_code = vecmax(code * (itotal ge vecmax(itotal)))
+  print total_ua
+  print spread_ua
+  print worst_code
+else
+  echo "current_code: bias not alive or current not positive at some code, no figure printed"
+end
+.endc
+.end

@@ -17,31 +17,33 @@ Every ratio comes from matched units. The ladder is 25 identical rhigh units (3/
 
 ## Results
 
-Every figure below comes from the CI run `.ci/run` (`make test`, which calls `signoff run` on both configurations) on a clean clone of the circuit in this commit. Each is the worst over the corner's runs, and the sampled rows are the worst of 40 fixed mismatch seeds. The whole-DAC rows simulate the ladder as extracted from its drawn array (Magic, `parasitics = "rc"`), with the bit switches, buffer and bias from their schematics. signoff's own table marks these rows "met on the schematic", while the run's netlists are the ladder extracted by Magic and the other three blocks as schematics. The ladder row runs the extracted ladder alone.
+Every row figure below comes from `signoff run signoff/ginra.toml --release` and `signoff run signoff/ladder.toml --release` on this commit's circuit. The CI run (`.ci/run`, which calls `make test`) runs the same configurations with the same fixed seeds and gives the same figures. Each is the worst over the corner's runs, and the sampled rows are the worst of 40 fixed mismatch seeds. "Extracted" means that the ladder was simulated as Magic extracted it from its drawn array (`parasitics = "rc"`), with the bit switches, buffer and bias from their schematics. signoff's own table marks these rows "met on the schematic", because three of the four blocks are schematics. The ladder row runs the extracted ladder alone. The model row compares the Verilog-A model with the transistors (extracted ladder) at two fixed samples at tt.
 
 | row | netlist | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| DNL, codes 8 to 255 | extracted ladder | at most 0.5 | 0.325 | 0.319 | 0.327 | LSB |
-| DNL, stretch | extracted ladder | at most 0.25 | 0.325 | 0.319 | 0.327 | LSB |
-| INL, endpoint line of codes 8 and 255 | extracted ladder | at most 1 | 0.202 | 0.205 | 0.202 | LSB |
-| offset, out minus lad at codes 8, 128, 255 | extracted ladder | at most 10 | 2.79 | 2.76 | 3.28 | mV |
-| settling, code 127 to 128 | extracted ladder | at most 20 | 5.13 | 7.42 | 2.99 | us |
-| phase margin, codes 8, 128, 255 | extracted ladder | at least 55 | 88.5 | 90.6 | 79.0 | deg |
-| start-up, 20 us supply ramp | extracted ladder | at most 100 | 21.0 | 32.9 | 20.3 | us |
-| code walk from power-up | extracted ladder | at most 5 | 0.104 | 0.139 | 0.209 | LSB |
-| settled supply plus reference current | extracted ladder | at most 7 | 4.61 | | | uA |
-| model against transistors | | at most 0.25 | not built | | | LSB |
+| DNL, codes 8 to 255 | extracted | at most 0.5 | 0.325 | 0.319 | 0.327 | LSB |
+| DNL, stretch | extracted | at most 0.25 | 0.325 | 0.319 | 0.327 | LSB |
+| INL, endpoint line of codes 8 and 255 | extracted | at most 1 | 0.202 | 0.205 | 0.202 | LSB |
+| offset, out minus lad at codes 8, 128, 255 | extracted | at most 10 | 2.79 | 2.76 | 3.28 | mV |
+| settling, code 127 to 128 | extracted | at most 20 | 5.13 | 7.42 | 2.99 | us |
+| phase margin, codes 8, 128, 255 | extracted | at least 55 | 88.5 | 90.6 | 79.0 | deg |
+| start-up, 20 us supply ramp | extracted | at most 100 | 21.0 | 32.9 | 20.3 | us |
+| code walk from power-up | extracted | at most 5 | 0.104 | 0.139 | 0.209 | LSB |
+| settled supply plus reference current | extracted | at most 7 | 4.61 | | | uA |
+| model against transistors, codes 8 to 255 | model against extracted | at most 0.25 | 0.042 | | | LSB |
 | ladder alone, DNL at lad (ladder_dnl) | extracted ladder alone | at most 0.5 | 0.289 | 0.291 | 0.285 | LSB |
 
 Rows of our own:
 
 | row | netlist | bound | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| code-walk error (walk_error) | extracted ladder | at most 0.25 | 0.104 | 0.139 | 0.209 | LSB |
-| buffer loop gain at codes 128 and 255 (loop_gain) | extracted ladder | at least 60 | 78.9 | 77.9 | 75.1 | dB |
+| code-walk error (walk_error) | extracted | at most 0.25 | 0.104 | 0.139 | 0.209 | LSB |
+| buffer loop gain at codes 128 and 255 (loop_gain) | extracted | at least 60 | 78.9 | 77.9 | 75.1 | dB |
 | sigma of the ladder's DNL at code 128 (ladder_dnl128_sigma) | extracted ladder alone | at least 0.0576 | 0.112 | | | LSB |
 
-The drawn ladder has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS, and `ginra.rules` finds no violation (zero N+ areas for LU.b, 208 wide Metal1 spaces measured with 3.28 um of margin). The stretch DNL row is printed and gates nothing. It misses, as expected at a unit sigma of 0.10 %. The whole-DAC configuration ends in SIGNOFF OPEN, because the model row is not built and one planted fault is a listed miss. The ladder's configuration ends in SIGNOFF PASS.
+The drawn ladder has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS, and `ginra.rules` finds no violation (zero N+ areas for LU.b, 208 wide Metal1 spaces measured with 3.28 um of margin). The stretch DNL row is printed and gates nothing. It misses, as expected at a unit sigma of 0.10 %. The ladder's configuration ends in SIGNOFF PASS. The whole DAC's configuration meets every row and catches two of its three planted faults, and ends in SIGNOFF OPEN in CI because the third fault is a listed miss (below). With `--release` it ends in SIGNOFF FAIL for the same reason, because a release allows no open item.
+
+The datasheet `doc/datasheet.md` adds the figures that an ECG front end needs, from `make datasheet` (extracted, no mismatch): output noise over 0.05 to 150 Hz of 18.3, 17.6 and 32.0 uV rms, supply rejection at 50 Hz of 79.1, 73.8 and 88.5 dB and at 1 kHz of 69.4, 66.1 and 73.9 dB, and a glitch at the 127 to 128 step of 30.0, 26.6 and 30.6 mV peak (53.5, 68.6 and 37.4 nV s) at tt, slow and fast. `make yield` takes the model's DNL and INL over 1000 seeds at tt and 200 at slow and fast with parameters from each seed's block runs (`doc/yield.md`). No draw exceeds 0.5 LSB of DNL, the worst reads 0.396 LSB, and 3.4 % of the draws at tt exceed 0.25 LSB.
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs), all with vref at 0.5 V. The crossings are recorded in `doc/crossings.md`.
 
@@ -95,11 +97,11 @@ make          # the whole DAC at tt through its code walk: prints the rows it me
 make test     # pytest suite, the ladder GDS and its rule script, signoff run on every configuration in signoff/, the pending list
 ```
 
-`make gds` draws the ladder, `make plots` its PNG, `make tables` writes the gm/ID tables, and `make crossings` runs the crossings record outside CI (`doc/crossings.md`). `make clean` removes `build/`. The tools are ngspice, KLayout, Magic and netgen (through `signoff`), Python 3 with pytest, gdstk and matplotlib (installed by `make test` when missing) and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
+`make model` compiles the Verilog-A model `model/ginra.va` with OpenVAF into `build/model/ginra.osdi`. `make datasheet` runs the datasheet's records (`benches/datasheet.toml`) and draws its PNGs into `doc/`, and `make yield` writes the linearity yield record `doc/yield.md`. Both run outside CI. `make gds` draws the ladder, `make plots` its PNG, `make tables` writes the gm/ID tables, and `make crossings` runs the crossings record outside CI (`doc/crossings.md`). `make clean` removes `build/`. The tools are ngspice, OpenVAF, KLayout, Magic and netgen (through `signoff`), Python 3 with pytest, gdstk and matplotlib (installed by `make test` when missing) and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
 
 ## Sign-off
 
-The project needs the command `signoff`, the sign-off tool installed on this machine. It judges two configurations, each including an exact copy of its locked limits. `signoff/ginra.toml` holds the whole DAC's rows, with the ladder simulated as extracted from its layout and the other blocks from their schematics. `signoff/ladder.toml` holds the drawn ladder alone, with DRC, LVS, extraction, the row ladder_dnl and a row of our own that shows that mismatch still acts on the extracted units. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list holds the rows not yet met and, under keys with no colon, the parts that are not built yet: the model and its bench, the datasheet and the model's planted fault. It also lists the start-up fault that no row can catch.
+The project needs the command `signoff`, the sign-off tool installed on this machine. It judges two configurations, each including an exact copy of its locked limits. `signoff/ginra.toml` holds the whole DAC's rows, with the ladder simulated as extracted from its layout and the other blocks from their schematics, and the model bench, a command bench (`python3 -m ginra.model`) that takes the model's parameters from block runs of the unchanged netlist and compares the model with a transistor sweep at the same seed. `signoff/ladder.toml` holds the drawn ladder alone, with DRC, LVS, extraction, the row ladder_dnl and a row of our own that shows that mismatch still acts on the extracted units. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list now holds one item, the start-up fault that no row can catch.
 
 ginra has no logic. The code pins are static, and the IP has no clock, register or reset, so no OpenROAD flow, Icarus reset test or logic fault applies.
 
@@ -112,8 +114,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | startup_never_released | the start-up sense device's gate tied to vss, so the start-up device never lets go | row startup | caught by the start-up row at tt, slow and fast (bias not alive) |
 | startup_gate_vss | the start-up device's gate tied to vss | row startup | a listed miss: the core leaves its zero-current state through leakage, so no row can see it (see the design failures) |
 | ladder_wrong_node | one leg unit joined to the wrong ladder node in the layout script | lvs | caught by LVS |
-
-The model's fault is not built yet.
+| switch_nmos_gate_vss | the bit switch's nMOS to vref has its gate on vss, so every leg reaches vref through the pMOS alone (3.8 kohm against 35 ohm to vss) | row model_agreement | caught at tt: 0.723 and 0.724 LSB at the two samples, with every output within 0.24 LSB of ideal (sample 1) |
 
 ## Run time
 
@@ -123,4 +124,6 @@ The CI run above (`.ci/run` on a clean clone with an empty HOME) took 13 min 16 
 
 - `doc/design_review.rst` holds the review of the plan, with each case's fix and the run that covers it.
 - `doc/failures.md` keeps each design failure met so far, with its cause and fix.
+- `doc/datasheet.md` is the datasheet, with the rows, the figures for an ECG front end, the model and the main curves.
+- `doc/yield.md` records the model's DNL and INL over many seeds, with the command that made it.
 - `doc/crossings.md` records the whole DAC at the crossings of process, supply, temperature and passives, with the command that made it.

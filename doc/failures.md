@@ -43,3 +43,7 @@ A first regulator of 20/1 um pulled the mirror drain to 4 mV at fast and railed 
 ## Walk error at the sf crossing
 
 With the first buffer the sf crossing (slow nMOS, fast pMOS) read 0.256 LSB of walk error at code 8, because slow nMOS raises the first stage's output while fast pMOS lowers the tail, and the pair ran out of VSD. The pair is now 4/10.5 um instead of 7/6 um (the same area), which adds VSG, and sf reads 0.209 LSB.
+
+## Model output NaN at the first operating point
+
+The first model placed the offset's three nodes at the scaled ladder levels of codes 8, 128 and 255. While ngspice ramps the sources to find the operating point, vref sits at 0 V, all three nodes fall on 0 V, and the Lagrange terms divide by zero, so the output read NaN. The nodes now sit at the levels taken at `vref_cal`, which are parameters and never coincide, and the offset is evaluated at the scaled level.
