@@ -118,7 +118,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Run time
 
-The CI run above (`.ci/run` on a clean clone with an empty HOME) took 13 min 16 s on 8 cores. Of that, the whole DAC's spec check took 464 s and its faults 296 s, and the ladder's checks 47 s (DRC 9 s, extraction 10 s, spec 26 s, LVS and its fault 3 s).
+The CI run (`.ci/run` on a clean clone with an empty HOME) of the commit that added the datasheet took 12 min 15 s on 8 cores, with the same figures and verdicts as the release runs above. Of that, the whole DAC's spec check took 382 s and its faults 300 s, and the ladder's checks 51 s (DRC 9 s, extraction 11 s, spec 28 s, LVS and its fault 3 s). `make yield` took 9 min 6 s with four jobs, and `make datasheet` 1 min 47 s with six.
 
 ## Records
 
