@@ -122,21 +122,12 @@ def find(paths, name):
 def current_by_code(code, itotal, alive):
     """Supply plus reference current at each code 0 to 255, with its worst, least and spread in uA."""
     rows = {}
-    for value, current, flag in zip(code, itotal, alive):
-        k = measure.as_code(value)
-        if not isinstance(k, int):
-            raise MeasureError(f"code {value:g} is not an integer")
-        if k in rows:
-            raise MeasureError(f"code {k} appears twice")
+    for k, (current, flag) in measure.by_code(code, itotal, alive, codes=CURRENT_CODES).items():
         if abs(flag - 1) > 1e-6:
             raise MeasureError(f"bias not alive at code {k} (alive flag {flag:g})")
         if current <= 0:
             raise MeasureError(f"current {current:.6g} A at code {k} is not positive")
         rows[k] = current
-    if sorted(rows) != list(CURRENT_CODES):
-        missing = sorted(set(CURRENT_CODES) - rows.keys())
-        extra = sorted(rows.keys() - set(CURRENT_CODES))
-        raise MeasureError(f"codes must be exactly 0 to 255, missing {missing}, extra {extra}")
     worst = max(rows, key=rows.get)
     least = min(rows, key=rows.get)
     return {

@@ -136,8 +136,8 @@ def walk_segments(time, code):
 
 # LINEARITY
 
-def by_code(code, *columns):
-    """One tuple of column values a code, for codes exactly 8 to 255."""
+def rows_by_code(code, *columns):
+    """One tuple of column values a code, each code an integer and given once."""
     rows = {}
     for value, *fields in zip(code, *columns):
         k = as_code(value)
@@ -146,10 +146,16 @@ def by_code(code, *columns):
         if k in rows:
             raise MeasureError(f"code {k} appears twice")
         rows[k] = tuple(fields)
-    missing = sorted(set(CODES) - rows.keys())
-    extra = sorted(rows.keys() - set(CODES))
+    return rows
+
+
+def by_code(code, *columns, codes=CODES):
+    """One tuple of column values a code, for exactly the given codes (8 to 255 unless told)."""
+    rows = rows_by_code(code, *columns)
+    missing = sorted(set(codes) - rows.keys())
+    extra = sorted(rows.keys() - set(codes))
     if missing or extra:
-        raise MeasureError(f"codes must be exactly 8 to 255, missing {missing}, extra {extra}")
+        raise MeasureError(f"codes must be exactly {codes[0]} to {codes[-1]}, missing {missing}, extra {extra}")
     return rows
 
 

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ginra.measure import CODES, OFFSET_CODES, RANGE_LSB, CircuitFault, MeasureError, lsb
+from ginra.measure import CODES, OFFSET_CODES, RANGE_LSB, CircuitFault, MeasureError, lsb, rows_by_code
 from ginra.post import number, read_table, report
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -39,19 +39,6 @@ def top_netlist(path=TOP):
 
 # PARAMETERS FROM BLOCK RUNS
 
-def keyed_by_code(code, *columns):
-    """Rows keyed by integer code, each code once."""
-    rows = {}
-    for i, value in enumerate(code):
-        key = round(value)
-        if abs(value - key) > 1e-6:
-            raise MeasureError(f"code {value:.9g} is not an integer")
-        if key in rows:
-            raise MeasureError(f"code {key} appears twice")
-        rows[key] = tuple(column[i] for column in columns)
-    return rows
-
-
 def check_alive(alive):
     """Fail as a dead circuit when any point has its bias outside the alive window."""
     if not all(flag > 0.5 for flag in alive):
@@ -61,7 +48,7 @@ def check_alive(alive):
 def block_parameters(code, out, lad, alive):
     """Model parameters: lad at code 0, each bit's lad step, and out - lad at codes 8, 128 and 255."""
     check_alive(alive)
-    rows = keyed_by_code(code, out, lad)
+    rows = rows_by_code(code, out, lad)
     if sorted(rows) != sorted(BLOCK_CODES):
         raise MeasureError(f"block runs must hold codes {list(BLOCK_CODES)}, found {sorted(rows)}")
 
@@ -76,8 +63,8 @@ def block_parameters(code, out, lad, alive):
 
 def draw_difference(block_code, block_lad, sweep_code, sweep_lad):
     """lad at code 128 in the block runs minus the sweep's; a gap over 1 uV is another draw."""
-    blocks = keyed_by_code(block_code, block_lad)
-    sweep = keyed_by_code(sweep_code, sweep_lad)
+    blocks = rows_by_code(block_code, block_lad)
+    sweep = rows_by_code(sweep_code, sweep_lad)
     if DRAW_CODE not in blocks or DRAW_CODE not in sweep:
         raise MeasureError(f"code {DRAW_CODE} is missing from the block runs or the sweep")
     difference = blocks[DRAW_CODE][0] - sweep[DRAW_CODE][0]
@@ -93,7 +80,7 @@ def draw_difference(block_code, block_lad, sweep_code, sweep_lad):
 
 def sweep_levels(code, out, vref):
     """Output by code over codes 8 to 255; a level more than 5 LSB from ideal means a dead circuit."""
-    rows = keyed_by_code(code, out)
+    rows = rows_by_code(code, out)
     if sorted(rows) != list(CODES):
         raise MeasureError(f"a sweep must hold codes 8 to 255 once each, found {len(rows)} codes")
     step = lsb(vref)
@@ -154,7 +141,7 @@ def model_levels(folder, parameters, vdd, vref, osdi=OSDI):
     files = {"parameters.spice": model_card(parameters, vdd, vref), "codes.inc": DECKS / "codes.inc",
              "ginra.osdi": Path(osdi)}
     data = read_table(run_deck(Path(folder) / "model", "model.sp", files), ("code", "out"))
-    return {c: level for c, (level,) in keyed_by_code(data["code"], data["out"]).items()}
+    return {c: level for c, (level,) in rows_by_code(data["code"], data["out"]).items()}
 
 
 def bench(folder, header, netlist, vdd, vref, sweep_header=None, osdi=OSDI):
@@ -172,7 +159,7 @@ def bench(folder, header, netlist, vdd, vref, sweep_header=None, osdi=OSDI):
     error, worst_code = model_error(transistors, levels, vref)
     (Path(folder) / "parameters.spice").write_text(model_card(parameters, vdd, vref))
     return {"error_lsb": error, "worst_code": worst_code, "draw_uv": difference * 1e6,
-            "lad128_mv": keyed_by_code(sweep["code"], sweep["lad"])[DRAW_CODE][0] * 1e3}
+            "lad128_mv": rows_by_code(sweep["code"], sweep["lad"])[DRAW_CODE][0] * 1e3}
 
 
 def environment(name, given):
