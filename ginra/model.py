@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 TOP = ROOT / "cells" / "ginra.spice"
 CHECKS = ROOT / "benches" / "checks.inc"
+CODE_PINS = ROOT / "benches" / "codes.inc"
 OSDI = ROOT / "build" / "model" / "ginra.osdi"
 
 BLOCK_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)
@@ -131,14 +132,14 @@ def run_deck(folder, deck, files):
 def transistor_run(folder, deck, header, netlist):
     """One deck of the unchanged ginra netlist: code, out, lad and the alive flag."""
     files = {"header.spice": Path(header), "cells.spice": Path(netlist), "top.spice": top_netlist(),
-             "checks.inc": CHECKS, "codes.inc": DECKS / "codes.inc"}
+             "checks.inc": CHECKS, "codes.inc": CODE_PINS}
     data = run_deck(Path(folder) / deck.replace(".sp", ""), deck, files)
     return read_table(data, ("code", "out", "lad", "alive"))
 
 
 def model_levels(folder, parameters, vdd, vref, osdi=OSDI):
     """Output of the compiled model by code over codes 8 to 255, with the given parameters."""
-    files = {"parameters.spice": model_card(parameters, vdd, vref), "codes.inc": DECKS / "codes.inc",
+    files = {"parameters.spice": model_card(parameters, vdd, vref), "codes.inc": CODE_PINS,
              "ginra.osdi": Path(osdi)}
     data = read_table(run_deck(Path(folder) / "model", "model.sp", files), ("code", "out"))
     return {c: level for c, (level,) in rows_by_code(data["code"], data["out"]).items()}

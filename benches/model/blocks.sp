@@ -9,6 +9,11 @@ ginra model parameters from block runs at ten codes
 * The draw check compares lad at code 128 with the sweep's to 1 uV, so both decks solve to 1 nV.
 .option reltol=1e-7 vntol=1e-9 rshunt=1e14
 
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref vref_source 0 {vref}
+Rref vref_source vref 100
+
 * CODES 0, 1, 2, 4 ... 128 AND 255
 Vindex index 0 0
 Bcode code 0 V = pwl(v(index), 0,0, 1,1, 2,2, 3,4, 4,8, 5,16, 6,32, 7,64, 8,128, 9,255)

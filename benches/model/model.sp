@@ -5,6 +5,11 @@ ginra model over codes 8 to 255
 
 .option reltol=1e-7 vntol=1e-9
 
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref vref_source 0 {vref}
+Rref vref_source vref 100
+
 Vcode code 0 8
 
 * DAC AND LOAD

@@ -16,8 +16,3 @@ Rb4 b4_drive b4 1k
 Rb5 b5_drive b5 1k
 Rb6 b6_drive b6 1k
 Rb7 b7_drive b7 1k
-
-* SUPPLY AND REFERENCE
-Vdd vdd 0 {vdd}
-Vref vref_source 0 {vref}
-Rref vref_source vref 100
