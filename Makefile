@@ -55,14 +55,16 @@ crossings: netlists gds
 
 # DATASHEET
 # Outside CI. Noise, supply rejection, glitch and current against code at tt, slow and fast, then the
-# plots from runs at tt. signoff draws two mismatch samples at least, so the transfer plot takes the first.
+# plots from runs at tt. signoff draws two mismatch samples at least, so the transfer plot and the model's
+# step take the first.
 datasheet: netlists gds model plots
 	$(SIGNOFF) run benches/datasheet.toml -j $(JOBS) --out build/datasheet/records; status=$$?; \
 	cp build/datasheet/records/spec/table.md build/datasheet.md 2>/dev/null; exit $$status
 	$(SIGNOFF) sim signoff/ginra.toml linearity --corner tt --samples 2 -j $(JOBS) --out build/datasheet/linearity
 	$(SIGNOFF) sim signoff/ginra.toml settling stability startup --corner tt -j $(JOBS) --out build/datasheet/benches
+	$(SIGNOFF) sim signoff/ginra.toml model --corner tt -j $(JOBS) --out build/datasheet/model
 	$(PYTHON) -m ginra.datasheet doc build/datasheet/linearity/spec/linearity/tt_sample_1 build/datasheet/benches \
-	  build/datasheet/records/spec/current_code/tt
+	  build/datasheet/records/spec/current_code/tt build/datasheet/model/spec/model/tt_sample_1
 
 # LINEARITY YIELD
 # Outside CI. The model's DNL and INL with each seed's block-run parameters, over 1000 fixed seeds at tt

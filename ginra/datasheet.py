@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from ginra import measure
+from ginra import measure, model
 from ginra.measure import MeasureError
 from ginra.post import number, read_table
 
@@ -24,6 +24,7 @@ DATA = {
     "loop_gain": tuple(f"stability_{code}.dat" for code in LOOP_CODES),
     "startup": ("startup.dat",),
     "supply_current": ("current_code.dat",),
+    "model_step": ("parameters.spice",),
 }
 
 
@@ -53,19 +54,35 @@ def spoken_list(words):
     return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
 
+def header_corner(path, header):
+    """Corner of a command bench's header, which names the corner alone, with its supply and temperature."""
+    name = re.match(r"\* (\w+)", header)
+    vdd = re.search(r"^\.param vdd=(\S+)\s*$", header, re.MULTILINE)
+    temperature = re.search(r"^\.temp (\S+)\s*$", header, re.MULTILINE)
+    if not (name and vdd and temperature):
+        raise MeasureError(f"{path} does not name its corner, supply and temperature")
+    return f"{name.group(1)}, {number(vdd.group(1)):g} V, {number(temperature.group(1)):g} C"
+
+
 def describe(folder):
-    """Corner, netlist kind, mismatch sample and vref of one signoff run folder."""
+    """Corner, netlist kind, mismatch sample and vref of one signoff run folder, deck or command."""
     folder = Path(folder)
-    deck = read_text(folder / "run.sp")
+    command = not (folder / "run.sp").exists() and (folder / "header.spice").exists()
+    path = folder / ("header.spice" if command else "run.sp")
+    deck = read_text(path)
     cells = read_text(folder / "cells.spice")
 
     # corner and reference
-    corner = re.match(r"\* run at (.+)", deck)
-    if not corner:
-        raise MeasureError(f"{folder / 'run.sp'} does not begin with '* run at CORNER'")
+    if command:
+        corner = header_corner(path, deck)
+    else:
+        found = re.match(r"\* run at (.+)", deck)
+        if not found:
+            raise MeasureError(f"{path} does not begin with '* run at CORNER'")
+        corner = found.group(1).strip()
     vref = re.search(r"^\.param vref=(\S+)\s*$", deck, re.MULTILINE)
     if not vref:
-        raise MeasureError(f"{folder / 'run.sp'} sets no vref")
+        raise MeasureError(f"{path} sets no vref")
 
     # mismatch
     if re.search(r"^\.lib \S+ \w+_mismatch\s*$", deck, re.MULTILINE):
@@ -94,7 +111,7 @@ def describe(folder):
     else:
         kind = f"extracted {spoken_list(extracted)} with schematic {spoken_list(schematic)}"
 
-    return Run(folder, corner.group(1).strip(), kind, mismatch, number(vref.group(1)))
+    return Run(folder, corner, kind, mismatch, number(vref.group(1)))
 
 
 def find(paths, name):
@@ -192,8 +209,17 @@ def load(paths):
     table = read_table(run.folder / "current_code.dat", ("code", "itotal", "alive"))
     current = current_by_code(table["code"], table["itotal"], table["alive"])
 
+    # model step against the transistors' at the same seed
+    run = runs["model_step"]
+    table = read_table(run.folder / "steps" / "steps.dat", ("time", "code", "out", "alive"))
+    transistors = model.major_step(table["time"], table["code"], table["out"], table["alive"])
+    table = read_table(run.folder / "step" / "step.dat", ("time", "code", "out"))
+    modelled = model.major_step(table["time"], table["code"], table["out"], [1.0] * len(table["time"]))
+    steps = {name: {"table": step, "marks": measure.step_glitch(*step, run.vref)}
+             for name, step in (("transistors", transistors), ("model", modelled))}
+
     data = {"transfer": transfer, "step_glitch": glitch, "loop_gain": loops, "startup": startup,
-            "supply_current": current}
+            "supply_current": current, "model_step": steps}
     return runs, data
 
 
@@ -310,12 +336,40 @@ def plot_supply_current(run, data):
     return figure
 
 
+def plot_model_step(run, steps):
+    band = measure.BAND_LSB * measure.lsb(run.vref)
+    marks = steps["transistors"]["marks"]
+    stop = max(step["marks"].settled - step["marks"].edge for step in steps.values()) + 3e-6
+    settled = {name: (step["marks"].settled - step["marks"].edge) * 1e6 for name, step in steps.items()}
+
+    figure, axes = plt.subplots(figsize=(7, 4.4))
+    titled(figure, "Code 127 to 128 step into 20 pF, Verilog-A model against transistors", run)
+    axes.axhspan((marks.final - band) * 1e3, (marks.final + band) * 1e3, color="0.85",
+                 label="transistors' final level ± 0.5 LSB")
+    for (name, step), color in zip(steps.items(), ("tab:blue", "tab:orange")):
+        time, _, out, _ = step["table"]
+        edge = step["marks"].edge
+        shown = [i for i, t in enumerate(time) if -2e-6 <= t - edge <= stop]
+        axes.plot([(time[i] - edge) * 1e6 for i in shown], [out[i] * 1e3 for i in shown], color=color, lw=1.2,
+                  label=f"{name}, settled at {settled[name]:.2f} us")
+        axes.axvline(settled[name], color=color, lw=0.8, ls="--")
+    axes.axvline(0, color="k", lw=0.8, ls=":")
+    axes.set_title(f"model over transistors {settled['model'] / settled['transistors']:.2f}, "
+                   "lags fitted to one-hot steps at lad of this sample", fontsize=8)
+    axes.set_xlabel("time from the code edge (us)")
+    axes.set_ylabel("out (mV)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="upper right")
+    return figure
+
+
 PLOTS = {
     "transfer": plot_transfer,
     "step_glitch": plot_step_glitch,
     "loop_gain": plot_loop_gain,
     "startup": plot_startup,
     "supply_current": plot_supply_current,
+    "model_step": plot_model_step,
 }
 
 

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ginra import measure
 from ginra.measure import CODES, OFFSET_CODES, RANGE_LSB, CircuitFault, MeasureError, lsb, rows_by_code
 from ginra.post import number, read_table, report
 
@@ -18,6 +19,10 @@ OSDI = ROOT / "build" / "model" / "ginra.osdi"
 BLOCK_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)
 DRAW_CODE = 128
 DRAW_TOLERANCE = 1e-6  # V, lad at DRAW_CODE in the block runs against the sweep
+
+BITS = 8
+SETTLED_TIME = 5e-6  # end of each one-hot hold, where lad must already be settled
+SETTLED_FRACTION = 0.01  # of the step
 
 
 class DrawError(MeasureError):
@@ -77,6 +82,79 @@ def draw_difference(block_code, block_lad, sweep_code, sweep_lad):
     return difference
 
 
+# LADDER LAGS
+
+def lag_time(time, lad, edge, stop):
+    """Time constant of one leg's lag: the area between lad and its final level from the code edge to
+    the end of the hold, over the step.
+
+    A first-order lag of that time constant encloses the same area, so by superposition the model's
+    lad carries the ladder's signed impulse at any code step. The far legs' delay through the ladder
+    and the near legs' feedthrough by coupling capacitance are both part of the area.
+    """
+    initial = measure.window_mean(time, lad, edge - measure.MEAN_TIME, edge)
+    final = measure.window_mean(time, lad, stop - measure.MEAN_TIME, stop)
+    step = final - initial
+
+    # settled at both edges
+    for level, end in ((initial, edge), (final, stop)):
+        late = measure.window_points(time, lad, end - SETTLED_TIME, end)
+        if max(abs(value - level) for _, value in late) > SETTLED_FRACTION * abs(step):
+            raise CircuitFault(f"lad has not settled within 1 % of the step by {end:.6g} s")
+    if step == 0:
+        raise CircuitFault(f"lad does not move at the edge at {edge:.6g} s")
+
+    points = measure.window_points(time, lad, edge, stop)
+    area = sum((t1 - t0) * ((final - v0) + (final - v1)) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / step
+
+
+def lag_times(time, code, lad):
+    """tau0 to tau7 from the one-hot steps of the steps deck, each edge setting one bit alone."""
+    measure.check_time(time)
+    judged = measure.judged_segments(time, code)
+    found = {}
+    for before, after in zip(judged, judged[1:]):
+        changed = before.code ^ after.code
+        if changed & (changed - 1) or not after.code & changed:
+            continue
+        bit = changed.bit_length() - 1
+        if bit in found:
+            raise MeasureError(f"bit {bit} is set alone at two edges")
+        tau = lag_time(time, lad, before.stop, after.stop)
+        rise = (measure.window_mean(time, lad, after.stop - measure.MEAN_TIME, after.stop)
+                - measure.window_mean(time, lad, before.stop - measure.MEAN_TIME, before.stop))
+        if rise <= 0:
+            raise CircuitFault(f"lad moves the wrong way when bit {bit} is set")
+        if tau <= 0:
+            raise CircuitFault(f"lad settles ahead of the edge that sets bit {bit}")
+        found[bit] = tau
+    missing = [bit for bit in range(BITS) if bit not in found]
+    if missing:
+        raise MeasureError(f"no edge sets bit {missing[0]} alone")
+    return {f"tau{bit}": found[bit] for bit in range(BITS)}
+
+
+# MAJOR-CARRY STEP
+
+def major_step(time, code, *columns):
+    """Every column from the start of the last code 127 run, which must be followed by code 128."""
+    measure.check_time(time)
+    judged = measure.judged_segments(time, code)
+    if len(judged) < 2 or [s.code for s in judged[-2:]] != [127, 128]:
+        raise MeasureError(f"the run must end with code 127 and then 128, found {[s.code for s in judged[-2:]]}")
+    first = time.index(judged[-2].start)
+    return [list(column[first:]) for column in (time, code, *columns)]
+
+
+def settling_comparison(transistor_us, model_us):
+    """The model's 127 to 128 settling time next to the transistors' and their ratio."""
+    if transistor_us <= 0 or model_us <= 0:
+        raise MeasureError(f"settling times {transistor_us:g} and {model_us:g} us must be positive")
+    return {"settle_transistor_us": transistor_us, "settle_model_us": model_us,
+            "settle_ratio": model_us / transistor_us}
+
+
 # AGREEMENT
 
 def sweep_levels(code, out, vref):
@@ -107,8 +185,11 @@ def model_card(parameters, vdd, vref, name="dac"):
     return f".param vdd={vdd:.12g}\n.param vref={vref:.12g}\n.model {name} ginra vref_cal={vref:.12g} {values}\n"
 
 
-def run_deck(folder, deck, files):
-    """Copy a deck and its includes into folder and run it; return the data file it writes."""
+def run_deck(folder, deck, files, also=()):
+    """Copy a deck and its includes into folder and run it; return the data file it writes.
+
+    Files named in also must be written as well.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for name, source in files.items():
@@ -120,21 +201,33 @@ def run_deck(folder, deck, files):
             (folder / name).write_text(source)
     shutil.copyfile(DECKS / deck, folder / deck)
     data = folder / deck.replace(".sp", ".dat")
-    data.unlink(missing_ok=True)
+    outputs = [data] + [folder / name for name in also]
+    for output in outputs:
+        output.unlink(missing_ok=True)
 
     with open(folder / deck.replace(".sp", ".log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not data.is_file():
+    if result.returncode != 0 or not all(output.is_file() for output in outputs):
         raise MeasureError(f"ngspice failed on {folder / deck}, see {log.name}")
     return data
 
 
+def transistor_files(header, netlist):
+    return {"header.spice": Path(header), "cells.spice": Path(netlist), "top.spice": top_netlist(),
+            "checks.inc": CHECKS, "codes.inc": CODE_PINS}
+
+
 def transistor_run(folder, deck, header, netlist):
     """One deck of the unchanged ginra netlist: code, out, lad and the alive flag."""
-    files = {"header.spice": Path(header), "cells.spice": Path(netlist), "top.spice": top_netlist(),
-             "checks.inc": CHECKS, "codes.inc": CODE_PINS}
-    data = run_deck(Path(folder) / deck.replace(".sp", ""), deck, files)
+    data = run_deck(Path(folder) / deck.replace(".sp", ""), deck, transistor_files(header, netlist))
     return read_table(data, ("code", "out", "lad", "alive"))
+
+
+def transistor_steps(folder, header, netlist):
+    """The steps deck of the unchanged ginra netlist: its transient, and lad at code 128 from an operating point."""
+    data = run_deck(Path(folder) / "steps", "steps.sp", transistor_files(header, netlist), also=("steps_op.dat",))
+    return (read_table(data, ("time", "code", "out", "lad", "alive")),
+            read_table(data.with_name("steps_op.dat"), ("code", "lad", "alive")))
 
 
 def model_levels(folder, parameters, vdd, vref, osdi=OSDI):
@@ -143,6 +236,18 @@ def model_levels(folder, parameters, vdd, vref, osdi=OSDI):
              "ginra.osdi": Path(osdi)}
     data = read_table(run_deck(Path(folder) / "model", "model.sp", files), ("code", "out"))
     return {c: level for c, (level,) in rows_by_code(data["code"], data["out"]).items()}
+
+
+def model_step(folder, parameters, vdd, vref, osdi=OSDI):
+    """Time, code and output of the compiled model's code 127 to 128 step."""
+    files = {"parameters.spice": model_card(parameters, vdd, vref), "ginra.osdi": Path(osdi)}
+    return read_table(run_deck(Path(folder) / "step", "step.sp", files), ("time", "code", "out"))
+
+
+def step_settling(time, code, out, alive, vref):
+    """Settling time and glitch peak of the code 127 to 128 step at the end of a run."""
+    step = (*major_step(time, code, out, alive), vref)
+    return measure.settling(*step)["settle_us"], measure.glitch(*step)["glitch_mv"]
 
 
 def bench(folder, header, netlist, vdd, vref, sweep_header=None, osdi=OSDI):
@@ -156,11 +261,28 @@ def bench(folder, header, netlist, vdd, vref, sweep_header=None, osdi=OSDI):
     check_alive(sweep["alive"])
     transistors = sweep_levels(sweep["code"], sweep["out"], vref)
 
+    # ladder lags, from a third deck of the same draw
+    steps, steps_op = transistor_steps(folder, header, netlist)
+    steps_difference = draw_difference(steps_op["code"], steps_op["lad"], sweep["code"], sweep["lad"])
+    check_alive(steps_op["alive"] + steps["alive"])
+    parameters.update(lag_times(steps["time"], steps["code"], steps["lad"]))
+    transistor_settle, transistor_glitch = step_settling(steps["time"], steps["code"], steps["out"],
+                                                         steps["alive"], vref)
+
+    # the model with every parameter of this draw
     levels = model_levels(folder, parameters, vdd, vref, osdi)
     error, worst_code = model_error(transistors, levels, vref)
+    step = model_step(folder, parameters, vdd, vref, osdi)
+    # The model has no bias, so its step is always taken as alive.
+    model_settle, model_glitch = step_settling(step["time"], step["code"], step["out"], [1.0] * len(step["time"]), vref)
     (Path(folder) / "parameters.spice").write_text(model_card(parameters, vdd, vref))
+
     return {"error_lsb": error, "worst_code": worst_code, "draw_uv": difference * 1e6,
-            "lad128_mv": rows_by_code(sweep["code"], sweep["lad"])[DRAW_CODE][0] * 1e3}
+            "steps_draw_uv": steps_difference * 1e6,
+            "lad128_mv": rows_by_code(sweep["code"], sweep["lad"])[DRAW_CODE][0] * 1e3,
+            **{f"{name}_us": value * 1e6 for name, value in parameters.items() if name.startswith("tau")},
+            **settling_comparison(transistor_settle, model_settle),
+            "glitch_transistor_mv": transistor_glitch, "glitch_model_mv": model_glitch}
 
 
 def environment(name, given):
@@ -172,7 +294,7 @@ def environment(name, given):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ginra.model",
-                                     description="Model bench: block runs, transistor sweep and model sweep.")
+                                     description="Model bench: block runs, transistor sweep and steps, model sweep and step.")
     parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
     parser.add_argument("--header", help="corner and seed header (default: SIGNOFF_HEADER)")
     parser.add_argument("--netlist", help="netlist of the blocks (default: SIGNOFF_NETLIST)")

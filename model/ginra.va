@@ -5,6 +5,7 @@ module ginra(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out);
     inout vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out;
     electrical vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out;
     electrical settled;
+    electrical lag0, lag1, lag2, lag3, lag4, lag5, lag6, lag7;
 
     // LADDER
     // Levels are taken at vref_cal and scale with the reference.
@@ -18,6 +19,18 @@ module ginra(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out);
     parameter real weight5 = 0.5/8;
     parameter real weight6 = 0.5/4;
     parameter real weight7 = 0.5/2;
+
+    // LADDER DYNAMICS
+    // Each leg reaches lad through its own first-order lag, so the major carries glitch as the MSB
+    // leg arrives ahead of the others. Zero leaves a leg without lag.
+    parameter real tau0 = 0 from [0:inf);               // lag of each leg to lad, s
+    parameter real tau1 = 0 from [0:inf);
+    parameter real tau2 = 0 from [0:inf);
+    parameter real tau3 = 0 from [0:inf);
+    parameter real tau4 = 0 from [0:inf);
+    parameter real tau5 = 0 from [0:inf);
+    parameter real tau6 = 0 from [0:inf);
+    parameter real tau7 = 0 from [0:inf);
 
     // BUFFER
     parameter real offset8 = 0.0;                       // out - lad at codes 8, 128 and 255, V
@@ -46,9 +59,27 @@ module ginra(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out);
         d6 = 0.5*(1 + tanh((V(b6, vss) - 0.5*V(vdd, vss))/threshold_width));
         d7 = 0.5*(1 + tanh((V(b7, vss) - 0.5*V(vdd, vss))/threshold_width));
 
+        // LEG LAGS
+        I(lag0) <+ V(lag0) - d0;
+        I(lag0) <+ ddt(tau0*V(lag0));
+        I(lag1) <+ V(lag1) - d1;
+        I(lag1) <+ ddt(tau1*V(lag1));
+        I(lag2) <+ V(lag2) - d2;
+        I(lag2) <+ ddt(tau2*V(lag2));
+        I(lag3) <+ V(lag3) - d3;
+        I(lag3) <+ ddt(tau3*V(lag3));
+        I(lag4) <+ V(lag4) - d4;
+        I(lag4) <+ ddt(tau4*V(lag4));
+        I(lag5) <+ V(lag5) - d5;
+        I(lag5) <+ ddt(tau5*V(lag5));
+        I(lag6) <+ V(lag6) - d6;
+        I(lag6) <+ ddt(tau6*V(lag6));
+        I(lag7) <+ V(lag7) - d7;
+        I(lag7) <+ ddt(tau7*V(lag7));
+
         // LADDER LEVEL
-        lad = scale*(level0 + weight0*d0 + weight1*d1 + weight2*d2 + weight3*d3
-                     + weight4*d4 + weight5*d5 + weight6*d6 + weight7*d7);
+        lad = scale*(level0 + weight0*V(lag0) + weight1*V(lag1) + weight2*V(lag2) + weight3*V(lag3)
+                     + weight4*V(lag4) + weight5*V(lag5) + weight6*V(lag6) + weight7*V(lag7));
 
         // OFFSET THROUGH CODES 8, 128 AND 255
         // The offset follows the output level, so its nodes stay at the levels taken at vref_cal.

@@ -38,6 +38,15 @@ def run_folder(folder, mismatch=False, extracted=("ladder",)):
     return folder
 
 
+def command_folder(folder, header=None):
+    """A command bench's run folder, which holds signoff's header in place of a deck."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck(mismatch=True).replace("* run at tt, 1.2 V, 27 C\n", "* tt sample 1\n")
+    (folder / "header.spice").write_text(text if header is None else header)
+    (folder / "cells.spice").write_text(cells())
+    return folder
+
+
 def write_table(path, names, rows):
     lines = [" ".join(names)] + [" ".join(f"{x:.15e}" for x in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -54,6 +63,17 @@ def settling_rows():
         rows.append((t, 127.0 if t <= edge else 128.0, out, 1.0))
         t += (2e-9, 7e-9, 11e-9)[i % 3]
         i += 1
+    return rows
+
+
+def major_rows(settle_tau, lad=False):
+    """Code 127 from 50 us, then 128 from 60 us, approached as one exponential."""
+    rows = []
+    for i in range(4001):
+        t, since = 50e-6 + i * 10e-9, (i - 1000) * 10e-9
+        out = 127 * LSB if since <= 0 else 128 * LSB - LSB * math.exp(-since / settle_tau)
+        code = 127.0 if since <= 0 else 128.0
+        rows.append((t, code, out, out, 1.0) if lad else (t, code, out))
     return rows
 
 
@@ -92,6 +112,12 @@ def bench_runs(base):
     current = run_folder(base / "spec" / "current_code" / "tt")
     currents = [3.5e-6 + 0.1e-6 * (k % 7) for k in range(256)]
     write_table(current / "current_code.dat", ["code", "itotal", "alive"], current_rows(currents))
+    model = command_folder(base / "spec" / "model" / "tt_sample_1")
+    (model / "parameters.spice").write_text(".param vdd=1.2\n")
+    (model / "steps").mkdir()
+    write_table(model / "steps" / "steps.dat", ["time", "code", "out", "lad", "alive"], major_rows(1e-6, lad=True))
+    (model / "step").mkdir()
+    write_table(model / "step" / "step.dat", ["time", "code", "out"], major_rows(1.2e-6))
     return base
 
 
@@ -118,6 +144,34 @@ def test_describe_mismatch(tmp_path, name, sample):
 ])
 def test_describe_kind(tmp_path, extracted, kind):
     assert datasheet.describe(run_folder(tmp_path / "tt", extracted=extracted)).kind == kind
+
+
+def test_describe_command_bench(tmp_path):
+    run = datasheet.describe(command_folder(tmp_path / "tt_sample_2"))
+    assert run.corner == "tt, 1.2 V, 27 C"
+    assert run.sample == "mismatch sample 2"
+    assert run.kind == EXTRACTED
+
+
+@pytest.mark.parametrize("line", [".temp 27\n", ".param vdd=1.2\n", "* tt sample 1\n"])
+def test_describe_command_bench_without_corner_fails(tmp_path, line):
+    header = deck(mismatch=True).replace("* run at tt, 1.2 V, 27 C\n", "* tt sample 1\n").replace(line, "")
+    with pytest.raises(MeasureError, match="does not name its corner"):
+        datasheet.describe(command_folder(tmp_path / "tt_sample_1", header))
+
+
+def test_model_step_settles_in_either_order(tmp_path):
+    # The transistors settle in 0.69 us and the model in 0.83 us (tau ln 2), and the other way round.
+    for transistor_tau, model_tau in ((1e-6, 1.2e-6), (1.2e-6, 1e-6)):
+        base = bench_runs(tmp_path / f"runs_{transistor_tau:g}")
+        folder = base / "spec" / "model" / "tt_sample_1"
+        write_table(folder / "steps" / "steps.dat", ["time", "code", "out", "lad", "alive"],
+                    major_rows(transistor_tau, lad=True))
+        write_table(folder / "step" / "step.dat", ["time", "code", "out"], major_rows(model_tau))
+        _, data = datasheet.load([base])
+        marks = {name: step["marks"] for name, step in data["model_step"].items()}
+        for name, tau in (("transistors", transistor_tau), ("model", model_tau)):
+            assert marks[name].settled - marks[name].edge == pytest.approx(tau * math.log(2), rel=0.01)
 
 
 def test_describe_missing_cell_fails(tmp_path):
@@ -235,11 +289,14 @@ def test_main_writes_small_plots(tmp_path, capsys):
     ("missing", "holds current_code.dat"),
     ("garbled", "not a finite number"),
     ("dead", "not alive"),
+    ("no model step", "cannot read"),
 ])
 def test_main_broken_input_writes_nothing(tmp_path, capsys, damage, reason):
     base = bench_runs(tmp_path / "runs")
     if damage == "missing":
         (base / "spec" / "current_code" / "tt" / "current_code.dat").unlink()
+    elif damage == "no model step":
+        (base / "spec" / "model" / "tt_sample_1" / "step" / "step.dat").unlink()
     elif damage == "garbled":
         path = base / "spec" / "settling" / "tt" / "settling.dat"
         path.write_text(path.read_text().replace("e-05", "e-0x", 1))

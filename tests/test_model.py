@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -5,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ginra import model
+from ginra import measure, model
 from ginra.measure import CODES, CircuitFault, MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -268,3 +269,200 @@ def test_bench_with_two_seeds_fails_the_draw_check(tmp_path, osdi):
     assert run.returncode == 1
     assert run.stdout == ""
     assert "drew different devices" in run.stderr
+
+
+# LAGS OF THE COMPILED MODEL
+
+TAUS = {f"tau{bit}": (bit + 1) * 1e-6 for bit in range(8)}  # every leg its own lag
+FAST_BUFFER = {"offset8": 0.0, "offset128": 0.0, "offset255": 0.0, "bandwidth": 1e9}
+
+
+def model_transient(folder, osdi, parameters, pins, stop):
+    """Time and output of the compiled model with the given pin sources."""
+    deck = folder / "step.sp"
+    deck.write_text(
+        "ginra model transient\n"
+        f"{model.model_card(parameters, 1.2, VREF)}"
+        "Vdd vdd 0 {vdd}\nVref vref 0 {vref}\n"
+        + "\n".join(f"Vb{bit} b{bit} 0 {source}" for bit, source in enumerate(pins))
+        + "\nNdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out dac\n"
+        ".control\n"
+        f"pre_osdi {osdi}\n"
+        f"tran 1n {stop} 0 5n\n"
+        "wrdata step.dat v(out)\n"
+        ".endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    rows = [[float(x) for x in line.split()] for line in (folder / "step.dat").read_text().splitlines()]
+    return [row[0] for row in rows], [row[1] for row in rows]
+
+
+@pytest.mark.parametrize("bit", [1, 6])
+def test_lag_reaches_1_minus_1_over_e_at_tau(tmp_path, osdi, bit):
+    # One bit set at 1 us, the others held low, offsets zero and the buffer pole far away, so out is lad.
+    edge, tau = 1e-6, TAUS[f"tau{bit}"]
+    pins = ["0"] * 8
+    pins[bit] = f"PWL(0 0 {edge} 0 {edge + 1e-10} 1.2)"
+    time, out = model_transient(tmp_path, osdi, dict(PARAMETERS, **FAST_BUFFER, **TAUS), pins, 10 * tau)
+    low, high = PARAMETERS["level0"], PARAMETERS["level0"] + PARAMETERS[f"weight{bit}"]
+    fraction = (measure.interpolate(time, out, edge + tau) - low) / (high - low)
+    assert fraction == pytest.approx(1 - math.exp(-1), abs=0.003)
+    assert (measure.interpolate(time, out, 0.9 * edge) - low) / (high - low) == pytest.approx(0, abs=1e-4)
+
+
+def test_swapped_lag_order_is_caught(tmp_path, osdi):
+    # Each bit must take its own time constant: bit 1 at 2 us, not bit 6's 7 us.
+    swapped = {f"tau{bit}": TAUS[f"tau{7 - bit}"] for bit in range(8)}
+    pins = ["0"] * 8
+    pins[1] = "PWL(0 0 1u 0 1.0001u 1.2)"
+    time, out = model_transient(tmp_path, osdi, dict(PARAMETERS, **FAST_BUFFER, **swapped), pins, 10e-6)
+    low, high = PARAMETERS["level0"], PARAMETERS["level0"] + PARAMETERS["weight1"]
+    fraction = (measure.interpolate(time, out, 3e-6) - low) / (high - low)
+    assert abs(fraction - (1 - math.exp(-1))) > 0.05
+
+
+def test_lags_leave_the_operating_point_alone(tmp_path, osdi):
+    assert abs(model_op(tmp_path, osdi, 37, dict(PARAMETERS, **TAUS)) - expected(37)) < 1e-6
+
+
+# LAG FIT
+
+SEQUENCE = (128, 0, 1, 3, 7, 15, 31, 63, 127, 255, 127, 128)
+HOLD = 20e-6
+WEIGHTS = [PARAMETERS[f"weight{bit}"] for bit in range(8)]
+FITTED = [1.1e-6, 0.8e-6, 0.9e-6, 0.75e-6, 0.65e-6, 0.5e-6, 0.4e-6, 0.3e-6]  # unequal, not in bit order
+
+
+def lagged_run(taus=FITTED, weights=WEIGHTS, sequence=SEQUENCE, hold=HOLD, step=20e-9):
+    """Time, code and lad of an ideal ladder whose every leg reaches lad through its own first-order lag."""
+    edges = [(k * hold, before, after) for k, (before, after) in enumerate(zip(sequence, sequence[1:]), start=1)]
+    time, code, lad = [], [], []
+    for i in range(round(len(sequence) * hold / step) + 1):
+        t = i * step
+        level = sum(w for bit, w in enumerate(weights) if sequence[0] >> bit & 1)
+        current = sequence[0]
+        for at, before, after in edges:
+            if t > at:
+                current = after
+                for bit, (w, tau) in enumerate(zip(weights, taus)):
+                    change = (after >> bit & 1) - (before >> bit & 1)
+                    level += change * w * (1 - math.exp(-(t - at) / tau))
+        time.append(t)
+        code.append(float(current))
+        lad.append(level)
+    return time, code, lad
+
+
+@pytest.fixture(scope="module")
+def lagged():
+    return lagged_run()
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 1e-6])
+@pytest.mark.parametrize("height", [0.1, -0.1])
+def test_lag_time_of_an_exponential(tau, height):
+    time = [i * 10e-9 for i in range(3001)]
+    lad = [0.2 + (height * (1 - math.exp(-(t - 5e-6) / tau)) if t > 5e-6 else 0.0) for t in time]
+    assert model.lag_time(time, lad, 5e-6, 30e-6) == pytest.approx(tau, rel=0.005)
+
+
+def test_lag_time_counts_delay_and_feedthrough():
+    # A pure delay of 0.4 us has that area, and a kick of opposite area cancels it.
+    time = [i * 10e-9 for i in range(2001)]
+    delayed = [0.1 if t > 5.4e-6 else 0.0 for t in time]
+    assert model.lag_time(time, delayed, 5e-6, 20e-6) == pytest.approx(0.4e-6, rel=0.02)
+    kicked = [v + (0.1 if 5e-6 < t <= 5.4e-6 else 0.0) for t, v in zip(time, delayed)]
+    assert abs(model.lag_time(time, kicked, 5e-6, 20e-6)) < 0.02e-6
+
+
+def test_lag_times_known_answer(lagged):
+    found = model.lag_times(*lagged)
+    assert list(found) == [f"tau{bit}" for bit in range(8)]
+    for bit, tau in enumerate(FITTED):
+        assert found[f"tau{bit}"] == pytest.approx(tau, rel=0.005)
+
+
+def test_lag_times_unsettled_hold_is_a_circuit_fault():
+    with pytest.raises(CircuitFault, match="not settled"):
+        model.lag_times(*lagged_run(taus=[5e-6] * 8, step=50e-9))
+
+
+def test_lag_times_wrong_way_is_a_circuit_fault():
+    with pytest.raises(CircuitFault, match="wrong way"):
+        model.lag_times(*lagged_run(weights=WEIGHTS[:4] + [-WEIGHTS[4]] + WEIGHTS[5:], step=50e-9))
+
+
+@pytest.mark.parametrize("sequence, reason", [
+    (SEQUENCE[:3] + SEQUENCE[4:], "no edge sets bit 1 alone"),
+    ((128, 0, 1, 0, 1, 3, 7, 15, 31, 63, 127, 255), "bit 0 is set alone at two edges"),
+])
+def test_lag_times_needs_each_bit_once(sequence, reason):
+    with pytest.raises(MeasureError, match=reason):
+        model.lag_times(*lagged_run(sequence=sequence, step=50e-9))
+
+
+def test_lag_times_garbled_code_fails(lagged):
+    time, code, lad = lagged
+    code = list(code)
+    code[len(code) // 2: len(code) // 2 + 200] = [63.5] * 200
+    with pytest.raises(MeasureError, match="not an integer"):
+        model.lag_times(time, code, lad)
+
+
+# MAJOR-CARRY STEP
+
+def test_major_step_starts_at_the_last_127(lagged):
+    time, code, lad = lagged
+    sliced = model.major_step(time, code, lad)
+    assert sliced[1][0] == 127 and sliced[1][-1] == 128
+    assert sliced[0][0] == pytest.approx(10 * HOLD + 20e-9)
+    assert len(sliced[2]) == len(sliced[0])
+
+
+def test_major_step_without_128_at_the_end_fails(lagged):
+    time, code, lad = lagged
+    end = code.index(128.0, len(code) // 2)
+    with pytest.raises(MeasureError, match="127 and then 128"):
+        model.major_step(time[:end], code[:end], lad[:end])
+
+
+@pytest.mark.parametrize("transistor, model_us, ratio", [(5.0, 6.0, 1.2), (6.0, 5.0, 5 / 6)])
+def test_settling_comparison_in_both_orders(transistor, model_us, ratio):
+    found = model.settling_comparison(transistor, model_us)
+    assert found == {"settle_transistor_us": transistor, "settle_model_us": model_us,
+                     "settle_ratio": pytest.approx(ratio)}
+
+
+def test_settling_comparison_needs_positive_times():
+    with pytest.raises(MeasureError):
+        model.settling_comparison(0.0, 5.0)
+
+
+# MODEL STEP DECK
+
+def test_model_step_with_equal_lags_settles_as_one_pole(tmp_path, osdi):
+    # With every leg at 2 us, lad moves from code 127 to 128 as one exponential.
+    parameters = dict(PARAMETERS, **FAST_BUFFER, **{f"tau{bit}": 2e-6 for bit in range(8)})
+    step = model.model_step(tmp_path, parameters, 1.2, VREF, osdi)
+    settle, glitch = model.step_settling(step["time"], step["code"], step["out"], [1.0] * len(step["time"]), VREF)
+    height = PARAMETERS["weight7"] - sum(PARAMETERS[f"weight{bit}"] for bit in range(7))
+    assert settle * 1e-6 == pytest.approx(2e-6 * math.log(height / (0.5 * STEP)), rel=0.02)
+    assert glitch * 1e-3 == pytest.approx(height, rel=0.02)
+
+
+@pytest.mark.parametrize("msb, sign", [(0.3e-6, 1), (3e-6, -1)])
+def test_model_step_glitch_follows_the_msb(tmp_path, osdi, msb, sign):
+    # An MSB leg faster than the others lifts out above its final level first, a slower one drops it.
+    taus = {f"tau{bit}": 1e-6 for bit in range(7)}
+    parameters = dict(PARAMETERS, **FAST_BUFFER, **taus, tau7=msb)
+    step = model.model_step(tmp_path, parameters, 1.2, VREF, osdi)
+    marks = measure.step_glitch(step["time"], step["code"], step["out"], [1.0] * len(step["time"]), VREF)
+    assert sign * marks.peak > 20 * STEP
+
+
+def test_run_deck_needs_every_output(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "DECKS", tmp_path)
+    (tmp_path / "one.sp").write_text("one output\nR1 a 0 1\nV1 a 0 1\n.control\nop\nwrdata one.dat v(a)\n.endc\n.end\n")
+    assert model.run_deck(tmp_path / "run", "one.sp", {}).is_file()
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        model.run_deck(tmp_path / "run", "one.sp", {}, also=("two.dat",))
