@@ -41,7 +41,8 @@ plots: gds
 	$(PYTHON) layout/plot.py build/gds/ladder.gds doc/ladder_layout.png
 
 # CODE WALK AT TT
-walk: netlists
+# The benches simulate the ladder as extracted from its drawn array, so the walk draws it first.
+walk: netlists gds
 	$(SIGNOFF) sim signoff/ginra.toml function --corner tt
 	$(SIGNOFF) sim signoff/ginra.toml current --corner tt
 	$(PYTHON) -m ginra.transfer build/signoff/ginra.sim.function/spec/function/tt/function.dat

@@ -3,7 +3,7 @@ rhigh ladder unit thermal noise against 4kTR
 * ONE LADDER UNIT
 * The unit carries no DC, so its flicker term is zero and only thermal noise is left at v(n).
 Itest 0 n dc 0 ac 1
-XRunit n 0 0 rhigh w=3u l=840u b=0
+XRunit n 0 0 rhigh w=4.7u l=1329u b=0
 
 * The circuit temperature is read back from the simulator, so the expected noise follows the corner.
 Btemp celsius 0 V = temper

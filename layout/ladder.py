@@ -54,7 +54,7 @@ HEAD_METAL_IN = 0.10  # head Metal1 starts this far from the body end
 HEAD_METAL = 0.90
 
 # ROUTING AND TIES (um)
-PITCH = 4.0
+UNIT_GAP = 1.0  # body to body, so the pitch follows the unit width
 STUB_WIDTH = 0.50
 VIA_SIZE = 0.19
 TRACK_WIDTH = 0.36  # under 0.39, where the wide-line space of Metal2 starts
@@ -161,6 +161,7 @@ def tie(cell, x0, y0, x1, y1, along):
 def draw(path):
     """Write the array to path and return its gdstk library."""
     width, length = um(NETLIST["WIDTH"]), um(NETLIST["LENGTH"])
+    pitch = width + UNIT_GAP
     nets = ends()
     if sorted(ORDER) != sorted(nets):
         raise ValueError("the placement does not hold every unit of the netlist exactly once")
@@ -170,7 +171,7 @@ def draw(path):
     # UNITS
     metal, found = {}, {}
     for place, name in enumerate(ORDER):
-        metal[place] = unit(cell, place * PITCH, width, length, name)
+        metal[place] = unit(cell, place * pitch, width, length, name)
         for end, net in zip((-1, 1), nets[name]):
             found.setdefault((net, end), []).append(place)
 
@@ -182,12 +183,12 @@ def draw(path):
             continue
         if net not in PORTS and len(places) == 2 and places[1] - places[0] == 1:
             low, high = metal[places[0]][end]
-            box(cell, METAL1, places[0] * PITCH + 0.02, low, places[1] * PITCH + width - 0.02, high)
+            box(cell, METAL1, places[0] * pitch + 0.02, low, places[1] * pitch + width - 0.02, high)
         else:
             tracks[end].append((net, places))
 
     # TIE STRIP
-    right = (len(ORDER) - 1) * PITCH + width
+    right = (len(ORDER) - 1) * pitch + width
     outer = {end: FIRST_TRACK + (len(tracks[end]) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + TIE_CLEAR for end in (-1, 1)}
     bottom, top = -outer[-1], length + outer[1]
     left_tie, right_tie = -TIE_GAP - TIE_WIDTH, right + TIE_GAP
@@ -199,7 +200,7 @@ def draw(path):
         if nets[name] == ("vss", "vss"):
             side = left_tie if place == 0 else right_tie + TIE_WIDTH
             for low, high in metal[place].values():
-                box(cell, METAL1, side, low, place * PITCH + width / 2, high)
+                box(cell, METAL1, side, low, place * pitch + width / 2, high)
     text(cell, METAL1_TEXT, "vss", left_tie + TIE_WIDTH / 2, length / 2)
     box(cell, METAL1_PIN, left_tie, length / 2 - PIN_LENGTH / 2, left_tie + TIE_WIDTH, length / 2 + PIN_LENGTH / 2)
 
@@ -209,7 +210,7 @@ def draw(path):
         tracks[end].sort(key=lambda track: (track[0] in PORTS, track[1][0]))
         for k, (net, places) in enumerate(tracks[end]):
             y = body_end + end * (FIRST_TRACK + k * TRACK_PITCH)
-            centres = [place * PITCH + width / 2 for place in places]
+            centres = [place * pitch + width / 2 for place in places]
             for x in centres:
                 box(cell, METAL1, x - STUB_WIDTH / 2, body_end + end * (HEAD_METAL_IN + HEAD_METAL / 2),
                     x + STUB_WIDTH / 2, y + end * STUB_WIDTH / 2)

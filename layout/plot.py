@@ -77,7 +77,7 @@ def plot(gds, png):
 
     handles = [Patch(facecolor=colour, alpha=alpha, label=name) for _, name, colour, alpha in STYLE]
     figure.legend(handles=handles, loc="lower center", ncol=len(STYLE), fontsize=7, frameon=False)
-    figure.suptitle("ginra R-2R ladder, 25 rhigh units and 2 dummies (w=3u l=840u)", fontsize=10)
+    figure.suptitle("ginra R-2R ladder, 25 rhigh units and 2 dummies (w=4.7u l=1329u)", fontsize=10)
 
     png = Path(png)
     png.parent.mkdir(parents=True, exist_ok=True)

@@ -52,7 +52,7 @@ def test_committed_netlist_is_the_generator_output():
 
 def test_units_are_identical_and_counted():
     found = units()
-    assert {(w, l) for *_, w, l in found} == {("3u", "840u")}
+    assert {(w, l) for *_, w, l in found} == {("4.7u", "1329u")}
     dummies = [name for name, *_ in found if name.startswith("dummy")]
     assert len(dummies) == 2
     assert len(found) - len(dummies) == 25
