@@ -1,4 +1,6 @@
 import argparse
+import bisect
+import math
 import os
 import shutil
 import subprocess
@@ -23,6 +25,7 @@ DRAW_TOLERANCE = 1e-6  # V, lad at DRAW_CODE in the block runs against the sweep
 BITS = 8
 SETTLED_TIME = 5e-6  # end of each one-hot hold, where lad must already be settled
 SETTLED_FRACTION = 0.01  # of the step
+LAG_BAND = 0.1  # of the step, where each lag meets its leg
 
 
 class DrawError(MeasureError):
@@ -85,12 +88,12 @@ def draw_difference(block_code, block_lad, sweep_code, sweep_lad):
 # LADDER LAGS
 
 def lag_time(time, lad, edge, stop):
-    """Time constant of one leg's lag: the area between lad and its final level from the code edge to
-    the end of the hold, over the step.
+    """Time constant of one leg's lag, from its step at lad between the code edge and the end of its hold.
 
-    A first-order lag of that time constant encloses the same area, so by superposition the model's
-    lad carries the ladder's signed impulse at any code step. The far legs' delay through the ladder
-    and the near legs' feedthrough by coupling capacitance are both part of the area.
+    The lag is matched where the leg's step enters a band of 10 % around its final level for good,
+    so the time constant is that instant over ln 10. A lag matched by area instead turns the far
+    legs' delay through the ladder into a tail that is too long, and the model's 127 to 128 step
+    then settles late.
     """
     initial = measure.window_mean(time, lad, edge - measure.MEAN_TIME, edge)
     final = measure.window_mean(time, lad, stop - measure.MEAN_TIME, stop)
@@ -104,9 +107,9 @@ def lag_time(time, lad, edge, stop):
     if step == 0:
         raise CircuitFault(f"lad does not move at the edge at {edge:.6g} s")
 
-    points = measure.window_points(time, lad, edge, stop)
-    area = sum((t1 - t0) * ((final - v0) + (final - v1)) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
-    return area / step
+    hold = bisect.bisect_right(time, stop)
+    inside = measure.settle_instant(time[:hold], lad[:hold], final, LAG_BAND * abs(step), edge)
+    return (inside - edge) / math.log(1 / LAG_BAND)
 
 
 def lag_times(time, code, lad):
@@ -126,8 +129,6 @@ def lag_times(time, code, lad):
                 - measure.window_mean(time, lad, before.stop - measure.MEAN_TIME, before.stop))
         if rise <= 0:
             raise CircuitFault(f"lad moves the wrong way when bit {bit} is set")
-        if tau <= 0:
-            raise CircuitFault(f"lad settles ahead of the edge that sets bit {bit}")
         found[bit] = tau
     missing = [bit for bit in range(BITS) if bit not in found]
     if missing:

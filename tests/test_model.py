@@ -366,13 +366,18 @@ def test_lag_time_of_an_exponential(tau, height):
     assert model.lag_time(time, lad, 5e-6, 30e-6) == pytest.approx(tau, rel=0.005)
 
 
-def test_lag_time_counts_delay_and_feedthrough():
-    # A pure delay of 0.4 us has that area, and a kick of opposite area cancels it.
+def test_lag_time_meets_a_delay_at_90_percent():
     time = [i * 10e-9 for i in range(2001)]
     delayed = [0.1 if t > 5.4e-6 else 0.0 for t in time]
-    assert model.lag_time(time, delayed, 5e-6, 20e-6) == pytest.approx(0.4e-6, rel=0.02)
-    kicked = [v + (0.1 if 5e-6 < t <= 5.4e-6 else 0.0) for t, v in zip(time, delayed)]
-    assert abs(model.lag_time(time, kicked, 5e-6, 20e-6)) < 0.02e-6
+    assert model.lag_time(time, delayed, 5e-6, 20e-6) == pytest.approx(0.4e-6 / math.log(10), rel=0.03)
+
+
+def test_lag_time_ignores_an_early_kick():
+    # Feedthrough that overshoots the final level right after the edge does not shorten the lag.
+    time = [i * 10e-9 for i in range(3001)]
+    smooth = [0.1 * (1 - math.exp(-(t - 5e-6) / 1e-6)) if t > 5e-6 else 0.0 for t in time]
+    kicked = [v + (0.15 if 5e-6 < t <= 5.05e-6 else 0.0) for t, v in zip(time, smooth)]
+    assert model.lag_time(time, kicked, 5e-6, 30e-6) == pytest.approx(1e-6, rel=0.005)
 
 
 def test_lag_times_known_answer(lagged):

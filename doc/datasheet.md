@@ -95,6 +95,8 @@ Each plot is made by `make datasheet` (`python3 -m ginra.datasheet`) from runs a
 
 ![Supply plus reference current against code](supply_current.png)
 
+![Code 127 to 128 step of the Verilog-A model against the transistors at tt, mismatch sample 1 of the model bench run by make datasheet (signoff sim signoff/ginra.toml model --corner tt), extracted ladder](model_step.png)
+
 ## Layout
 
 The ladder is drawn by `layout/ladder.py` as 25 rhigh units and a dummy at each end, in one row of stripes with a substrate-tie ring. It has zero DRC errors in the kit's KLayout deck, matches its schematic in LVS, and is extracted for every whole-DAC row (`signoff run signoff/ladder.toml --release`: SIGNOFF PASS). The bit switches, buffer and bias are not drawn.

@@ -47,3 +47,7 @@ With the first buffer the sf crossing (slow nMOS, fast pMOS) read 0.256 LSB of w
 ## Model output NaN at the first operating point
 
 The first model placed the offset's three nodes at the scaled ladder levels of codes 8, 128 and 255. While ngspice ramps the sources to find the operating point, vref sits at 0 V, all three nodes fall on 0 V, and the Lagrange terms divide by zero, so the output read NaN. The nodes now sit at the levels taken at `vref_cal`, which are parameters and never coincide, and the offset is evaluated at the scaled level.
+
+## Model step settled late with lags matched by area
+
+The first fit of the ladder lags took each leg's time constant as the area between lad and its final level after a one-hot step, over the step, so that the model's lad carries the ladder's signed impulse at any code step. On the 4.7/1329 um ladder the model's 127 to 128 step then settled in 9.18 us against the transistors' 7.38 and 7.47 us (model bench at tt, mismatch samples 1 and 2, extracted ladder), a ratio of 1.23 and 1.25 against the row's bound of 1.4. The far legs reach lad mostly after a delay through the ladder, and a first-order lag of the same area spreads that delay into a long tail. Five microseconds after the edge the model's lad was still 2.4 LSB from its final level, the transistors' 0.35 LSB. Each lag is now matched at the instant where its leg's step enters a band of 10 % of the step for good, and the same samples read a ratio of 1.03 and 1.04. The price is the glitch. A first-order lag cannot hold a delay, so the model's glitch peak at the output is about half the transistors' (25 against 48 mV).
