@@ -13,8 +13,9 @@ Vref vref_source 0 {vref}
 Rref vref_source vref 100
 
 * CODE SEQUENCE
-* Code 128 at the operating point for the draw check, then 0, then one more bit set every hold
-* (1, 3, 7 ... 255), so that each of those edges moves one leg alone. Then 127 and the step to 128.
+* Code 128 at t = 0, where the draw check's operating point is taken, then 0, then one more bit set
+* every hold (1, 3, 7 ... 255), so that each of those edges moves one leg alone. Then 127 and the
+* step to 128.
 .param edge = 5n
 .param hold = 20u
 .param first = {2*hold}
