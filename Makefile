@@ -51,7 +51,7 @@ walk: netlists gds
 # Outside CI. Each block's shortest bench once at the crossings of process, supply, temperature and
 # passives that the sign-off corners leave out.
 crossings: netlists gds
-	$(SIGNOFF) run benches/crossings.toml --out build/crossings; status=$$?; \
+	$(SIGNOFF) run benches/crossings.toml -j $(JOBS) --out build/crossings; status=$$?; \
 	cp build/crossings/spec/table.md build/crossings.md 2>/dev/null; exit $$status
 
 # DATASHEET

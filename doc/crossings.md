@@ -3,10 +3,10 @@
 The sign-off corners put slow process with low supply and cold, and fast process with high supply and hot. These notes record the whole DAC at the crossings of process, supply, temperature and passives that the specification's ranges (1.08 to 1.32 V, 0 to 70 C) also allow. They were made by
 
 ```
-make crossings        # signoff run benches/crossings.toml --out build/crossings
+make crossings JOBS=2   # signoff run benches/crossings.toml -j 2 --out build/crossings
 ```
 
-on the circuit of this commit, outside CI. Every bench ran once a crossing, on the nominal circuit with no mismatch sample. The ladder is the netlist extracted from its drawn array (`parasitics = "rc"`), and the bit switches, buffer and bias are simulated from their schematics. The run took 2 min 56 s on 8 cores and ended in SIGNOFF PASS, with every row met at every crossing.
+on the circuit of this commit, outside CI. Every bench ran once a crossing, on the nominal circuit with no mismatch sample. The ladder is the netlist extracted from its drawn array (`parasitics = "rc"`), and the bit switches, buffer and bias are simulated from their schematics. The ladder unit is 4.7/1329 um. The run took 4 min 39 s on 2 cores and ended in SIGNOFF PASS, with every row met at every crossing.
 
 | crossing | process | vdd (V) | temp (C) | res, cap |
 |---|---|---|---|---|
@@ -25,12 +25,12 @@ Note that slow_cold has the same supply, temperature and passives as the sign-of
 
 | row | limit | slow_cold | fast_hot_low | ss_passives_bcs | ff_passives_wcs | slow_hot | fast_cold | sf | fs |
 |---|---|---|---|---|---|---|---|---|---|
-| DNL (LSB) | at most 0.5 | 0.014 | 0.027 | 0.024 | 0.016 | 0.017 | 0.023 | 0.023 | 0.019 |
-| INL (LSB) | at most 1 | 0.070 | 0.083 | 0.102 | 0.070 | 0.098 | 0.066 | 0.128 | 0.055 |
+| DNL (LSB) | at most 0.5 | 0.014 | 0.027 | 0.023 | 0.016 | 0.017 | 0.023 | 0.023 | 0.018 |
+| INL (LSB) | at most 1 | 0.070 | 0.083 | 0.102 | 0.070 | 0.098 | 0.066 | 0.128 | 0.056 |
 | offset (mV) | at most 10 | 0.268 | 0.205 | 0.330 | 0.208 | 0.294 | 0.133 | 0.394 | 0.119 |
-| settling (us) | at most 20 | 7.42 | 3.07 | 4.13 | 5.45 | 6.36 | 3.76 | 5.13 | 5.12 |
-| phase margin (deg) | at least 55 | 90.6 | 77.2 | 83.5 | 88.1 | 89.5 | 86.0 | 89.0 | 87.9 |
-| start-up (us) | at most 100 | 32.9 | 20.3 | 26.1 | 21.1 | 22.0 | 20.5 | 21.1 | 21.0 |
+| settling (us) | at most 20 | 10.49 | 4.51 | 5.89 | 7.97 | 8.97 | 5.51 | 7.35 | 7.35 |
+| phase margin (deg) | at least 55 | 90.8 | 77.5 | 83.7 | 88.6 | 89.7 | 86.4 | 89.3 | 88.2 |
+| start-up (us) | at most 100 | 32.9 | 20.4 | 26.1 | 21.5 | 22.3 | 20.7 | 21.3 | 21.2 |
 | code walk (LSB) | at most 5, own bound 0.25 | 0.139 | 0.218 | 0.169 | 0.185 | 0.152 | 0.078 | 0.209 | 0.064 |
 | loop gain at codes 128 and 255 (dB) | own bound, at least 60 | 77.9 | 74.7 | 79.4 | 73.5 | 77.3 | 79.9 | 78.4 | 79.4 |
 
@@ -51,7 +51,7 @@ The switch bench holds one bit switch alone, with vref stiff at 0.5 V. The on-re
 | sf | 36.1 | 100.0 | 1.90 | 1.85 |
 | fs | 35.5 | 84.1 | 11.1 | 10.7 |
 
-The worst on-resistance is the vref-side gate at slow, 221.5 ohm, which is 0.058 % of the 380 kohm unit and 0.029 % of a 2R leg. Because every leg and the terminating leg use the same cell, a common Ron scales the whole ladder and leaves DNL alone. Only the difference between the vss and vref sides (184 ohm at slow) acts on the bit weights, about 0.024 % of a leg, far below the unit's 0.10 % mismatch.
+The worst on-resistance is the vref-side gate at slow, 221.5 ohm, which is 0.058 % of the 380 kohm unit and 0.029 % of a 2R leg. Because every leg and the terminating leg use the same cell, a common Ron scales the whole ladder and leaves DNL alone. Only the difference between the vss and vref sides (184 ohm at slow) acts on the bit weights, about 0.024 % of a leg, far below the unit's 0.064 % mismatch.
 
 The worst off-leakage of a leg is 144.6 nA at ff and 70 C, through the gate that is off. It does not flow through the 380 kohm units. It runs between vref and vss through the off gate and the on gate of the same leg, so it moves the leg node by the leakage times the on gate's resistance, 144.6 nA times 51.3 ohm or 7.4 uV at fast_hot_low, 0.004 LSB. The nine legs together draw up to 1.3 uA of leakage from vref, which drops 0.13 mV across the 100 ohm reference source and acts as a common gain error.
 
