@@ -10,6 +10,7 @@ MEAN_TIME = 1e-6
 CURRENT_TIME = 10e-6
 HOLD_TIME = 2e-6  # a settle instant must leave this much run after it
 VDD_OFF = 1e-3
+HELD_DROP = 1e-3  # RB drop at release, below this the dead state was held
 
 RANGE_LSB = 5  # output to ideal level, beyond this the buffer is dead or railed
 STEP_TOLERANCE_LSB = 0.5
@@ -301,6 +302,49 @@ def startup(time, vdd, code, out, alive, vref):
     if settled > end - HOLD_TIME:
         raise CircuitFault(f"output settles at {settled:.6g} s, within the last 2 us of the run")
     return {"time_us": (settled - t0) * 1e6}
+
+
+# START-UP FROM THE DEAD STATE
+
+def dead_start(time, code, out, rb, rb_low, rb_high, vref):
+    """Time from release at the first sample until the RB drop enters the alive window for good.
+
+    The RB drop must be below 1 mV at the first sample, which shows that the dead state was held, and
+    the output must lie within 0.5 LSB of its code at every point of the last 1 us.
+    """
+    step = lsb(vref)
+    check_time(time)
+    release = time[0]
+
+    # held code
+    held = {as_code(c) for c in code}
+    if len(held) != 1 or not isinstance(next(iter(held)), int):
+        raise MeasureError(f"code must be one integer for the whole run, found {sorted(held)}")
+    level = held.pop() * step
+
+    # dead state held at release
+    if abs(rb[0]) >= HELD_DROP:
+        raise CircuitFault(f"RB drop is {rb[0] * 1e3:.6g} mV at release, so the dead state was not held")
+
+    # last entry into the alive window
+    outside = [i for i, v in enumerate(rb) if not rb_low[i] <= v <= rb_high[i]]
+    if not outside:
+        raise MeasureError("the alive window holds the dead state's RB drop")
+    i = outside[-1]
+    if i == len(time) - 1:
+        raise CircuitFault(f"bias not alive at the end of the run, RB drop {rb[i] * 1e3:.6g} mV")
+    edge = rb_low if rb[i] < rb_low[i] else rb_high
+    before, after = rb[i] - edge[i], rb[i + 1] - edge[i + 1]
+    entry = time[i] + (time[i + 1] - time[i]) * before / (before - after)
+
+    # output back at its code
+    end = time[-1]
+    if end - MEAN_TIME < entry:
+        raise CircuitFault(f"bias comes alive at {entry:.6g} s, within the last 1 us of the run")
+    error = max(abs(v - level) for _, v in window_points(time, out, end - MEAN_TIME, end)) / step
+    if error > BAND_LSB:
+        raise CircuitFault(f"output is up to {error:.6g} LSB from its code over the last 1 us")
+    return {"time_us": (entry - release) * 1e6, "error_lsb": error}
 
 
 # GLITCH

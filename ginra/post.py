@@ -16,6 +16,7 @@ COLUMNS = {
     "current": ("time", "code", "itotal", "alive"),
     "settling": ("time", "code", "out", "alive"),
     "startup": ("time", "vdd", "code", "out", "alive"),
+    "deadstate": ("time", "code", "out", "rb", "rb_low", "rb_high"),
     "ladder": ("code", "lad"),
 }
 
@@ -72,6 +73,8 @@ def figures(bench, directory, vref):
         return {**measure.settling(*step), **measure.glitch(*step)}
     if bench == "ladder":
         return measure.ladder(data["code"], data["lad"])
+    if bench == "deadstate":
+        return measure.dead_start(*(data[name] for name in COLUMNS[bench]), vref)
     return measure.startup(data["time"], data["vdd"], data["code"], data["out"], data["alive"], vref)
 
 

@@ -368,3 +368,132 @@ def test_startup_supply_already_up_fails():
     trace["vdd"] = [max(v, 0.6) for v in trace["vdd"]]
     with pytest.raises(MeasureError, match="above 1 mV"):
         measure.startup(**trace, vref=VREF)
+
+
+# START-UP FROM THE DEAD STATE
+
+RB_TYPICAL = 0.053
+RB_LOW, RB_HIGH = 0.5 * RB_TYPICAL, 2.5 * RB_TYPICAL
+
+
+class BrokenLine:
+    """Piecewise-linear function through (time, value) points, flat beyond both ends."""
+
+    def __init__(self, points):
+        self.points = points
+
+    def __call__(self, t):
+        points = self.points
+        if t <= points[0][0]:
+            return points[0][1]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t <= t1:
+                return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return points[-1][1]
+
+
+def dead_trace(rb, out=None, stop=60e-6, code=128):
+    """Supply settled from t = 0 with the code held, RB drop rb(t) and output out(t).
+
+    Every corner of both lines is a sample, so linear interpolation between samples is exact.
+    """
+    out = out or BrokenLine([(0.0, code * LSB)])
+    marks = [t for line in (rb, out) for t, _ in line.points if 0 <= t <= stop]
+    time = grid(stop, marks, steps=(37e-9, 113e-9, 251e-9))
+    return {
+        "time": time,
+        "code": [float(code)] * len(time),
+        "out": [out(t) for t in time],
+        "rb": [rb(t) for t in time],
+        "rb_low": [RB_LOW] * len(time),
+        "rb_high": [RB_HIGH] * len(time),
+    }
+
+
+def pulse(start, stop, height):
+    """Output at code 128, off by height (LSB) from start to stop with 10 ns edges."""
+    level = 128 * LSB
+    return [(start - 10e-9, level), (start, level + height * LSB), (stop, level + height * LSB),
+            (stop + 10e-9, level)]
+
+
+@pytest.mark.parametrize("delay, rise", [(10e-9, 100e-9), (2e-6, 1e-6)])
+def test_dead_start_known_answer(delay, rise):
+    # the drop ramps from 0 to its typical value, so it crosses the lower edge halfway up
+    trace = dead_trace(BrokenLine([(delay, 0.0), (delay + rise, RB_TYPICAL)]))
+    result = measure.dead_start(**trace, vref=VREF)
+    assert result["time_us"] == pytest.approx((delay + rise / 2) * 1e6, rel=1e-6)
+    assert result["error_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_dead_start_overshoot_enters_from_above():
+    # in at the lower edge on the way up, out above the upper edge, in again on the way down
+    trace = dead_trace(BrokenLine([(0.0, 0.0), (100e-9, 0.2), (300e-9, RB_TYPICAL)]))
+    entry = 100e-9 + 200e-9 * (0.2 - RB_HIGH) / (0.2 - RB_TYPICAL)
+    result = measure.dead_start(**trace, vref=VREF)
+    assert result["time_us"] == pytest.approx(entry * 1e6, rel=1e-6)
+
+
+def test_dead_start_counts_from_last_entry():
+    # alive at 50 ns, a dip below the window from 2 us, back in at the last entry
+    trace = dead_trace(BrokenLine([
+        (0.0, 0.0), (100e-9, RB_TYPICAL), (2e-6, RB_TYPICAL), (2.1e-6, 0.01), (3e-6, 0.01), (3.1e-6, RB_TYPICAL)]))
+    entry = 3e-6 + 100e-9 * (RB_LOW - 0.01) / (RB_TYPICAL - 0.01)
+    result = measure.dead_start(**trace, vref=VREF)
+    assert result["time_us"] == pytest.approx(entry * 1e6, rel=1e-6)
+
+
+def test_dead_start_never_alive():
+    with pytest.raises(CircuitFault, match="not alive"):
+        measure.dead_start(**dead_trace(BrokenLine([(0.0, 0.0)])), vref=VREF)
+
+
+def test_dead_start_alive_then_lost():
+    trace = dead_trace(BrokenLine([(0.0, 0.0), (100e-9, RB_TYPICAL), (50e-6, RB_TYPICAL), (51e-6, 0.0)]))
+    with pytest.raises(CircuitFault, match="not alive"):
+        measure.dead_start(**trace, vref=VREF)
+
+
+def test_dead_start_alive_too_late():
+    trace = dead_trace(BrokenLine([(59.4e-6, 0.0), (59.5e-6, RB_TYPICAL)]))
+    with pytest.raises(CircuitFault, match="last 1 us"):
+        measure.dead_start(**trace, vref=VREF)
+
+
+@pytest.mark.parametrize("held", [5e-3, -5e-3])
+def test_dead_start_state_not_held(held):
+    trace = dead_trace(BrokenLine([(0.0, held), (100e-9, RB_TYPICAL)]))
+    with pytest.raises(CircuitFault, match="not held"):
+        measure.dead_start(**trace, vref=VREF)
+
+
+@pytest.mark.parametrize("early, late", [(0.3, -0.4), (-0.4, 0.3)])
+def test_dead_start_output_worst_of_two(early, late):
+    # two unequal errors inside the last 1 us
+    out = BrokenLine([(0.0, 128 * LSB)] + pulse(59.2e-6, 59.3e-6, early) + pulse(59.7e-6, 59.8e-6, late))
+    trace = dead_trace(BrokenLine([(0.0, 0.0), (100e-9, RB_TYPICAL)]), out)
+    result = measure.dead_start(**trace, vref=VREF)
+    assert result["error_lsb"] == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("error", [0.6, -0.6])
+def test_dead_start_output_off_code(error):
+    trace = dead_trace(BrokenLine([(0.0, 0.0), (100e-9, RB_TYPICAL)]), BrokenLine([(0.0, (128 + error) * LSB)]))
+    with pytest.raises(CircuitFault, match="from its code"):
+        measure.dead_start(**trace, vref=VREF)
+
+
+def test_dead_start_output_away_before_last_microsecond():
+    # a 3 LSB excursion at 58 us lies outside the judged window
+    out = BrokenLine([(0.0, 128 * LSB)] + pulse(57.9e-6, 58.1e-6, 3.0))
+    trace = dead_trace(BrokenLine([(0.0, 0.0), (100e-9, RB_TYPICAL)]), out)
+    assert max(trace["out"]) == pytest.approx(131 * LSB, abs=1e-12)
+    assert measure.dead_start(**trace, vref=VREF)["error_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_dead_start_code_change_fails():
+    trace = dead_trace(BrokenLine([(0.0, 0.0), (100e-9, RB_TYPICAL)]))
+    trace["code"][-5:] = [127.0] * 5
+    with pytest.raises(MeasureError, match="one integer") as raised:
+        measure.dead_start(**trace, vref=VREF)
+    assert not isinstance(raised.value, CircuitFault)

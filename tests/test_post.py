@@ -83,6 +83,25 @@ def test_ladder_figures(tmp_path):
     assert result["dnl_lsb"] == pytest.approx(1.3 / gain - 1, abs=1e-6)
 
 
+DEAD_NAMES = ["time", "code", "out", "rb", "rb_low", "rb_high"]
+
+
+def dead_rows(rb):
+    """Dead-state run sampled every 10 ns for 60 us at code 128, the RB drop given as rb(t)."""
+    return [(i * 1e-8, 128.0, 0.25, rb(i * 1e-8), 0.0265, 0.1325) for i in range(6001)]
+
+
+def test_deadstate_time(tmp_path):
+    # the drop rises from 0 at 1 us to 53 mV at 2 us, so it reaches 26.5 mV at 1.5 us
+    def rb(t):
+        return min(max(t - 1e-6, 0.0), 1e-6) * 0.053e6
+
+    write_dat(tmp_path / "deadstate.dat", DEAD_NAMES, dead_rows(rb))
+    result = figures(post("deadstate", tmp_path))
+    assert result["time_us"] == pytest.approx(1.5, rel=1e-6)
+    assert result["error_lsb"] == pytest.approx(0, abs=1e-6)
+
+
 # DEAD CIRCUITS
 # The reason goes to stdout with no figure and the exit status is 0, so sign-off fails the row.
 
@@ -110,6 +129,11 @@ def test_flat_startup_gives_reason(tmp_path):
     rows = [(t * 1e-6, min(t / 20, 1) * 1.2, 128.0, 0.0, 1.0) for t in range(0, 151)]
     write_dat(tmp_path / "startup.dat", ["time", "vdd", "code", "out", "alive"], rows)
     assert_no_figure(post("startup", tmp_path), "LSB from")
+
+
+def test_dead_core_gives_reason(tmp_path):
+    write_dat(tmp_path / "deadstate.dat", DEAD_NAMES, dead_rows(lambda t: 0.0))
+    assert_no_figure(post("deadstate", tmp_path), "not alive")
 
 
 def test_truncated_file_fails(tmp_path):
@@ -157,6 +181,29 @@ def test_missing_file_fails(tmp_path):
     run = post("linearity", tmp_path)
     assert_fails(run)
     assert "cannot read" in run.stderr
+
+
+def test_deadstate_missing_file_fails(tmp_path):
+    run = post("deadstate", tmp_path)
+    assert_fails(run)
+    assert "cannot read" in run.stderr
+
+
+@pytest.mark.parametrize("damage, reason", [("column", "no column 'rb'"), ("number", "not a finite number"),
+                                            ("row", "5 fields")])
+def test_deadstate_broken_file_fails(tmp_path, damage, reason):
+    write_dat(tmp_path / "deadstate.dat", DEAD_NAMES, dead_rows(lambda t: 0.053 if t > 1e-6 else 0.0))
+    lines = (tmp_path / "deadstate.dat").read_text().splitlines()
+    if damage == "column":
+        lines = drop_column(lines, "rb")
+    elif damage == "number":
+        lines = replace_field(lines, 300, 3, "5.3e-0.2")
+    else:
+        lines = lines[:300] + [" ".join(lines[300].split()[:-1])] + lines[301:]
+    (tmp_path / "deadstate.dat").write_text("\n".join(lines) + "\n")
+    run = post("deadstate", tmp_path)
+    assert_fails(run)
+    assert reason in run.stderr
 
 
 def test_no_dir_fails():
