@@ -28,7 +28,16 @@ The stability deck took the worst margin with min(), which ngspice control does 
 
 ## Start-up fault that the start-up row cannot see
 
-The first start-up fault tied the gate of the start-up pull-down (XMS3) to vss. The core still left its zero-current state, because the leakage of the mirror and the pair at VGS = 0 is enough to set the beta multiplier's loop gain above one. Held in the dead state by an initial condition, the core started by itself after 6.8 us at tt, 84 us at slow and 0.53 us at fast, and from the supply ramp the start-up row read the clean figures (20.7, 30.8 and 20.3 us). No row can catch this slip, so it stays in the fault list as a listed miss. The slip that the row does catch is the sense device's gate (XMS2) tied to vss, which leaves the start-up device on for good and pulls the mirror gate down, so the bias never reaches its level at any corner. The design was not changed to make the first slip visible.
+The first start-up fault tied the gate of the start-up pull-down (XMS3) to vss. The core still left its zero-current state, because the leakage of the mirror and the pair at VGS = 0 is enough to set the beta multiplier's loop gain above one. During the 20 us supply ramp the ramp itself and this leakage pull the core out of the dead state whether or not the start-up device acts, so the start-up row read the clean figures (20.7, 30.8 and 20.3 us) and could not see the slip.
+
+The row startup_dead now catches it. Its bench `benches/deadstate.sp` holds the core at zero current by `.ic` (n2 at vdd, n1 and rb at vss) with the supply settled and code 128 on the pins, and runs its transient without `uic`, so the operating point holds the dead state and the clamp is released at t = 0. The figure is the time from release until the RB drop stays inside the alive window, and the row bounds it at 5 us at every corner. The clean core first enters the window about 5 ns after release, but the RB drop then overshoots to 0.20 to 0.26 V, above the window's top of 0.1325 V, and comes back for good after 42 to 54 ns, which sets the clean figure. The figures below come from the whole-DAC configuration, with the ladder extracted and the bit switches, buffer and bias from their schematics.
+
+| circuit | tt | slow | fast | run |
+|---|---|---|---|---|
+| clean | 0.046 us | 0.042 us | 0.054 us | `signoff sim signoff/ginra.toml deadstate --corner tt,slow,fast` |
+| XMS3 gate at vss | 6.83 us | no figure, not alive at 60 us | 0.53 us | faults check of `signoff run signoff/ginra.toml --only faults` |
+
+With the slip the row fails at tt and at slow, so sign-off counts the fault as caught. The slip that the ramp row catches is still the sense device's gate (XMS2) tied to vss, which leaves the start-up device on for good and pulls the mirror gate down, so the bias never reaches its level at any corner. The design was not changed to make either slip visible.
 
 ## Walk error at the fast corner
 
