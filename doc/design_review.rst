@@ -179,7 +179,7 @@ cases below come from those measurements and that reading. No limit was eased.
      - serious
      - No comparison of medians. A row of our own bounds the standard deviation of the DNL at code
        128 of the extracted ladder from below at half the kit's mismatch law (0.115 LSB for the
-       drawn unit, bound 0.0576 LSB).
+       first 3/840 um unit, bound 0.0576 LSB, moved with the unit in N1).
      - Row ``ladder_dnl128_sigma`` in the ladder configuration, 40 samples at tt.
    * - T3
      - A layout fault that leaves out a tie strip moves nothing, because LVS treats ties as wires
@@ -204,3 +204,79 @@ cases below come from those measurements and that reading. No limit was eased.
        of the whole DAC, which simulates the extracted ladder. The row says that no supply acts
        on it.
      - Rows dnl, inl and offset of the whole DAC, on the extracted ladder.
+
+Third review: release, stretch and model dynamics
+-------------------------------------------------
+
+The landed DAC was measured at the three corners, at the crossings and from a held dead state, and
+the third-stage plan was then read against the landed project, with a Monte Carlo of the ladder and
+an RC model of the ladder with the buffer's pole. The cases below come from that reading. No limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - A dead-state figure that waits for the output to return to its code as well as for the
+       core would miss a 10 us bound on a healthy circuit at slow (7.4 us for a 1 LSB step there),
+       and with the start-up slip the slow item would fail both ways, which is no catch.
+     - serious
+     - The figure is the time from release until the RB drop enters the alive window and stays
+       there. The output within 0.5 LSB of code 128 over the last microsecond of the 60 us run is
+       a check that withholds the figure.
+     - Bench ``deadstate`` (``benches/deadstate.sp``) and row ``startup_dead`` of our own, at most
+       5 us at tt, slow and fast. The measurement has tests for a known answer, a core that never
+       comes alive, a re-entry after a dip and a missing or garbled file.
+   * - U2
+     - Held with ``uic``, every unheld node starts at 0 V and the slip's figure moved by a factor
+       of 4 between two ways of holding the state. The slip read 1.4 us at tt, inside the healthy
+       range.
+     - moderate
+     - The state is held by ``.ic`` without ``uic``, so the operating point clamps the held nodes
+       and solves the rest around them. No figure is printed unless the RB drop at the first point
+       is below 1 mV. The healthy core comes alive for good 42 to 54 ns after release (the RB drop
+       overshoots the window for about 40 ns first). With the start-up device's gate on vss it
+       takes 6.83 us at tt, 0.53 us at fast and does not come alive within 60 us at slow.
+     - Fault ``startup_gate_vss`` with ``fails = "spec:startup_dead"``, caught at tt and slow. It
+       was a listed miss before.
+   * - U3
+     - One time constant on the summed ladder level cannot make the model's step match the
+       transistors'. The major-carry glitch comes from the legs reaching lad at different times.
+     - moderate
+     - Each bit weight reaches lad through its own first-order lag in the Verilog-A model. The
+       eight time constants come from one-hot steps at lad in a steps deck of the same netlist and
+       seed, each matched where its leg's step enters 10 % of the step for good. A first fit by
+       area settled 25 % late (see the design failures). The lags leave the glitch peak at about
+       half the transistors' (25 against 48 mV), because a first-order lag holds no delay.
+     - Row ``model_settling`` of our own, the model's 127 to 128 settling time over the
+       transistors' at the same seed, between 0.7 and 1.4 at tt over the model bench's two
+       samples. ``tests/test_model.py`` has a known-answer case for the lags and tests of the fit.
+   * - N1
+     - The ladder's sigma bound of 0.0576 LSB was half the law for the first unit. For the larger
+       unit the law gives less.
+     - note
+     - The kit's law for 4.7/1329 um gives 0.0638 % a unit, so 0.0727 LSB at code 128, and the
+       bound is 0.0364 LSB, with its arithmetic beside the row.
+     - Row ``ladder_dnl128_sigma`` in the ladder configuration, 40 samples at tt.
+   * - N2
+     - The stretch budget rests on the fixed seeds' draws scaling with the unit, which holds only
+       while the extracted units keep their order. A fresh set of 40 draws at 2.5 times the area
+       misses 0.25 LSB about one time in 60.
+     - note
+     - Go to 3 times the area if the fixed seeds give more than 0.225 LSB. They gave 0.167 LSB at
+       2.48 times the area, so the unit stays at 4.7/1329 um. The linearity yield record of the
+       model shows none of 1000 draws at tt above 0.25 LSB (worst 0.203 LSB).
+     - Rows dnl and ``dnl_held`` (our own, at most 0.25 LSB over the 40 samples at tt, slow and
+       fast), and ``make yield``.
+   * - N3
+     - The layout's pitch of 4 um is narrower than a 4.7 um unit.
+     - note
+     - The pitch is the unit's width plus a fixed 1 um gap between bodies, 5.7 um now.
+     - ``tests/test_layout.py`` (unit size, count and orientation from the GDS), DRC and LVS in the
+       ladder configuration, and ``ginra.rules``.

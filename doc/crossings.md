@@ -3,10 +3,10 @@
 The sign-off corners put slow process with low supply and cold, and fast process with high supply and hot. These notes record the whole DAC at the crossings of process, supply, temperature and passives that the specification's ranges (1.08 to 1.32 V, 0 to 70 C) also allow. They were made by
 
 ```
-make crossings JOBS=2   # signoff run benches/crossings.toml -j 2 --out build/crossings
+make crossings JOBS=8   # signoff run benches/crossings.toml -j 8 --out build/crossings
 ```
 
-on the circuit of this commit, outside CI. Every bench ran once a crossing, on the nominal circuit with no mismatch sample. The ladder is the netlist extracted from its drawn array (`parasitics = "rc"`), and the bit switches, buffer and bias are simulated from their schematics. The ladder unit is 4.7/1329 um. The run took 4 min 39 s on 2 cores and ended in SIGNOFF PASS, with every row met at every crossing.
+on the circuit of this commit, outside CI. Every bench ran once a crossing, on the nominal circuit with no mismatch sample. The ladder is the netlist extracted from its drawn array (`parasitics = "rc"`), and the bit switches, buffer and bias are simulated from their schematics. The ladder unit is 4.7/1329 um. The run took 1 min 41 s on 8 cores and ended in SIGNOFF PASS, with every row met at every crossing.
 
 | crossing | process | vdd (V) | temp (C) | res, cap |
 |---|---|---|---|---|
@@ -31,6 +31,7 @@ Note that slow_cold has the same supply, temperature and passives as the sign-of
 | settling (us) | at most 20 | 10.49 | 4.51 | 5.89 | 7.97 | 8.97 | 5.51 | 7.35 | 7.35 |
 | phase margin (deg) | at least 55 | 90.8 | 77.5 | 83.7 | 88.6 | 89.7 | 86.4 | 89.3 | 88.2 |
 | start-up (us) | at most 100 | 32.9 | 20.4 | 26.1 | 21.5 | 22.3 | 20.7 | 21.3 | 21.2 |
+| start-up from the held dead state (us) | own bound, at most 5 | 0.042 | 0.052 | 0.036 | 0.063 | 0.062 | 0.036 | 0.046 | 0.046 |
 | code walk (LSB) | at most 5, own bound 0.25 | 0.139 | 0.218 | 0.169 | 0.185 | 0.152 | 0.078 | 0.209 | 0.064 |
 | loop gain at codes 128 and 255 (dB) | own bound, at least 60 | 77.9 | 74.7 | 79.4 | 73.5 | 77.3 | 79.9 | 78.4 | 79.4 |
 

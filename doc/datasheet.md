@@ -4,9 +4,9 @@ ginra is an 8-bit R-2R voltage DAC with a unity-gain buffer in IHP SG13G2, drawi
 
 ## Operation
 
-The code is applied as static CMOS levels on b0 to b7 (b7 is the MSB), and the output settles to code x LSB plus the buffer offset. The specified range is codes 8 to 255 (15.6 mV to 498 mV). Below code 8 the buffer's output device leaves saturation and the offset grows, to 2.8 mV at code 0 (model bench block runs, tt, sample 1, extracted ladder).
+The code is applied as static CMOS levels on b0 to b7 (b7 is the MSB), and the output settles to code x LSB plus the buffer offset. The specified range is codes 8 to 255 (15.6 mV to 498 mV). Below code 8 the buffer's output device leaves saturation and the offset grows, to 2.8 mV at code 0 (model bench block runs of the release run, tt, sample 1, extracted ladder).
 
-The DAC starts by itself when the supply ramps up, and no enable or reset pin exists. After a code change the output settles within 7.4 us at every corner. The 127 to 128 step, where every leg switches, overshoots by about 15 LSB with its peak about 1 us after the code edge, and it is within 0.5 LSB of its final level 5.1 us after the edge at tt (see the figures below).
+The DAC starts by itself when the supply ramps up, and no enable or reset pin exists. With the supply already up, the bias core held at zero current comes alive within 0.06 us of release at every corner (row startup_dead of our own). After a code change the output settles within 10.5 us at every corner. The 127 to 128 step, where every leg switches, overshoots by about 25 LSB with its peak about 1.5 us after the code edge, and it is within 0.5 LSB of its final level 7.4 us after the edge at tt (see the figures below).
 
 The reference must come from a source of 100 ohm or less, the impedance at which every row was run. The ladder's current from vref changes with the code.
 
@@ -35,25 +35,32 @@ The figures come from `signoff run signoff/ginra.toml --release` on this commit'
 
 | row | limit | tt | slow | fast | unit | netlist |
 |---|---|---|---|---|---|---|
-| DNL, codes 8 to 255, untrimmed | at most 0.5 | 0.325 | 0.319 | 0.327 | LSB | extracted, 40 samples |
-| DNL, stretch | at most 0.25 | 0.325 | 0.319 | 0.327 | LSB | extracted, 40 samples, missed |
-| INL, endpoint line of codes 8 and 255 | at most 1 | 0.202 | 0.205 | 0.202 | LSB | extracted, 40 samples |
+| DNL, codes 8 to 255, untrimmed | at most 0.5 | 0.161 | 0.167 | 0.159 | LSB | extracted, 40 samples |
+| DNL, stretch | at most 0.25 | 0.161 | 0.167 | 0.159 | LSB | extracted, 40 samples |
+| INL, endpoint line of codes 8 and 255 | at most 1 | 0.152 | 0.157 | 0.153 | LSB | extracted, 40 samples |
 | offset, out minus lad at codes 8, 128 and 255 | at most 10 | 2.79 | 2.76 | 3.28 | mV | extracted, 40 samples |
-| settling, code 127 to 128 into 20 pF | at most 20 | 5.13 | 7.42 | 2.99 | us | extracted |
-| phase margin into 20 pF, codes 8, 128 and 255 | at least 55 | 88.5 | 90.6 | 79.0 | deg | extracted |
-| start-up from a 20 us supply ramp | at most 100 | 21.0 | 32.9 | 20.3 | us | extracted |
+| settling, code 127 to 128 into 20 pF | at most 20 | 7.35 | 10.49 | 4.46 | us | extracted |
+| phase margin into 20 pF, codes 8, 128 and 255 | at least 55 | 88.8 | 90.8 | 79.4 | deg | extracted |
+| start-up from a 20 us supply ramp | at most 100 | 21.2 | 32.9 | 20.4 | us | extracted |
 | code walk from power-up | at most 5 | 0.104 | 0.139 | 0.209 | LSB | extracted |
 | supply plus reference current, settled, worst code of the walk | at most 7 (tt) | 4.61 | | | uA | extracted |
 | model against transistors, codes 8 to 255 | at most 0.25 | 0.042 | | | LSB | model against extracted, 2 samples |
-| ladder alone, DNL at lad | at most 0.5 | 0.289 | 0.291 | 0.285 | LSB | extracted ladder alone, 40 samples |
+| ladder alone, DNL at lad | at most 0.5 | 0.190 | 0.192 | 0.186 | LSB | extracted ladder alone, 40 samples |
 
-The stretch DNL row is printed and gates nothing. It misses, as expected from the unit's mismatch (0.10 % sigma for the drawn 3/840 um unit). The linearity yield below puts the fraction of draws over 0.25 LSB at 3.4 % at tt.
+The stretch DNL row is printed and gates nothing. It is met with the 4.7/1329 um unit (0.064 % sigma), and the row dnl_held of our own holds the same 0.25 LSB bound over the same samples and corners as a gate. The linearity yield below finds no draw over 0.25 LSB in 1000 at tt.
 
-Two rows of our own bound the buffer more tightly: the code-walk error is at most 0.25 LSB (0.104, 0.139 and 0.209 LSB) and the loop gain at codes 128 and 255 is at least 60 dB (78.9, 77.9 and 75.1 dB), from the same run.
+Further rows of our own, from the same run, bound the buffer, the bias and the model more tightly:
+
+| row | bound | tt | slow | fast | unit |
+|---|---|---|---|---|---|
+| code-walk error | at most 0.25 | 0.104 | 0.139 | 0.209 | LSB |
+| loop gain at codes 128 and 255 | at least 60 | 78.9 | 77.9 | 75.1 | dB |
+| start-up from the held zero-current state, supply settled | at most 5 | 0.046 | 0.042 | 0.054 | us |
+| model's 127 to 128 settling over the transistors', 2 samples | 0.7 to 1.4 | 1.042 | | | |
 
 ## Figures for an ECG front end
 
-These figures come from `make datasheet`, which runs `benches/datasheet.toml` at the three corners on the extracted ladder with the other blocks from their schematics, without mismatch. They are records, not rows of the specification.
+These figures come from `make datasheet` on this commit's circuit (4.7/1329 um ladder unit), which runs `benches/datasheet.toml` at the three corners on the extracted ladder with the other blocks from their schematics, without mismatch. They are records, not rows of the specification.
 
 | figure | tt | slow | fast | unit | how it was obtained |
 |---|---|---|---|---|---|
@@ -62,24 +69,26 @@ These figures come from `make datasheet`, which runs `benches/datasheet.toml` at
 | output noise density at 100 Hz, code 128 | 0.673 | 0.657 | 1.15 | uV/sqrt(Hz) | same run |
 | supply rejection at 50 Hz, worst code | 79.1 | 73.8 | 88.5 | dB | `.ac` with 1 V on vdd, high code pins following vdd, vref clean |
 | supply rejection at 1 kHz, worst code | 69.4 | 66.1 | 73.9 | dB | same run |
-| glitch peak, code 127 to 128 | 30.0 | 26.6 | 30.6 | mV | settling bench, largest \|out - final level\| after the code edge |
-| glitch impulse, code 127 to 128 | 53.5 | 68.6 | 37.4 | nV s | area of \|out - final level\| from the code edge to the settle instant |
+| glitch peak, code 127 to 128 | 48.8 | 44.6 | 51.9 | mV | settling bench, largest \|out - final level\| after the code edge |
+| glitch impulse, code 127 to 128 | 131.0 | 170.3 | 90.2 | nV s | area of \|out - final level\| from the code edge to the settle instant |
 | supply plus reference current, worst of codes 0 to 255 | 4.61 | 2.88 | 9.85 | uA | DC sweep of the code from a settled operating point |
 
-- The noise in the ECG band is flicker noise of the buffer's input pair and mirror. A one-off `.noise` run to 1 MHz and a per-device breakdown at tt, code 128, outside `make datasheet`, put the white floor above 3 kHz at about 0.2 uV/sqrt(Hz), so the flicker corner lies near 1 kHz, and the ladder's share of the noise power under 2 %. Before these runs we checked that the kit's rhigh makes thermal noise in `.noise`: one unit reads sqrt(4kTR) to within 1e-6 at all three corners (row rhigh_noise_ratio of the same configuration).
+- The noise in the ECG band is flicker noise of the buffer's input pair and mirror. A one-off `.noise` run to 1 MHz and a per-device breakdown at tt, code 128, outside `make datasheet` and on the first 3/840 um ladder unit of the same R, put the white floor above 3 kHz at about 0.2 uV/sqrt(Hz), so the flicker corner lies near 1 kHz, and the ladder's share of the noise power under 2 %. Before these runs we checked that the kit's rhigh makes thermal noise in `.noise`: one unit reads sqrt(4kTR) to within 1e-6 at all three corners (row rhigh_noise_ratio of the same configuration).
 - 18 uV rms is 0.009 LSB, so the offset level moves far less than one step over an ECG record.
 - The glitch impulse is the absolute area and includes the ordinary 1 LSB approach to the new level.
 - The current at fast reaches 9.85 uA at code 85, against 4.61 uA at tt. The specification binds the current at tt only. The beta multiplier's current rises at ff, 70 C and with the low rhigh of bcs.
 
 ## Model
 
-`model/ginra.va` is a Verilog-A model with the DAC's pins, compiled by `make model` with OpenVAF into `build/model/ginra.osdi`. It holds the ladder level at code 0, the eight bit weights, the buffer offset at codes 8, 128 and 255 with a quadratic in the output level between them, and one pole at the closed-loop bandwidth (148 kHz, the loop's unity gain at code 128 at tt from the stability bench). Bits are read with a tanh threshold at half the supply. The levels scale with V(vref). The model uses only continuous expressions and ddt, and draws a constant supply current of 4.6 uA.
+`model/ginra.va` is a Verilog-A model with the DAC's pins, compiled by `make model` with OpenVAF into `build/model/ginra.osdi`. It holds the ladder level at code 0, the eight bit weights, the buffer offset at codes 8, 128 and 255 with a quadratic in the output level between them, and one pole at the closed-loop bandwidth (148 kHz, the loop's unity gain at code 128 at tt from the stability bench). Each bit weight reaches the ladder level through its own first-order lag, so the MSB leg arrives ahead of the others and the major carries glitch. Bits are read with a tanh threshold at half the supply. The levels scale with V(vref). The model uses only continuous expressions and ddt, and draws a constant supply current of 4.6 uA.
 
-The model bench takes the parameters from block runs of the unchanged `ginra` netlist at the corner and seed of the run: lad at code 0 and at the eight one-hot codes, and out minus lad at codes 8, 128 and 255. A second deck sweeps the transistors over codes 8 to 255 at the same seed, and the model is then swept with the parameters just taken. The bench refuses to print a figure unless lad at code 128 agrees within 1 uV between the block runs and the sweep. In the release run the two samples read 0.042 and 0.035 LSB of worst difference (model against extracted) and the draw check 0 uV and -0.0007 uV.
+The model bench takes the parameters from runs of the unchanged `ginra` netlist at the corner and seed of the run. Block runs give lad at code 0 and at the eight one-hot codes, and out minus lad at codes 8, 128 and 255. A steps deck sets one bit at a time and takes each lag's time constant where that leg's step at lad enters 10 % of the step for good. A sweep deck runs the transistors over codes 8 to 255, and the model is then swept with the parameters just taken. The bench refuses to print a figure unless lad at code 128 agrees within 1 uV between the block runs, the steps deck and the sweep. In the release run the two samples read 0.042 and 0.035 LSB of worst difference (model against extracted). The lags at sample 1 run from 0.60 us (bit 7) to 1.80 us (bit 0).
+
+The model's 127 to 128 step settles in 7.69 and 7.68 us at the two samples, against the transistors' 7.38 and 7.47 us at the same seeds (release run). Its glitch peak is about half the transistors' (25 against 48 mV), because a first-order lag holds no delay through the ladder.
 
 ## Linearity yield
 
-`make yield` runs the block runs over 1000 fixed seeds at tt and 200 at slow and fast, and takes DNL and INL from the model with each seed's parameters. Its record `doc/yield.md` gives the distributions. No draw exceeds 0.5 LSB of DNL or 1 LSB of INL, and the worst draw reads 0.396 LSB of DNL and 0.250 LSB of INL, at tt. These figures come from the model with block-run parameters, not from transistor sweeps.
+`make yield` runs the block runs over 1000 fixed seeds at tt and 200 at slow and fast, and takes DNL and INL from the model with each seed's parameters. Its record `doc/yield.md` gives the distributions. No draw exceeds 0.25 LSB of DNL or 1 LSB of INL, and the worst draw reads 0.203 LSB of DNL and 0.150 LSB of INL, at tt. These figures come from the model with block-run parameters, not from transistor sweeps.
 
 ## Curves
 
@@ -99,6 +108,6 @@ Each plot is made by `make datasheet` (`python3 -m ginra.datasheet`) from runs a
 
 ## Layout
 
-The ladder is drawn by `layout/ladder.py` as 25 rhigh units and a dummy at each end, in one row of stripes with a substrate-tie ring. It has zero DRC errors in the kit's KLayout deck, matches its schematic in LVS, and is extracted for every whole-DAC row (`signoff run signoff/ladder.toml --release`: SIGNOFF PASS). The bit switches, buffer and bias are not drawn.
+The ladder is drawn by `layout/ladder.py` as 25 rhigh units of 4.7/1329 um and a dummy at each end, in one row of stripes at a pitch of 5.7 um with a substrate-tie ring. Its outline is 162.2 by 1357.0 um, 0.220 mm² (bounding box of the generated GDS). It has zero DRC errors in the kit's KLayout deck, matches its schematic in LVS, and is extracted for every whole-DAC row (`signoff run signoff/ladder.toml --release`: SIGNOFF PASS). The bit switches, buffer and bias are not drawn.
 
 ![Ladder layout](ladder_layout.png)
