@@ -54,8 +54,8 @@ The walk at tt settles as follows (`make`, extracted ladder with the other block
 
 | code | ideal (mV) | out (mV) | error (LSB) | current (uA) |
 |---|---|---|---|---|
-| 8 | 15.625 | 15.828 | +0.104 | 3.780 |
-| 64 | 125.000 | 125.034 | +0.017 | 3.748 |
+| 8 | 15.625 | 15.828 | +0.104 | 3.781 |
+| 64 | 125.000 | 125.034 | +0.017 | 3.749 |
 | 85 | 166.016 | 166.008 | -0.004 | 4.611 |
 | 127 | 248.047 | 248.035 | -0.006 | 4.062 |
 | 128 | 250.000 | 249.992 | -0.004 | 3.662 |
@@ -121,7 +121,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone with an empty HOME) of the commit that added the datasheet took 12 min 15 s on 8 cores, with the same figures and verdicts as the release runs above. Of that, the whole DAC's spec check took 382 s and its faults 300 s, and the ladder's checks 51 s (DRC 9 s, extraction 11 s, spec 28 s, LVS and its fault 3 s). `make yield` took 9 min 6 s with four jobs, and `make datasheet` 1 min 47 s with six.
+The CI run (`.ci/run` on a clean clone of the commit that recorded the release runs, with an empty HOME) took 8 min 37 s on 8 cores, with the same figures and verdicts as the release runs above. It runs `make` (the ladder GDS and the walk) before `make test`. Of the rest, the whole DAC's spec check took 235 s and its faults 177 s, and the ladder's checks about 40 s (DRC 5 s, extraction 9 s, spec 20 s, LVS and its fault 3 s). `make yield` took 8 min 43 s with three jobs, `make datasheet` 2 min 21 s and `make crossings` 1 min 41 s with eight.
 
 ## Records
 
