@@ -27,11 +27,17 @@ build/model/ginra.osdi: model/ginra.va
 tables:
 	$(PYTHON) -m ginra.gmid --out build/gmid
 
-# LADDER LAYOUT
-gds: build/gds/ladder.gds
+# LAYOUT
+# Every script in layout/ but the shared module and the plotter draws the cell of its name.
+LAYOUTS := $(filter-out kit plot,$(basename $(notdir $(wildcard layout/*.py))))
+
+gds: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/ladder.gds: layout/ladder.py cells/ladder.py | packages
 	$(PYTHON) layout/ladder.py $@
+
+build/gds/%.gds: layout/%.py layout/kit.py | packages
+	$(PYTHON) layout/$*.py $@
 
 # A violation exits 1 and a layout that can't be read exits 2, so both stop the target.
 rules: gds
@@ -85,8 +91,8 @@ yield: netlists gds model
 test: pytest rules signoff
 
 packages:
-	$(PYTHON) -c "import pytest, gdstk, matplotlib" 2>/dev/null || \
-	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check pytest gdstk matplotlib
+	$(PYTHON) -c "import pytest, gdstk, matplotlib, klayout.db" 2>/dev/null || \
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check pytest gdstk matplotlib klayout
 
 pytest: packages model
 	$(PYTHON) -m pytest -q tests
