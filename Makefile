@@ -39,12 +39,14 @@ build/gds/ladder.gds: layout/ladder.py cells/ladder.py | packages
 build/gds/%.gds: layout/%.py layout/kit.py | packages
 	$(PYTHON) layout/$*.py $@
 
-# A violation exits 1 and a layout that can't be read exits 2, so both stop the target.
+# A violation exits 1 and a layout that can't be read exits 2, so either fails the target once
+# every drawn cell has been measured.
 rules: gds
-	$(PYTHON) -m ginra.rules build/gds/ladder.gds
+	@status=0; for cell in $(LAYOUTS); do echo "ginra.rules build/gds/$$cell.gds"; \
+	  $(PYTHON) -m ginra.rules build/gds/$$cell.gds || status=1; done; exit $$status
 
 plots: gds
-	$(PYTHON) layout/plot.py build/gds/ladder.gds doc/ladder_layout.png
+	for cell in $(LAYOUTS); do $(PYTHON) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # CODE WALK AT TT
 # The benches simulate the ladder as extracted from its drawn array, so the walk draws it first.

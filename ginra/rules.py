@@ -284,6 +284,7 @@ def measure_layout(layers):
     if areas:
         distances = [worst_distance(area, ties) for area in areas]
         figures["lub_worst_um"] = um(max(distances))
+        figures["lub_margin_um"] = um(LU_B - max(distances))
         figures["lub_violations"] = sum(1 for d in distances if d > LU_B)
         for area, distance in zip(areas, distances):
             if distance > LU_B:

@@ -198,6 +198,7 @@ def test_nplus_25um_from_a_tie_fails(tmp_path, capsys):
     assert result == 1
     assert figures["lub_areas"] == 1
     assert figures["lub_worst_um"] == pytest.approx(25.0, abs=0.01)
+    assert figures["lub_margin_um"] == pytest.approx(-5.0, abs=0.01)
     assert figures["lub_violations"] == 1
     assert "LU.b: N+ Activ at (22.000, 0.000) to (27.000, 10.000) um" in err
 
@@ -214,6 +215,7 @@ def test_nplus_15um_from_a_tie_passes(tmp_path, capsys):
     assert result == 0
     assert figures["lub_areas"] == 1
     assert figures["lub_worst_um"] == pytest.approx(15.0, abs=0.01)
+    assert figures["lub_margin_um"] == pytest.approx(5.0, abs=0.01)
     assert figures["violations"] == 0
 
 
