@@ -49,17 +49,25 @@ XMPO34 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
 * The narrow pair and its bulk on vdd both add VSG, which the pair needs at code 8, where its
 * drain sits at XM6's triode VGS. 7/6 um left it 0.12 V of VSD and 0.30 LSB of error at code 8
 * in the sf corner. At code 255 in the ss corners the tail sources keep 0.11 V.
-XM1 out1 inp tail vdd sg13_lv_pmos w=4u l=10.5u
-XM2 d3c inn tail vdd sg13_lv_pmos w=4u l=10.5u
+* Each side is two 2/10.5 um halves, drawn in common centroid with a dummy at each end of the row.
+XM1a out1 inp tail vdd sg13_lv_pmos w=2u l=10.5u
+XM1b out1 inp tail vdd sg13_lv_pmos w=2u l=10.5u
+XM2a d3c inn tail vdd sg13_lv_pmos w=2u l=10.5u
+XM2b d3c inn tail vdd sg13_lv_pmos w=2u l=10.5u
 
 * MIRROR LOAD
 * 2/20 um (40 um2) at 55 nA/um: gm/ID 17.5 at tt, the pair's own, so its 0.62 mV of VT sigma
 * reaches the input almost in full. At fast it runs in triode with 72 mV across it, which costs
 * no gain because the regulators hold both drains at the same level.
-XM3 d3 d3c vss vss sg13_lv_nmos w=2u l=20u
-XM4 n4 d3c vss vss sg13_lv_nmos w=2u l=20u
-XM3C d3c cascode3 d3 vss sg13_lv_nmos w=8u l=3u      ; gm/gds about 30 at 0.13 V, gm/ID 31 at tt
-XM4C out1 cascode4 n4 vss sg13_lv_nmos w=8u l=3u
+* Mirror and cascodes are split in halves, interdigitated in the layout (3, 4, 4, 3).
+XM3a d3 d3c vss vss sg13_lv_nmos w=1u l=20u
+XM3b d3 d3c vss vss sg13_lv_nmos w=1u l=20u
+XM4a n4 d3c vss vss sg13_lv_nmos w=1u l=20u
+XM4b n4 d3c vss vss sg13_lv_nmos w=1u l=20u
+XM3Ca d3c cascode3 d3 vss sg13_lv_nmos w=4u l=3u     ; gm/gds about 30 at 0.13 V, gm/ID 31 at tt
+XM3Cb d3c cascode3 d3 vss sg13_lv_nmos w=4u l=3u
+XM4Ca out1 cascode4 n4 vss sg13_lv_nmos w=4u l=3u
+XM4Cb out1 cascode4 n4 vss sg13_lv_nmos w=4u l=3u
 
 * CASCODE REGULATION
 * Each regulator holds its mirror drain at its own VGS and drives the cascode gate, which lifts
@@ -86,15 +94,13 @@ XM6 out out1 vss vss sg13_lv_nmos w=12u l=0.26u ng=3
 * COMPENSATION
 * Cc about 2 pF. Rz of 241 kohm has the bias resistor's width, so it tracks 1/gm2. It sits above
 * (1 + CL/Cc)/gm2 (157 kohm at tt), and the phase margin stays above 75 deg.
-XRZ out1 nz vss rhigh w=1u l=170u b=0
+* Rz is six straight 28.3 um segments in series, as drawn. The five extra pairs of heads add 0.8 kohm.
+XRZ1 out1 rz1 vss rhigh w=1u l=28.3u b=0
+XRZ2 rz1 rz2 vss rhigh w=1u l=28.3u b=0
+XRZ3 rz2 rz3 vss rhigh w=1u l=28.3u b=0
+XRZ4 rz3 rz4 vss rhigh w=1u l=28.3u b=0
+XRZ5 rz4 rz5 vss rhigh w=1u l=28.3u b=0
+XRZ6 rz5 nz vss rhigh w=1u l=28.3u b=0
 XCC nz out cap_cmim w=36.5u l=36.5u
 
-* WIRE LOADS
-XCW1 ibias vss cparasitic c=10f
-XCW2 out vss cparasitic c=10f
-XCW3 out1 vss cparasitic c=5f
-XCW4 tail vss cparasitic c=2f
-XCW5 d3c vss cparasitic c=3f
-XCW6 cascode3 vss cparasitic c=2f
-XCW7 cascode4 vss cparasitic c=2f
 .ends buffer

@@ -20,7 +20,15 @@ LAYERS = {
     "via2": (29, 0),
     "metal3": (30, 0),
     "nwell": (31, 0),
+    "via3": (49, 0),
+    "metal4": (50, 0),
+    "via4": (66, 0),
+    "metal5": (67, 0),
+    "topvia1": (125, 0),
+    "topmetal1": (126, 0),
 }
+STACK_NAMES = {"gatpoly": "GatPoly", "metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3",
+               "metal4": "Metal4", "metal5": "Metal5", "topmetal1": "TopMetal1"}
 PIN = 2
 TEXT = 25
 
@@ -99,6 +107,16 @@ class Block:
         centre = cell.dbbox().center()
         transform = db.DCplxTrans(1.0, 0, False, snap((x0 + x1) / 2 - centre.x), snap((y0 + y1) / 2 - centre.y))
         self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
+
+    def stack(self, bottom, top, x, y, columns=1, rows=1):
+        """A via stack from the kit's PCell centred on (x, y), with one cut of each via unless asked."""
+        cell = self.layout.create_cell("via_stack", "SG13_dev", {
+            "b_layer": STACK_NAMES[bottom], "t_layer": STACK_NAMES[top], "vn_columns": columns, "vn_rows": rows,
+            "vt1_columns": columns, "vt1_rows": rows})
+        centre = cell.dbbox().center()
+        transform = db.DCplxTrans(1.0, 0, False, snap(x - centre.x), snap(y - centre.y))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        return cell.dbbox().transformed(transform)
 
     def tie(self, x0, y0, x1, y1, well=False):
         """A tie strip: Activ and Metal1 with a row of contacts, in pSD to the substrate or in NWell."""
