@@ -74,8 +74,8 @@ XM4Cb out1 cascode4 n4 vss sg13_lv_nmos w=4u l=3u
 * the cascode's output resistance by 27 dB at fast and 32 dB at slow. The VGS falls with
 * temperature as XM6's does (0.16 V at slow, 0.12 V at tt, 0.07 V at fast), so XM4C keeps more
 * than 0.1 V while out1 falls to 0.17 V at ff.
-* The loop crosses unity at 3 to 5 MHz with at least 77 deg of margin, far above the buffer's
-* 0.23 MHz, so it needs no capacitor.
+* Opened at the regulator's gate, each loop crosses unity at 2.9 to 4.8 MHz with at least 72 deg of
+* margin (loop 3 at fast), far above the buffer's 0.23 MHz, so it needs no capacitor.
 XMPR3 cascode3 ibias vdd vdd sg13_lv_pmos w=2u l=2u
 XMPR4 cascode4 ibias vdd vdd sg13_lv_pmos w=2u l=2u
 * 7/4 um sets the mirror's VDS. Narrower lifts it and starves XM4C at fast, wider lets it
@@ -94,7 +94,8 @@ XM6 out out1 vss vss sg13_lv_nmos w=12u l=0.26u ng=3
 * COMPENSATION
 * Cc about 2 pF. Rz of 241 kohm has the bias resistor's width, so it tracks 1/gm2. It sits above
 * (1 + CL/Cc)/gm2 (157 kohm at tt), and the phase margin stays above 75 deg.
-* Rz is six straight 28.3 um segments in series, as drawn. The five extra pairs of heads add 0.8 kohm.
+* Rz is six straight 28.3 um segments in series, as drawn. The five extra pairs of heads add 0.8 kohm
+* and the 0.2 um less of body takes 0.3 kohm off.
 XRZ1 out1 rz1 vss rhigh w=1u l=28.3u b=0
 XRZ2 rz1 rz2 vss rhigh w=1u l=28.3u b=0
 XRZ3 rz2 rz3 vss rhigh w=1u l=28.3u b=0
