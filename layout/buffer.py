@@ -13,8 +13,8 @@ INNER = ["cascode3", "cascode4", "out1", "tail", "d3c"]
 TRUNKS = ["vss", "vdd", "ibias", "tail", "inp", "inn", "d3c", "out1", "d3", "n4", "cascode3", "cascode4", "out"]
 
 # DEVICES
-# Input quad, left to right: dummy, XM1 half, XM2 half, XM2 half, XM1 half, dummy.
-QUAD = ["dummy", "a", "b", "b", "a", "dummy"]
+# Input quad, left to right, in common centroid between two dummies.
+QUAD = ["dummy", "XM1a", "XM2a", "XM2b", "XM1b", "dummy"]
 PAIR_W, PAIR_L = 2.0, 10.5
 MIRROR_W, MIRROR_L = 1.0, 20.0
 CASCODE_W, CASCODE_L = 4.0, 3.0
@@ -59,10 +59,11 @@ class Buffer:
             self.geometry[key] = strips, shapes["gatpoly"], shapes["activ"][0]
         return self.geometry[key]
 
-    def transistor(self, kind, x, y, w, l, nets, gate, below, above, fingers=1):
+    def transistor(self, name, kind, x, y, w, l, nets, gate, below, above, fingers=1):
         """Place a device with its activ's lower left at (x, y), wire every strip down and the gate up."""
         strips, polys, activ = self.terminals(kind, w, l, fingers)
         self.block.device(kind, x, y, w=f"{w}u", l=f"{l}u", ng=fingers)
+        self.block.name(name, x + activ.center().x, y + activ.center().y)
         for centre, net in zip(strips, nets, strict=True):
             self.stub(x + centre, y, below[net])
             self.track(below[net], net, x + centre)
@@ -164,6 +165,7 @@ def draw(path):
     for k in range(RZ_SEGMENTS):
         x = rz_x + RZ_PITCH * k
         block.device("rhigh", x, rz_y, w=f"{RZ_W}u", l=f"{RZ_L}u", b=0)
+        block.name(f"XRZ{k + 1}", x + RZ_W / 2, rz_y + RZ_L / 2)
         if k < RZ_SEGMENTS - 1:
             head = (rz_y + RZ_L + 0.15, rz_y + RZ_L + 0.41) if k % 2 == 0 else (rz_y - 0.41, rz_y - 0.15)
             block.box("metal1", x + 0.02, head[0], x + RZ_PITCH + RZ_W - 0.02, head[1])
@@ -180,17 +182,19 @@ def draw(path):
     row_y = buffer.tie(0.0, 125.0, tie_y, "vss") + TIE_GAP + FIRST_TRACK + TRACK_PITCH * (len(sd_nets) - 1) + 0.4
     below, above = buffer.row(row_y, sd_nets, gate_nets, REGULATOR_W)
     x = 0.5
-    for half in ("3", "4", "4", "3"):
+    for name in ("XM3a", "XM4a", "XM4b", "XM3b"):
+        half = name[2]
         drain = "d3" if half == "3" else "n4"
-        x = buffer.transistor("nmos", x, row_y, MIRROR_W, MIRROR_L, ["vss", drain], "d3c", below, above) + DEVICE_GAP
-    for half in ("3", "4", "4", "3"):
+        x = buffer.transistor(name, "nmos", x, row_y, MIRROR_W, MIRROR_L, ["vss", drain], "d3c", below, above) + DEVICE_GAP
+    for name in ("XM3Ca", "XM4Ca", "XM4Cb", "XM3Cb"):
+        half = name[2]
         nets = ["d3", "d3c"] if half == "3" else ["n4", "out1"]
-        x = buffer.transistor("nmos", x, row_y, CASCODE_W, CASCODE_L, nets, f"cascode{half}", below, above) + DEVICE_GAP
+        x = buffer.transistor(name, "nmos", x, row_y, CASCODE_W, CASCODE_L, nets, f"cascode{half}", below, above) + DEVICE_GAP
     for half in ("3", "4"):
         gate = "d3" if half == "3" else "n4"
-        x = buffer.transistor("nmos", x, row_y, REGULATOR_W, REGULATOR_L, ["vss", f"cascode{half}"], gate,
+        x = buffer.transistor(f"XMR{half}", "nmos", x, row_y, REGULATOR_W, REGULATOR_L, ["vss", f"cascode{half}"], gate,
                               below, above) + DEVICE_GAP
-    x = buffer.transistor("nmos", x, row_y, OUTPUT_W, OUTPUT_L, ["vss", "out", "vss", "out"], "out1",
+    x = buffer.transistor("XM6", "nmos", x, row_y, OUTPUT_W, OUTPUT_L, ["vss", "out", "vss", "out"], "out1",
                           below, above, fingers=OUTPUT_FINGERS)
     gate_top = max(above.values()) + TIE_GAP
     well_y = buffer.tie(0.0, 125.0, gate_top, "vss") + WELL_GAP
@@ -205,9 +209,9 @@ def draw(path):
         + TRACK_PITCH * (len(quad_sd) - 1) + 0.4
     below, above = buffer.row(quad_y, quad_sd, quad_gate, PAIR_W)
     x = 0.5
-    for role in QUAD:
-        nets = {"a": (["tail", "out1"], "inp"), "b": (["tail", "d3c"], "inn"), "dummy": (["vdd", "vdd"], "vdd")}[role]
-        x = buffer.transistor("pmos", x, quad_y, PAIR_W, PAIR_L, nets[0], nets[1], below, above) + DEVICE_GAP
+    for name in QUAD:
+        nets = {"XM1": (["tail", "out1"], "inp"), "XM2": (["tail", "d3c"], "inn"), "dum": (["vdd", "vdd"], "vdd")}[name[:3]]
+        x = buffer.transistor(name, "pmos", x, quad_y, PAIR_W, PAIR_L, nets[0], nets[1], below, above) + DEVICE_GAP
 
     source_sd = ["vdd", "ibias", "tail", "out", "cascode3", "cascode4"]
     source_gate = ["ibias", "vdd"]
@@ -215,7 +219,7 @@ def draw(path):
     below, above = buffer.row(source_y, source_sd, source_gate, UNIT_W)
     for k, role in enumerate(SOURCES):
         drain, gate = ("vdd", "vdd") if role == "dummy" else (role, "ibias")
-        buffer.transistor("pmos", 0.5 + UNIT_PITCH * k, source_y, UNIT_W, UNIT_L, ["vdd", drain], gate, below, above)
+        buffer.transistor(role, "pmos", 0.5 + UNIT_PITCH * k, source_y, UNIT_W, UNIT_L, ["vdd", drain], gate, below, above)
     ntap_high = max(above.values()) + TIE_GAP
     top = buffer.tie(0.5, width - 0.5, ntap_high, "vdd", well=True)
     block.box("nwell", -0.5, ntap_low - 1.0, width + 0.5, top + 1.0)

@@ -26,6 +26,7 @@ LAYERS = {
     "metal5": (67, 0),
     "topvia1": (125, 0),
     "topmetal1": (126, 0),
+    "text": (63, 0),
 }
 STACK_NAMES = {"gatpoly": "GatPoly", "metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3",
                "metal4": "Metal4", "metal5": "Metal5", "topmetal1": "TopMetal1"}
@@ -94,6 +95,10 @@ class Block:
     def label(self, metal, net, x, y):
         """A net name on metal, so that benches can probe the extracted net."""
         self.top.shapes(self.layer(metal, TEXT)).insert(db.DText(net, snap(x), snap(y)))
+
+    def name(self, text, x, y):
+        """A device name on the text layer, which neither LVS nor extraction reads."""
+        self.top.shapes(self.layer("text")).insert(db.DText(text, snap(x), snap(y)))
 
     def via(self, bottom, top, x0, y0, x1, y1):
         """A via stack filling the box, from the kit's PCell."""
