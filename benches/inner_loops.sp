@@ -1,5 +1,7 @@
 ginra buffer schematic, loop gain of each regulated cascode, opened at its regulator's gate
 
+* signoff runs no deck that leaves its listed cells out, so this one runs under ngspice by hand, with
+* the corner's model, temperature and parameter lines of a signoff run deck put after the title.
 .include ../cells/bias.spice
 .include checks.inc
 
