@@ -10,7 +10,9 @@ PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
 INNER = ["cascode3", "cascode4", "out1", "tail", "d3c"]
 
 # Every net but nz, which stays in the bottom band, rises on its own Metal3 trunk at the right edge.
-TRUNKS = ["vss", "vdd", "ibias", "tail", "inp", "inn", "d3c", "out1", "d3", "n4", "cascode3", "cascode4", "out"]
+# Supplies and quiet nets sit between out1 and d3c and between the two cascode gates, here and in
+# every band, so the two sides of each pair couple through no shared edge.
+TRUNKS = ["out1", "vss", "d3c", "vdd", "cascode3", "ibias", "cascode4", "tail", "d3", "inp", "n4", "inn", "out"]
 
 # DEVICES
 # Input quad, left to right, in common centroid between two dummies.
@@ -129,6 +131,11 @@ class Buffer:
         return trunk_x[TRUNKS[-1]] + TRACK
 
 
+def oriented(name, nets):
+    """The second half of a split device is drawn mirrored, so each side has one source on either hand."""
+    return nets[::-1] if name.endswith("b") else nets
+
+
 def landing(block, x, y):
     """Metal3 and Metal4 pads of the kit's minimum area around a one-cut stack."""
     for metal in ("metal3", "metal4"):
@@ -176,20 +183,22 @@ def draw(path):
     buffer.right = rz_x + RZ_PITCH * RZ_SEGMENTS
 
     # NMOS ROW
-    sd_nets = ["vss", "d3", "n4", "d3c", "out1", "cascode3", "cascode4", "out"]
-    gate_nets = ["d3c", "cascode3", "cascode4", "d3", "n4", "out1"]
+    sd_nets = ["d3c", "vss", "out1", "d3", "cascode3", "out", "cascode4", "n4"]
+    gate_nets = ["out1", "cascode3", "d3c", "cascode4", "d3", "n4"]
     tie_y = cap_y + CC_SIDE + 2.0
     row_y = buffer.tie(0.0, 125.0, tie_y, "vss") + TIE_GAP + FIRST_TRACK + TRACK_PITCH * (len(sd_nets) - 1) + 0.4
     below, above = buffer.row(row_y, sd_nets, gate_nets, REGULATOR_W)
     x = 0.5
     for name in ("XM3a", "XM4a", "XM4b", "XM3b"):
         half = name[2]
-        drain = "d3" if half == "3" else "n4"
-        x = buffer.transistor(name, "nmos", x, row_y, MIRROR_W, MIRROR_L, ["vss", drain], "d3c", below, above) + DEVICE_GAP
+        nets = ["vss", "d3" if half == "3" else "n4"]
+        x = buffer.transistor(name, "nmos", x, row_y, MIRROR_W, MIRROR_L, oriented(name, nets), "d3c",
+                              below, above) + DEVICE_GAP
     for name in ("XM3Ca", "XM4Ca", "XM4Cb", "XM3Cb"):
         half = name[2]
         nets = ["d3", "d3c"] if half == "3" else ["n4", "out1"]
-        x = buffer.transistor(name, "nmos", x, row_y, CASCODE_W, CASCODE_L, nets, f"cascode{half}", below, above) + DEVICE_GAP
+        x = buffer.transistor(name, "nmos", x, row_y, CASCODE_W, CASCODE_L, oriented(name, nets), f"cascode{half}",
+                              below, above) + DEVICE_GAP
     for half in ("3", "4"):
         gate = "d3" if half == "3" else "n4"
         x = buffer.transistor(f"XMR{half}", "nmos", x, row_y, REGULATOR_W, REGULATOR_L, ["vss", f"cascode{half}"], gate,
@@ -203,7 +212,7 @@ def draw(path):
     # One NWell holds both rows and their ties, every PMOS body on vdd.
     width = UNIT_PITCH * len(SOURCES)
     ntap_low = well_y + 1.0
-    quad_sd = ["vdd", "tail", "out1", "d3c"]
+    quad_sd = ["out1", "vdd", "d3c", "tail"]
     quad_gate = ["inp", "inn", "vdd"]
     quad_y = buffer.tie(0.5, width - 0.5, ntap_low, "vdd", well=True) + TIE_GAP + FIRST_TRACK \
         + TRACK_PITCH * (len(quad_sd) - 1) + 0.4
@@ -211,9 +220,10 @@ def draw(path):
     x = 0.5
     for name in QUAD:
         nets = {"XM1": (["tail", "out1"], "inp"), "XM2": (["tail", "d3c"], "inn"), "dum": (["vdd", "vdd"], "vdd")}[name[:3]]
-        x = buffer.transistor(name, "pmos", x, quad_y, PAIR_W, PAIR_L, nets[0], nets[1], below, above) + DEVICE_GAP
+        x = buffer.transistor(name, "pmos", x, quad_y, PAIR_W, PAIR_L, oriented(name, nets[0]), nets[1],
+                              below, above) + DEVICE_GAP
 
-    source_sd = ["vdd", "ibias", "tail", "out", "cascode3", "cascode4"]
+    source_sd = ["cascode3", "vdd", "cascode4", "ibias", "tail", "out"]
     source_gate = ["ibias", "vdd"]
     source_y = max(above.values()) + 1.0 + FIRST_TRACK + TRACK_PITCH * (len(source_sd) - 1) + 0.4
     below, above = buffer.row(source_y, source_sd, source_gate, UNIT_W)
