@@ -60,7 +60,8 @@ foreach code 8 128 255
     meas tran low min v(xdut.$node) from=1u to=3u
     let move = settled - before
     * A move under 0.1 mV is no step to judge, so the level fails rather than reading a ratio of noise.
-    if (before le 0) or (settled le 0) or (abs(move) lt 1e-4)
+    * A peak inside the settled level means that a measure failed.
+    if (before le 0) or (settled le 0) or (abs(move) lt 1e-4) or (high lt settled) or (low gt settled)
       set passed = 0
       let overshoot = 0
     else
