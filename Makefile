@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all packages netlists model gds rules plots tables walk crossings yield datasheet test pytest signoff clean
+.PHONY: all packages netlists model gds rules plots tables walk crossings yield datasheet inner-loops test pytest signoff clean
 
 all: netlists walk
 
@@ -88,6 +88,18 @@ yield: netlists gds model
 	done; true
 	$(PYTHON) -m ginra.yields record $(foreach draw,$(YIELD_DRAWS),build/yield/$(firstword $(subst =, ,$(draw)))/spec/values.csv) \
 	  $(addprefix --draws ,$(YIELD_DRAWS)) --doc doc/yield.md --plot doc/yield.png --made-by "make yield"
+
+# INNER LOOPS OF THE BUFFER
+# Outside CI. The schematic's two regulated cascodes opened at their regulators' gates, the reference
+# for the row inner_overshoot. The opened copy is made from the cell, so it cannot drift from it.
+inner-loops: build/inner_loops/buffer_open.spice
+
+build/inner_loops/buffer_open.spice: cells/buffer.spice
+	mkdir -p $(dir $@)
+	sed -e 's/^\.subckt buffer inp inn out ibias vdd vss$$/.subckt buffer_open inp inn out ibias vdd vss gate3 d3 gate4 n4/' \
+	  -e 's/^\.ends buffer$$/.ends buffer_open/' \
+	  -e 's/^XMR3 cascode3 d3 /XMR3 cascode3 gate3 /' -e 's/^XMR4 cascode4 n4 /XMR4 cascode4 gate4 /' $< > $@
+	grep -q '^XMR3 cascode3 gate3 ' $@ && grep -q '^XMR4 cascode4 gate4 ' $@ && grep -q '^\.subckt buffer_open' $@
 
 # TESTS AND SIGN-OFF
 test: pytest rules signoff
