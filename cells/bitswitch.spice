@@ -17,8 +17,4 @@ XMpr leg codeb vref vdd sg13_lv_pmos w=30u l=0.3u ng=6
 * Same devices as the vref side, so every leg sees one Ron whichever way it is switched.
 XMns leg codeb vss vss sg13_lv_nmos w=30u l=0.3u ng=6
 XMps leg codep vss vdd sg13_lv_pmos w=30u l=0.3u ng=6
-
-* WIRE LOADS
-XCw_codeb codeb vss cparasitic c=3f
-XCw_codep codep vss cparasitic c=3f
 .ends bitswitch
