@@ -84,7 +84,7 @@ def cont(block, x, y):
 def switch(block, kind, x, y, gate_above, source_to, leg_to):
     """One 30/0.3 um device with widened strips, drains on Metal2 and a contacted gate bar.
 
-    Returns the y range of the gate bar's Metal1, which the caller extends to its net.
+    Returns the y ranges of the gate bar's poly and Metal1, which the caller extends to its net.
     """
     block.device(kind, x, y, **SWITCH)
     top = y + SWITCH_HEIGHT
