@@ -60,3 +60,27 @@ The first model placed the offset's three nodes at the scaled ladder levels of c
 ## Model step settled late with lags matched by area
 
 The first fit of the ladder lags took each leg's time constant as the area between lad and its final level after a one-hot step, over the step, so that the model's lad carries the ladder's signed impulse at any code step. On the 4.7/1329 um ladder the model's 127 to 128 step then settled in 9.18 us against the transistors' 7.38 and 7.47 us (model bench at tt, mismatch samples 1 and 2, extracted ladder), a ratio of 1.23 and 1.25 against the row's bound of 1.4. The far legs reach lad mostly after a delay through the ladder, and a first-order lag of the same area spreads that delay into a long tail. Five microseconds after the edge the model's lad was still 2.4 LSB from its final level, the transistors' 0.35 LSB. Each lag is now matched at the instant where its leg's step enters a band of 10 % of the step for good, and the same samples read a ratio of 1.03 and 1.04. The price is the glitch. A first-order lag cannot hold a delay, so the model's glitch peak at the output is about half the transistors' (25 against 48 mV).
+
+## Bit switch implants too close
+
+The first drawing of the bit switch gave each code inverter's pMOS its own pSD, 0.23 um apart, and KLayout's DRC flagged pSD.b (0.31 um). One pSD box now covers both devices.
+
+## Metal3 and Metal4 pads under their minimum area
+
+The first buffer drawing reached Cc's top plate through single-cut via stacks whose Metal3 and Metal4 pads were 0.058 um² against the kit's 0.144 um² minimum, and DRC failed. The pads are now 0.4 by 0.4 um.
+
+## Loop bench of the buffer printed no figure
+
+The buffer's loop bench read `v(check_lsb)` before any analysis had run, so the vector did not exist, the run printed no figure and the row failed. The bench now runs one operating point first.
+
+## Inner-loop bench held its output off level
+
+The first inner-loop bench held the feedback node through 1 Gohm from the output. About 23 pA of gate and junction leakage then moved fb by 23 mV, and the alive check failed with 7 LSB of output error. The hold is now 1 Mohm.
+
+## Inner-loop figure blind to ringing
+
+The first figure of the regulated-cascode loops was the overshoot after a 5 mV step at the buffer's input. That step reaches the inner loops only through the mirror's slow diode node, so on a copy with 1 pF added at d3 and n4, which cuts the loops' margins to 21 and 31 deg, it still read under 1 %. The step is now 1 mV on ibias through 1 nF, which moves XMPR3 and XMPR4 within a nanosecond, and the same degraded copy reads 87 % (schematic, tt).
+
+## Coupling between paired buffer nets
+
+In the first buffer drawing d3c and out1, and cascode3 and cascode4, ran on neighbouring trunks and tracks, with 15.7 and 16.3 fF between them in the extracted netlist. The tracks and trunks were reordered so that no paired net has a neighbour of its pair, and the phase margin of the buffer alone at fast went from 79.38 to 79.54 deg (extracted).
