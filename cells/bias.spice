@@ -15,10 +15,16 @@ XMN2a n2 n1 rb vss sg13_lv_nmos w=4u l=4u
 XMN2b n2 n1 rb vss sg13_lv_nmos w=4u l=4u
 XMN2c n2 n1 rb vss sg13_lv_nmos w=4u l=4u
 XMN2d n2 n1 rb vss sg13_lv_nmos w=4u l=4u
+XMD1 vss vss vss vss sg13_lv_nmos w=4u l=4u        ; dummies at both ends of the row
+XMD2 vss vss vss vss sg13_lv_nmos w=4u l=4u
 
 * RB
 * The drop n UT ln(4) measured 53 mV at tt, so 100 nA needs 530 kohm. Width 1 um is shared with the buffer's Rz.
-XRB rb vss vss rhigh w=1u l=375u b=0
+* Four equal straight segments, as drawn, so that their heads are simulated too.
+XRB1 rb rb1 vss rhigh w=1u l=93.75u b=0
+XRB2 rb1 rb2 vss rhigh w=1u l=93.75u b=0
+XRB3 rb2 rb3 vss rhigh w=1u l=93.75u b=0
+XRB4 rb3 vss vss rhigh w=1u l=93.75u b=0
 
 * OUTPUT SINK
 * One NMOS unit pulls ibias out of the buffer's PMOS diode.
@@ -32,8 +38,4 @@ XMS1a s1 vss vdd vdd sg13_lv_pmos w=0.15u l=100u
 XMS1b s vss s1 vdd sg13_lv_pmos w=0.15u l=100u
 XMS2 s n1 vss vss sg13_lv_nmos w=4u l=4u
 XMS3 n2 s vss vss sg13_lv_nmos w=0.5u l=2u          ; long, so its leakage at VGS = 0 stays in pA
-
-* WIRE LOADS
-XCw_n1 n1 vss cparasitic c=5f
-XCw_n2 n2 vss cparasitic c=5f
 .ends bias

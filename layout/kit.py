@@ -20,6 +20,7 @@ LAYERS = {
     "via2": (29, 0),
     "metal3": (30, 0),
     "nwell": (31, 0),
+    "text": (63, 0),
 }
 PIN = 2
 TEXT = 25
@@ -86,6 +87,10 @@ class Block:
     def label(self, metal, net, x, y):
         """A net name on metal, so that benches can probe the extracted net."""
         self.top.shapes(self.layer(metal, TEXT)).insert(db.DText(net, snap(x), snap(y)))
+
+    def mark(self, string, x, y):
+        """A plain text on the TEXT layer, such as a device name for the layout tests. LVS ignores it."""
+        self.top.shapes(self.layer("text")).insert(db.DText(string, snap(x), snap(y)))
 
     def via(self, bottom, top, x0, y0, x1, y1):
         """A via stack filling the box, from the kit's PCell."""
