@@ -306,27 +306,15 @@ def startup(time, vdd, code, out, alive, vref):
 
 # START-UP FROM THE DEAD STATE
 
-def dead_start(time, code, out, rb, rb_low, rb_high, vref):
-    """Time from release at the first sample until the RB drop enters the alive window for good.
+def alive_entry(time, rb, rb_low, rb_high):
+    """Time at which the RB drop enters the alive window for good, after a dead state held at the first sample.
 
-    The RB drop must be below 1 mV at the first sample, which shows that the dead state was held, and
-    the output must lie within 0.5 LSB of its code at every point of the last 1 us.
+    The RB drop must be below 1 mV at the first sample, which shows that the dead state was held.
     """
-    step = lsb(vref)
-    check_time(time)
-    release = time[0]
-
-    # held code
-    held = {as_code(c) for c in code}
-    if len(held) != 1 or not isinstance(next(iter(held)), int):
-        raise MeasureError(f"code must be one integer for the whole run, found {sorted(held)}")
-    level = held.pop() * step
-
-    # dead state held at release
     if abs(rb[0]) >= HELD_DROP:
         raise CircuitFault(f"RB drop is {rb[0] * 1e3:.6g} mV at release, so the dead state was not held")
 
-    # last entry into the alive window
+    # last entry into the window
     outside = [i for i, v in enumerate(rb) if not rb_low[i] <= v <= rb_high[i]]
     if not outside:
         raise MeasureError("the alive window holds the dead state's RB drop")
@@ -337,14 +325,49 @@ def dead_start(time, code, out, rb, rb_low, rb_high, vref):
     before, after = rb[i] - edge[i], rb[i + 1] - edge[i + 1]
     entry = time[i] + (time[i + 1] - time[i]) * before / (before - after)
 
+    if time[-1] - MEAN_TIME < entry:
+        raise CircuitFault(f"bias comes alive at {entry:.6g} s, within the last 1 us of the run")
+    return entry
+
+
+def dead_start(time, code, out, rb, rb_low, rb_high, vref):
+    """Time from release at the first sample until the RB drop enters the alive window for good.
+
+    The output must lie within 0.5 LSB of its code at every point of the last 1 us.
+    """
+    step = lsb(vref)
+    check_time(time)
+
+    # held code
+    held = {as_code(c) for c in code}
+    if len(held) != 1 or not isinstance(next(iter(held)), int):
+        raise MeasureError(f"code must be one integer for the whole run, found {sorted(held)}")
+    level = held.pop() * step
+
+    entry = alive_entry(time, rb, rb_low, rb_high)
+
     # output back at its code
     end = time[-1]
-    if end - MEAN_TIME < entry:
-        raise CircuitFault(f"bias comes alive at {entry:.6g} s, within the last 1 us of the run")
     error = max(abs(v - level) for _, v in window_points(time, out, end - MEAN_TIME, end)) / step
     if error > BAND_LSB:
         raise CircuitFault(f"output is up to {error:.6g} LSB from its code over the last 1 us")
-    return {"time_us": (entry - release) * 1e6, "error_lsb": error}
+    return {"time_us": (entry - time[0]) * 1e6, "error_lsb": error}
+
+
+def bias_start(time, rb, rb_low, rb_high, sink, sink_low, sink_high):
+    """Time from release at the first sample until the RB drop of the bias alone enters the alive window for good.
+
+    The current sunk from the load, averaged over the last 1 us, must lie between sink_low and sink_high.
+    """
+    check_time(time)
+    entry = alive_entry(time, rb, rb_low, rb_high)
+
+    end = time[-1]
+    current = window_mean(time, sink, end - MEAN_TIME, end)
+    if not sink_low[-1] <= current <= sink_high[-1]:
+        raise CircuitFault(f"sunk current {current * 1e9:.6g} nA over the last 1 us lies outside "
+                           f"{sink_low[-1] * 1e9:.6g} to {sink_high[-1] * 1e9:.6g} nA")
+    return {"time_us": (entry - time[0]) * 1e6, "sink_na": current * 1e9}
 
 
 # GLITCH

@@ -17,6 +17,7 @@ COLUMNS = {
     "settling": ("time", "code", "out", "alive"),
     "startup": ("time", "vdd", "code", "out", "alive"),
     "deadstate": ("time", "code", "out", "rb", "rb_low", "rb_high"),
+    "bias_start": ("time", "rb", "rb_low", "rb_high", "sink", "sink_low", "sink_high"),
     "ladder": ("code", "lad"),
 }
 
@@ -75,6 +76,8 @@ def figures(bench, directory, vref):
         return measure.ladder(data["code"], data["lad"])
     if bench == "deadstate":
         return measure.dead_start(*(data[name] for name in COLUMNS[bench]), vref)
+    if bench == "bias_start":
+        return measure.bias_start(*(data[name] for name in COLUMNS[bench]))
     return measure.startup(data["time"], data["vdd"], data["code"], data["out"], data["alive"], vref)
 
 

@@ -497,3 +497,67 @@ def test_dead_start_code_change_fails():
     with pytest.raises(MeasureError, match="one integer") as raised:
         measure.dead_start(**trace, vref=VREF)
     assert not isinstance(raised.value, CircuitFault)
+
+
+# BIAS ALONE FROM THE DEAD STATE
+
+SINK_TYPICAL = 145e-9
+
+
+def bias_trace(rb, sink=None, stop=20e-6):
+    """Bias alone released at t = 0, RB drop rb(t) and sunk current sink(t), both broken lines."""
+    sink = sink or BrokenLine([(0.0, 0.0), (1e-6, SINK_TYPICAL)])
+    marks = [t for line in (rb, sink) for t, _ in line.points if 0 <= t <= stop]
+    time = grid(stop, marks, steps=(37e-9, 113e-9, 251e-9))
+    return {
+        "time": time,
+        "rb": [rb(t) for t in time],
+        "rb_low": [RB_LOW] * len(time),
+        "rb_high": [RB_HIGH] * len(time),
+        "sink": [sink(t) for t in time],
+        "sink_low": [0.5 * SINK_TYPICAL] * len(time),
+        "sink_high": [2.5 * SINK_TYPICAL] * len(time),
+    }
+
+
+@pytest.mark.parametrize("delay, rise", [(10e-9, 100e-9), (1e-6, 2e-6)])
+def test_bias_start_known_answer(delay, rise):
+    # the drop crosses the lower edge halfway up its ramp
+    trace = bias_trace(BrokenLine([(delay, 0.0), (delay + rise, RB_TYPICAL)]))
+    result = measure.bias_start(**trace)
+    assert result["time_us"] == pytest.approx((delay + rise / 2) * 1e6, rel=1e-6)
+    assert result["sink_na"] == pytest.approx(145, rel=1e-6)
+
+
+@pytest.mark.parametrize("held", [5e-3, -5e-3])
+def test_bias_start_state_not_held(held):
+    trace = bias_trace(BrokenLine([(0.0, held), (100e-9, RB_TYPICAL)]))
+    with pytest.raises(CircuitFault, match="not held"):
+        measure.bias_start(**trace)
+
+
+def test_bias_start_never_alive():
+    with pytest.raises(CircuitFault, match="not alive"):
+        measure.bias_start(**bias_trace(BrokenLine([(0.0, 0.0)])))
+
+
+@pytest.mark.parametrize("current", [0.45 * SINK_TYPICAL, 2.6 * SINK_TYPICAL])
+def test_bias_start_sink_outside_window(current):
+    trace = bias_trace(BrokenLine([(0.0, 0.0), (100e-9, RB_TYPICAL)]), BrokenLine([(0.0, current)]))
+    with pytest.raises(CircuitFault, match="sunk current"):
+        measure.bias_start(**trace)
+
+
+def test_bias_start_sink_judged_at_the_end():
+    # a sink at twice the upper edge until 18 us, back at typical for the last 2 us
+    sink = BrokenLine([(0.0, 5 * SINK_TYPICAL), (18e-6, 5 * SINK_TYPICAL), (18.01e-6, SINK_TYPICAL)])
+    trace = bias_trace(BrokenLine([(0.0, 0.0), (100e-9, RB_TYPICAL)]), sink)
+    assert measure.bias_start(**trace)["sink_na"] == pytest.approx(145, rel=1e-6)
+
+
+def test_bias_start_backwards_time_fails():
+    trace = bias_trace(BrokenLine([(0.0, 0.0), (100e-9, RB_TYPICAL)]))
+    trace["time"][10], trace["time"][11] = trace["time"][11], trace["time"][10]
+    with pytest.raises(MeasureError, match="backwards") as raised:
+        measure.bias_start(**trace)
+    assert not isinstance(raised.value, CircuitFault)

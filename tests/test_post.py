@@ -102,6 +102,25 @@ def test_deadstate_time(tmp_path):
     assert result["error_lsb"] == pytest.approx(0, abs=1e-6)
 
 
+BIAS_NAMES = ["time", "rb", "rb_low", "rb_high", "sink", "sink_low", "sink_high"]
+
+
+def bias_rows(rb, sink=145e-9):
+    """Bias-alone run sampled every 10 ns for 20 us, the RB drop given as rb(t) and a constant sink."""
+    return [(i * 1e-8, rb(i * 1e-8), 0.0265, 0.1325, sink, 72.5e-9, 362.5e-9) for i in range(2001)]
+
+
+def test_bias_start_time(tmp_path):
+    # the drop rises from 0 at 20 ns to 53 mV at 120 ns, so it reaches 26.5 mV at 70 ns
+    def rb(t):
+        return min(max(t - 2e-8, 0.0), 1e-7) * 0.053e7
+
+    write_dat(tmp_path / "bias_start.dat", BIAS_NAMES, bias_rows(rb))
+    result = figures(post("bias_start", tmp_path))
+    assert result["time_us"] == pytest.approx(0.07, rel=1e-6)
+    assert result["sink_na"] == pytest.approx(145, rel=1e-6)
+
+
 # DEAD CIRCUITS
 # The reason goes to stdout with no figure and the exit status is 0, so sign-off fails the row.
 
@@ -134,6 +153,16 @@ def test_flat_startup_gives_reason(tmp_path):
 def test_dead_core_gives_reason(tmp_path):
     write_dat(tmp_path / "deadstate.dat", DEAD_NAMES, dead_rows(lambda t: 0.0))
     assert_no_figure(post("deadstate", tmp_path), "not alive")
+
+
+def test_bias_sink_out_of_window_gives_reason(tmp_path):
+    write_dat(tmp_path / "bias_start.dat", BIAS_NAMES, bias_rows(lambda t: 0.053 if t > 1e-7 else 0.0, sink=20e-9))
+    assert_no_figure(post("bias_start", tmp_path), "sunk current")
+
+
+def test_bias_hold_failed_gives_reason(tmp_path):
+    write_dat(tmp_path / "bias_start.dat", BIAS_NAMES, bias_rows(lambda t: 0.053))
+    assert_no_figure(post("bias_start", tmp_path), "not held")
 
 
 def test_truncated_file_fails(tmp_path):
@@ -202,6 +231,29 @@ def test_deadstate_broken_file_fails(tmp_path, damage, reason):
         lines = lines[:300] + [" ".join(lines[300].split()[:-1])] + lines[301:]
     (tmp_path / "deadstate.dat").write_text("\n".join(lines) + "\n")
     run = post("deadstate", tmp_path)
+    assert_fails(run)
+    assert reason in run.stderr
+
+
+def test_bias_start_missing_file_fails(tmp_path):
+    run = post("bias_start", tmp_path)
+    assert_fails(run)
+    assert "cannot read" in run.stderr
+
+
+@pytest.mark.parametrize("damage, reason", [("column", "no column 'sink'"), ("number", "not a finite number"),
+                                            ("row", "6 fields")])
+def test_bias_start_broken_file_fails(tmp_path, damage, reason):
+    write_dat(tmp_path / "bias_start.dat", BIAS_NAMES, bias_rows(lambda t: 0.053 if t > 1e-7 else 0.0))
+    lines = (tmp_path / "bias_start.dat").read_text().splitlines()
+    if damage == "column":
+        lines = drop_column(lines, "sink")
+    elif damage == "number":
+        lines = replace_field(lines, 300, 4, "1.45e-0.7")
+    else:
+        lines = lines[:300] + [" ".join(lines[300].split()[:-1])] + lines[301:]
+    (tmp_path / "bias_start.dat").write_text("\n".join(lines) + "\n")
+    run = post("bias_start", tmp_path)
     assert_fails(run)
     assert reason in run.stderr
 
