@@ -68,7 +68,7 @@ CONT = 0.16
 GATE_REACH = 0.85  # poly beyond the activ to a top gate contact
 MIN_SPACE = 0.22  # between nets on one layer, above every rule of Metal1, Metal2 and GatPoly
 
-SD_LEFT = 0.15  # source and drain strip centres, from each device's edges
+STRIP = 0.15  # source and drain strip centre, from the device edge
 
 
 class Bias:
@@ -107,7 +107,7 @@ class Bias:
         return found
 
 
-def nmos_row(cell, tracks):
+def nmos_row(cell, taps):
     bar = []
     for place, (name, width, length, left, gate, right) in enumerate(NMOS_ROW):
         x = ROW_X + place * NMOS_PITCH
@@ -117,10 +117,10 @@ def nmos_row(cell, tracks):
         top = NMOS_Y + width
 
         # source and drain
-        for net, centre in ((left, x + SD_LEFT), (right, x + extent - SD_LEFT)):
+        for net, centre in ((left, x + STRIP), (right, x + extent - STRIP)):
             cell.box("metal1", net, centre - STUB / 2, NMOS_Y, centre + STUB / 2, top)
-            cell.stub(net, centre, NMOS_Y + width / 2, tracks[net])
-            tracks.setdefault(("x", net), []).append(centre)
+            cell.stub(net, centre, NMOS_Y + width / 2, TRACKS[net])
+            taps.setdefault(net, []).append(centre)
             if net == "n1":
                 cell.box("metal1", net, centre - STUB / 2, N1_BAR[1] - 0.1, centre + STUB / 2, NMOS_Y + 0.2)
 
@@ -133,8 +133,8 @@ def nmos_row(cell, tracks):
             middle = (gate_left + gate_right) / 2
             cell.box("gatpoly", gate, gate_left, top, gate_right, top + GATE_REACH)
             cell.contact(gate, middle, top + GATE_REACH - 0.25)
-            cell.stub(gate, middle, top + GATE_REACH - 0.25, tracks[gate])
-            tracks.setdefault(("x", gate), []).append(middle)
+            cell.stub(gate, middle, top + GATE_REACH - 0.25, TRACKS[gate])
+            taps.setdefault(gate, []).append(middle)
 
     # n1 bar
     left, right = bar[0][0], bar[-1][1]
@@ -147,17 +147,17 @@ def nmos_row(cell, tracks):
     cell.block.label("metal1", "n1", (left + right) / 2, sum(N1_BAR) / 2)
 
 
-def pmos_row(cell, tracks):
+def pmos_row(cell, taps):
     extent = PMOS_L + 0.68
     top = PMOS_Y + PMOS_W
     for place, (name, left, right) in enumerate(PMOS_ROW):
         x = PMOS_X + place * PMOS_PITCH
         cell.block.device("pmos", x, PMOS_Y, w=f"{PMOS_W}u", l=f"{PMOS_L}u", ng=1)
         cell.block.mark(name, x + extent / 2, PMOS_Y + PMOS_W / 2)
-        for net, centre in ((left, x + SD_LEFT), (right, x + extent - SD_LEFT)):
+        for net, centre in ((left, x + STRIP), (right, x + extent - STRIP)):
             cell.box("metal1", net, centre - STUB / 2, PMOS_Y, centre + STUB / 2, top)
-            cell.stub(net, centre, PMOS_Y + PMOS_W / 2, tracks[net])
-            tracks.setdefault(("x", net), []).append(centre)
+            cell.stub(net, centre, PMOS_Y + PMOS_W / 2, TRACKS[net])
+            taps.setdefault(net, []).append(centre)
             if net == "n2":
                 cell.box("metal1", net, centre - STUB / 2, top - 0.2, centre + STUB / 2, N2_BAR[0] + 0.1)
         cell.box("gatpoly", "n2", x + 0.34, top, x + 0.34 + PMOS_L, N2_BAR[0] + 0.1)
@@ -179,7 +179,7 @@ def leak(cell):
     for name, y in (("MS1b", lower), ("MS1a", upper)):
         cell.block.device("pmos", LEAK_X, y, w=f"{LEAK_W}u", l=f"{LEAK_L}u", ng=1)
         cell.block.mark(name, LEAK_X + extent / 2, y + LEAK_W)
-    left, right = LEAK_X + SD_LEFT, LEAK_X + extent - SD_LEFT
+    left, right = LEAK_X + STRIP, LEAK_X + extent - STRIP
 
     # s1 on the left, vdd up to the well tie, s out to its column
     cell.box("metal1", "s1", left - 0.08, lower, left + 0.08, upper + 0.3)
@@ -221,7 +221,7 @@ def resistor(cell):
 
 def draw(path):
     cell = Bias()
-    tracks = dict(TRACKS)
+    taps = {}  # x of every via on each track
 
     # SUBSTRATE RING AND WELL
     cell.block.tie(0, 0, WIDTH, RING)
@@ -237,20 +237,17 @@ def draw(path):
 
     # DEVICES
     resistor(cell)
-    nmos_row(cell, tracks)
-    pmos_row(cell, tracks)
+    nmos_row(cell, taps)
+    pmos_row(cell, taps)
     leak(cell)
 
     # TRACKS
-    # vss runs ring to ring, ibias to the right edge for its pin, vdd and s to their columns.
-    reach = {"vss": (RING / 2, WIDTH - RING / 2), "ibias": (None, WIDTH - RING - 0.6), "rb": (RB_COLUMN, None),
-             "s": (None, S_COLUMN), "vdd": (None, VDD_COLUMN)}
+    # vss runs ring to ring, ibias to the right edge for its pin, rb, vdd and s to their columns.
+    reach = {"vss": [RING / 2, WIDTH - RING / 2], "ibias": [WIDTH - RING - 0.6], "rb": [RB_COLUMN],
+             "s": [S_COLUMN], "vdd": [VDD_COLUMN]}
     for net, y in TRACKS.items():
-        xs = tracks.get(("x", net), [])
-        low, high = reach.get(net, (None, None))
-        left = min(xs + [low]) if low is not None else min(xs)
-        right = max(xs + [high]) if high is not None else max(xs)
-        cell.box("metal2", net, left - PAD / 2, y - TRACK / 2, right + PAD / 2, y + TRACK / 2)
+        xs = taps[net] + reach.get(net, [])
+        cell.box("metal2", net, min(xs) - PAD / 2, y - TRACK / 2, max(xs) + PAD / 2, y + TRACK / 2)
     for x in reach["vss"]:
         cell.via("vss", x, TRACKS["vss"])
     cell.via("vdd", VDD_COLUMN, sum(NTAP) / 2)
