@@ -1,12 +1,22 @@
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 PYCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
 sys.path[:0] = [str(PYCELLS), str(PYCELLS / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+# The kit's library writes each PCell module to a fixed name in the temporary folder while it imports
+# it and removes it after, so two scripts that start together collide. Each import gets a folder of its own.
+shared_temporary = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="ginra-pycells-")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = shared_temporary
 
 # LAYERS
 LAYERS = {

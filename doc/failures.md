@@ -84,3 +84,7 @@ The first figure of the regulated-cascode loops was the overshoot after a 5 mV s
 ## Coupling between paired buffer nets
 
 In the first buffer drawing d3c and out1, and cascode3 and cascode4, ran on neighbouring trunks and tracks, with 15.7 and 16.3 fF between them in the extracted netlist. The tracks and trunks were reordered so that no paired net has a neighbour of its pair, and the phase margin of the buffer alone at fast went from 79.38 to 79.54 deg (extracted).
+
+## Kit PCell library collided with itself
+
+In the first release run of the whole DAC on the four drawn blocks, two planted faults rebuilt the bias and the switch layouts at the same moment, and both builds stopped with `FileNotFoundError` for `/tmp/via_stack_code_pre.py`. The kit's PCell library writes each PCell module to a fixed name in the temporary folder while importing it and deletes it after, so two imports at once remove each other's file. signoff counted both faults as errors, not catches. `layout/kit.py` now points the temporary folder to one of its own for the import, and twelve layout scripts started together all wrote their GDS.
