@@ -280,3 +280,73 @@ was eased.
      - The pitch is the unit's width plus a fixed 1 um gap between bodies, 5.7 um now.
      - ``tests/test_layout.py`` (unit size, count and orientation from the GDS), DRC and LVS in the
        ladder configuration, and ``ginra.rules``.
+
+Fourth review: the rest of the core drawn
+-----------------------------------------
+
+The landed DAC was measured on a clean clone, its dead-state waveform at slow was read, and its
+current was split by branch. The fourth-stage plan, which draws the bias, the bit switch and the
+buffer over the kit's PCells, was then read against the landed project and signoff's manual. V1 to
+V4 come from the reading, V5 from the measurements. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Once a block has a layout key, signoff simulates the netlist extracted from its GDS, and
+       writes it even where LVS disagrees. A slip patched into the schematic alone then simulates
+       the healthy layout, its row passes and the fault is not caught.
+     - serious
+     - Every circuit slip in a drawn block is planted in both views, the schematic and the layout
+       script, with ``build`` running the script. The three circuit faults moved this way.
+     - Faults ``startup_never_released`` (row startup, bias not alive at tt, slow and fast),
+       ``startup_gate_vss`` (row startup_dead, 8.12 us at tt and not alive at slow, caught there,
+       0.632 us at fast) and ``switch_nmos_gate_vss`` (row model_agreement, 0.723 and 0.728 LSB
+       at tt), each run with the extracted blocks. Each faulty copy passes DRC and matches its
+       own faulty schematic. The layout-only slip ``bitswitch_layout_gate_vdd`` fails LVS.
+   * - V2
+     - The buffer's two regulated cascodes are feedback loops that buffer_pm does not break, and
+       extraction loads exactly their nodes.
+     - moderate
+     - cascode3 and cascode4 are labelled on metal, and a row of our own bounds their overshoot
+       after a 1 mV step on ibias at 10 %, the overshoot of a two-pole loop at about 60 deg. A
+       5 mV input step was tried first and could not see a degraded loop (see the design
+       failures).
+     - Row ``inner_overshoot`` in ``signoff/buffer.toml`` on the extracted buffer at tt, slow and
+       fast. The schematic's loop-break margins come from ``benches/inner_loops.sp`` after
+       ``make inner-loops``, run under ngspice outside signoff and outside CI, because signoff
+       runs no deck without its listed cell.
+   * - V3
+     - Ron taken from one operating point reads about 14 % low at fast, because the off gate to
+       vss leaks about 0.14 uA from the leg.
+     - note
+     - Ron is the leg voltage at 1 uA minus the leg voltage at 0 A, both with the code high, over
+       1 uA. The vss side is taken the same way with the code low.
+     - Row switch_ron in ``signoff/bitswitch.toml`` on the extracted switch (``rc``).
+   * - V4
+     - The bias bench loaded ibias with two PMOS units, while its next stage is the buffer's whole
+       mirror array.
+     - note
+     - The bias bench loads ibias with the buffer's schematic in its unity-gain connection, input
+       at mid-scale.
+     - Row bias_start in ``signoff/bias.toml``, 40 samples at tt, slow and fast on the extracted
+       bias. Its measurement has tests for a known answer, a hold that failed, a sunk current
+       outside its window and a missing or garbled file.
+   * - V5
+     - Nine resistive switch networks would slow the 120 linearity runs, while the wiring in a
+       switch adds about 2 ohm to every leg alike.
+     - note
+     - The switch's own configuration extracts ``rc`` and the whole DAC ``c``. The extracted
+       switch adds 1.53 to 1.78 ohm on the vref side and 1.87 ohm on the vss side.
+     - Row switch_ron, and the CI time in the README's run-time section.
+
+Not covered by any row: the bias_start row's check on the sunk current has little room at slow,
+where the lowest of the 40 samples sits 2 % above the window's lower edge (0.5 times the typical
+145 nA). A fresh seed set could withhold the figure there. The inner-loop margins are a reference
+run by hand, not a row.
