@@ -1,6 +1,4 @@
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
@@ -15,19 +13,11 @@ LABEL_METAL = {(8, 25): (8, 0), (10, 25): (10, 0)}
 NETS = ["ibias", "vdd", "vss", "n1", "n2", "rb", "s"]
 MAX_AREA = 10000  # um2
 TOLERANCE = 1e-3  # um
+CELL = "bias"
 
 
 def um(value):
     return float(value.rstrip("u"))
-
-
-@pytest.fixture(scope="module")
-def top(tmp_path_factory):
-    path = tmp_path_factory.mktemp("layout") / "bias.gds"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "bias.py"), str(path)], check=True)
-    tops = gdstk.read_gds(str(path)).top_level()
-    assert [cell.name for cell in tops] == ["bias"]
-    return tops[0]
 
 
 def names(top):

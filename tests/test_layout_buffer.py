@@ -1,10 +1,7 @@
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "cells" / "buffer.spice"
@@ -16,15 +13,7 @@ METALS = {8: "metal1", 10: "metal2", 30: "metal3"}
 NETS = ["inp", "inn", "out", "ibias", "vdd", "vss", "cascode3", "cascode4", "out1", "tail", "d3c"]
 MAX_AREA = 20000.0  # um2
 TOLERANCE = 1e-3  # um
-
-
-@pytest.fixture(scope="module")
-def top(tmp_path_factory):
-    path = tmp_path_factory.mktemp("gds") / "buffer.gds"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "buffer.py"), str(path)], check=True)
-    tops = gdstk.read_gds(str(path)).top_level()
-    assert [cell.name for cell in tops] == ["buffer"]
-    return tops[0]
+CELL = "buffer"
 
 
 def um(value):
