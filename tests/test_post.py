@@ -212,48 +212,34 @@ def test_missing_file_fails(tmp_path):
     assert "cannot read" in run.stderr
 
 
-def test_deadstate_missing_file_fails(tmp_path):
-    run = post("deadstate", tmp_path)
+RUN_FILES = {
+    "deadstate": (DEAD_NAMES, lambda: dead_rows(lambda t: 0.053 if t > 1e-6 else 0.0), "rb", 3, "5.3e-0.2", 5),
+    "bias_start": (BIAS_NAMES, lambda: bias_rows(lambda t: 0.053 if t > 1e-7 else 0.0), "sink", 4, "1.45e-0.7", 6),
+}
+
+
+@pytest.mark.parametrize("bench", RUN_FILES)
+def test_run_file_missing_fails(tmp_path, bench):
+    run = post(bench, tmp_path)
     assert_fails(run)
     assert "cannot read" in run.stderr
 
 
-@pytest.mark.parametrize("damage, reason", [("column", "no column 'rb'"), ("number", "not a finite number"),
-                                            ("row", "5 fields")])
-def test_deadstate_broken_file_fails(tmp_path, damage, reason):
-    write_dat(tmp_path / "deadstate.dat", DEAD_NAMES, dead_rows(lambda t: 0.053 if t > 1e-6 else 0.0))
-    lines = (tmp_path / "deadstate.dat").read_text().splitlines()
+@pytest.mark.parametrize("bench", RUN_FILES)
+@pytest.mark.parametrize("damage", ["column", "number", "row"])
+def test_run_file_broken_fails(tmp_path, bench, damage):
+    names, rows, column, field, garbled, fields = RUN_FILES[bench]
+    path = tmp_path / f"{bench}.dat"
+    write_dat(path, names, rows())
+    lines = path.read_text().splitlines()
     if damage == "column":
-        lines = drop_column(lines, "rb")
+        lines, reason = drop_column(lines, column), f"no column '{column}'"
     elif damage == "number":
-        lines = replace_field(lines, 300, 3, "5.3e-0.2")
+        lines, reason = replace_field(lines, 300, field, garbled), "not a finite number"
     else:
-        lines = lines[:300] + [" ".join(lines[300].split()[:-1])] + lines[301:]
-    (tmp_path / "deadstate.dat").write_text("\n".join(lines) + "\n")
-    run = post("deadstate", tmp_path)
-    assert_fails(run)
-    assert reason in run.stderr
-
-
-def test_bias_start_missing_file_fails(tmp_path):
-    run = post("bias_start", tmp_path)
-    assert_fails(run)
-    assert "cannot read" in run.stderr
-
-
-@pytest.mark.parametrize("damage, reason", [("column", "no column 'sink'"), ("number", "not a finite number"),
-                                            ("row", "6 fields")])
-def test_bias_start_broken_file_fails(tmp_path, damage, reason):
-    write_dat(tmp_path / "bias_start.dat", BIAS_NAMES, bias_rows(lambda t: 0.053 if t > 1e-7 else 0.0))
-    lines = (tmp_path / "bias_start.dat").read_text().splitlines()
-    if damage == "column":
-        lines = drop_column(lines, "sink")
-    elif damage == "number":
-        lines = replace_field(lines, 300, 4, "1.45e-0.7")
-    else:
-        lines = lines[:300] + [" ".join(lines[300].split()[:-1])] + lines[301:]
-    (tmp_path / "bias_start.dat").write_text("\n".join(lines) + "\n")
-    run = post("bias_start", tmp_path)
+        lines, reason = lines[:300] + [" ".join(lines[300].split()[:-1])] + lines[301:], f"{fields} fields"
+    path.write_text("\n".join(lines) + "\n")
+    run = post(bench, tmp_path)
     assert_fails(run)
     assert reason in run.stderr
 
