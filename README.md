@@ -13,54 +13,60 @@ ginra is an 8-bit, microwatt R-2R voltage DAC with a unity-gain output buffer in
   bias: sinks ibias (100 nA) out of the buffer's PMOS diode
 ```
 
-Every ratio comes from matched units. The ladder is 25 identical rhigh units (4.7/1329 um, 6246 um² each) plus a dummy at each end, with R as one unit and 2R as two in series. Every leg, the terminating one too, is switched by the same transmission-gate cell, so every leg sees the same Ron. The bias is a weak-inversion beta multiplier whose resistor is rhigh of 1 um width, and the buffer's Miller nulling resistor is the same rhigh, so Rz tracks 1/gm2 over process and temperature.
+Every ratio comes from matched units. The ladder is 25 identical rhigh units (4.7/1329 um, 6246 um² each) plus a dummy at each end, with R as one unit and 2R as two in series. Every leg, the terminating one too, is switched by the same transmission-gate cell, so every leg sees the same Ron. The bias is a weak-inversion beta multiplier whose resistor is rhigh of 1 um width, and the buffer's Miller nulling resistor is the same rhigh, so Rz tracks 1/gm2 over process and temperature. Every leaf block is drawn, the ladder by a gdstk script and the bit switch, buffer and bias over the kit's own PCells, and every row below is met on their extracted netlists.
 
 ## Results
 
-Every row figure below comes from `signoff run signoff/ginra.toml --release` and `signoff run signoff/ladder.toml --release` on this commit's circuit. The CI run (`.ci/run`, which calls `make test`) runs the same configurations with the same fixed seeds and gives the same figures. Each is the worst over the corner's runs, and the sampled rows are the worst of 40 fixed mismatch seeds. "Extracted" means that the ladder was simulated as Magic extracted it from its drawn array (`parasitics = "rc"`), with the bit switches, buffer and bias from their schematics. signoff's own table marks these rows "met on the schematic", because three of the four blocks are schematics. The ladder row runs the extracted ladder alone. The model rows compare the Verilog-A model with the transistors (extracted ladder) at two fixed samples at tt.
+Every row figure below comes from `signoff run signoff/NAME.toml --release` on this commit's circuit, one run for each of the five configurations. The CI run (`.ci/run`, which calls `make test`) runs the same configurations with the same fixed seeds and gives the same figures. Each is the worst over the corner's runs, and the sampled rows are the worst of 40 fixed mismatch seeds. "All four extracted" means that every leaf block was simulated as Magic extracted it from its drawn layout, the ladder with wire resistance and capacitance (`rc`), the bit switches, buffer and bias with capacitance alone (`c`). The routing between the blocks is not drawn yet, and the top cell carries estimated loads for it. The model rows compare the Verilog-A model with the transistors (all four extracted) at two fixed samples at tt.
 
 | row | netlist | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| DNL, codes 8 to 255 | extracted | at most 0.5 | 0.161 | 0.167 | 0.159 | LSB |
-| DNL, stretch | extracted | at most 0.25 | 0.161 | 0.167 | 0.159 | LSB |
-| INL, endpoint line of codes 8 and 255 | extracted | at most 1 | 0.152 | 0.157 | 0.153 | LSB |
-| offset, out minus lad at codes 8, 128, 255 | extracted | at most 10 | 2.79 | 2.76 | 3.28 | mV |
-| settling, code 127 to 128 | extracted | at most 20 | 7.35 | 10.49 | 4.46 | us |
-| phase margin, codes 8, 128, 255 | extracted | at least 55 | 88.8 | 90.8 | 79.4 | deg |
-| start-up, 20 us supply ramp | extracted | at most 100 | 21.2 | 32.9 | 20.4 | us |
-| code walk from power-up | extracted | at most 5 | 0.104 | 0.139 | 0.209 | LSB |
-| settled supply plus reference current | extracted | at most 7 | 4.61 | | | uA |
-| model against transistors, codes 8 to 255 | model against extracted | at most 0.25 | 0.042 | | | LSB |
-| ladder alone, DNL at lad (ladder_dnl) | extracted ladder alone | at most 0.5 | 0.190 | 0.192 | 0.186 | LSB |
+| DNL, codes 8 to 255 | all four extracted | at most 0.5 | 0.167 | 0.161 | 0.170 | LSB |
+| DNL, stretch | all four extracted | at most 0.25 | 0.167 | 0.161 | 0.170 | LSB |
+| INL, endpoint line of codes 8 and 255 | all four extracted | at most 1 | 0.140 | 0.141 | 0.146 | LSB |
+| offset, out minus lad at codes 8, 128, 255 | all four extracted | at most 10 | 2.57 | 2.64 | 3.45 | mV |
+| settling, code 127 to 128 | all four extracted | at most 20 | 7.28 | 10.40 | 4.38 | us |
+| phase margin, codes 8, 128, 255 | all four extracted | at least 55 | 87.4 | 89.6 | 77.8 | deg |
+| start-up, 20 us supply ramp | all four extracted | at most 100 | 21.2 | 32.1 | 20.5 | us |
+| code walk from power-up | all four extracted | at most 5 | 0.098 | 0.129 | 0.212 | LSB |
+| settled supply plus reference current | all four extracted | at most 7 | 4.61 | | | uA |
+| model against transistors, codes 8 to 255 | model against all four extracted | at most 0.25 | 0.043 | | | LSB |
+| ladder alone, DNL at lad (ladder_dnl) | extracted ladder alone (`rc`) | at most 0.5 | 0.190 | 0.192 | 0.186 | LSB |
+| switch alone, vref-side Ron at 0.5 V (switch_ron) | extracted switch alone (`rc`) | at most 380 | 93.4 | 223.3 | 68.6 | ohm |
+| bias alone, start-up from its held zero-current state (bias_start) | extracted bias alone (`c`), buffer schematic as load | at most 5 | 0.051 | 0.047 | 0.059 | us |
+| buffer alone in unity gain, phase margin (buffer_pm) | extracted buffer alone (`c`), bias schematic | at least 55 | 89.0 | 90.8 | 79.5 | deg |
 
 Rows of our own:
 
 | row | netlist | bound | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| DNL held at the stretch bound (dnl_held) | extracted | at most 0.25 | 0.161 | 0.167 | 0.159 | LSB |
-| start-up from the held zero-current state (startup_dead) | extracted | at most 5 | 0.046 | 0.042 | 0.054 | us |
-| code-walk error (walk_error) | extracted | at most 0.25 | 0.104 | 0.139 | 0.209 | LSB |
-| buffer loop gain at codes 128 and 255 (loop_gain) | extracted | at least 60 | 78.9 | 77.9 | 75.1 | dB |
-| model's 127 to 128 settling over the transistors' (model_settling) | model against extracted | 0.7 to 1.4 | 1.042 | | | |
+| DNL held at the stretch bound (dnl_held) | all four extracted | at most 0.25 | 0.167 | 0.161 | 0.170 | LSB |
+| start-up from the held zero-current state (startup_dead) | all four extracted | at most 5 | 0.050 | 0.046 | 0.058 | us |
+| code-walk error (walk_error) | all four extracted | at most 0.25 | 0.098 | 0.129 | 0.212 | LSB |
+| buffer loop gain at codes 128 and 255 (loop_gain) | all four extracted | at least 60 | 79.1 | 78.0 | 75.3 | dB |
+| model's 127 to 128 settling over the transistors' (model_settling) | model against all four extracted | 0.7 to 1.4 | 1.044 | | | |
 | sigma of the ladder's DNL at code 128 (ladder_dnl128_sigma) | extracted ladder alone | at least 0.0364 | 0.086 | | | |
+| overshoot of cascode3 and cascode4 after a 1 mV step on ibias (inner_overshoot) | extracted buffer alone | at most 10 | 0.217 | 0.231 | 0.076 | % |
 
-The drawn ladder has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS, and `ginra.rules` finds no violation (zero N+ areas for LU.b, 208 wide Metal1 spaces measured with 4.98 um of margin). Both configurations end in SIGNOFF PASS, with `--release` and in CI, and every planted fault is caught. The stretch DNL row is printed and gates nothing, so the row dnl_held of our own holds the same bound as a gate. The model's two samples settle in 7.69 and 7.68 us against the transistors' 7.38 and 7.47 us (ratios 1.042 and 1.029).
+The bias_start figures are the worst of 40 samples at each corner. Every nominal figure of the whole DAC lies within 10 % of the one taken before the switch, buffer and bias were drawn. The largest moves are the phase margin at fast (79.4 to 77.8 deg) and the dead-state start-up, which rose from 0.046, 0.042 and 0.054 us to 0.050, 0.046 and 0.058 us with the extracted bias's wiring capacitance on n1 and n2. The sampled figures moved more (DNL 0.161, 0.167 and 0.159 LSB before), because Magic lists the devices in another order, so each seed draws a fresh set.
 
-The datasheet `doc/datasheet.md` adds the figures that an ECG front end needs, from `make datasheet` (extracted, no mismatch): output noise in the ECG band, supply rejection at 50 Hz and 1 kHz, the glitch at the 127 to 128 step and the current against code. `make yield` takes the model's DNL and INL over 1000 seeds at tt and 200 at slow and fast with parameters from each seed's block runs (`doc/yield.md`). No draw exceeds 0.25 LSB of DNL, and the worst reads 0.203 LSB at tt.
+The stretch DNL row is printed and gates nothing, so the row dnl_held of our own holds the same bound as a gate. The model's two samples settle in 7.70 and 7.71 us against the transistors' 7.37 and 7.43 us (ratios 1.044 and 1.038).
+
+The datasheet `doc/datasheet.md` adds the figures that an ECG front end needs, from `make datasheet`: output noise in the ECG band, supply rejection at 50 Hz and 1 kHz, the glitch at the 127 to 128 step and the current against code. `make yield` takes the model's DNL and INL over 1000 seeds at tt and 200 at slow and fast with parameters from each seed's block runs (`doc/yield.md`).
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs), all with vref at 0.5 V. The crossings are recorded in `doc/crossings.md`.
 
-The walk at tt settles as follows (`make`, extracted ladder with the other blocks from their schematics, on this commit's circuit).
+The walk at tt settles as follows (`make`, all four extracted, on this commit's circuit).
 
 | code | ideal (mV) | out (mV) | error (LSB) | current (uA) |
 |---|---|---|---|---|
-| 8 | 15.625 | 15.828 | +0.104 | 3.781 |
-| 64 | 125.000 | 125.034 | +0.017 | 3.749 |
-| 85 | 166.016 | 166.008 | -0.004 | 4.611 |
-| 127 | 248.047 | 248.035 | -0.006 | 4.062 |
-| 128 | 250.000 | 249.992 | -0.004 | 3.662 |
-| 171 | 333.984 | 333.900 | -0.043 | 4.596 |
-| 255 | 498.047 | 498.004 | -0.022 | 3.719 |
+| 8 | 15.625 | 15.816 | +0.098 | 3.777 |
+| 64 | 125.000 | 125.025 | +0.013 | 3.745 |
+| 85 | 166.016 | 166.001 | -0.008 | 4.608 |
+| 127 | 248.047 | 248.029 | -0.009 | 4.059 |
+| 128 | 250.000 | 249.985 | -0.008 | 3.659 |
+| 171 | 333.984 | 333.895 | -0.046 | 4.593 |
+| 255 | 498.047 | 498.000 | -0.024 | 3.716 |
 
 ## Pins
 
@@ -73,51 +79,91 @@ The walk at tt settles as follows (`make`, extracted ladder with the other block
 
 ## Blocks
 
-| cell | file | content |
-|---|---|---|
-| ladder | `cells/ladder.spice`, `layout/ladder.py` | 25 rhigh units and 2 dummies, typed out by `cells/ladder.py` and drawn by `layout/ladder.py` |
-| bitswitch | `cells/bitswitch.spice` | two inverters, a 30/0.3 um transmission gate to vref and one to vss |
-| buffer | `cells/buffer.spice` | PMOS pair 4/10.5 um, NMOS mirror with regulated cascodes, NMOS output 12/0.26 um, Cc of 2 pF in cap_cmim, Rz in rhigh |
-| bias | `cells/bias.spice` | NMOS beta multiplier with K = 4 and 530 kohm of rhigh, NMOS output sink, start-up that acts in DC |
-| ginra | `cells/ginra.spice` | the top cell, nine bit switches, ladder, buffer at unity gain, bias |
+| cell | files | content | drawn outline |
+|---|---|---|---|
+| ladder | `cells/ladder.spice`, `layout/ladder.py` | 25 rhigh units and 2 dummies, typed out by `cells/ladder.py` and drawn by `layout/ladder.py` | 162.2 by 1357.0 um, 0.220 mm² |
+| bitswitch | `cells/bitswitch.spice`, `layout/bitswitch.py` | two inverters, a 30/0.3 um transmission gate to vref and one to vss, each device six 5 um fingers | 15.5 by 23.2 um, 360 um² |
+| buffer | `cells/buffer.spice`, `layout/buffer.py` | PMOS pair 4/10.5 um as two halves a side, NMOS mirror with regulated cascodes, NMOS output 12/0.26 um, Cc of 2 pF in cap_cmim, Rz in six rhigh segments | 147.6 by 97.4 um, 0.0144 mm² |
+| bias | `cells/bias.spice`, `layout/bias.py` | NMOS beta multiplier with K = 4 and RB of four 1/93.75 um rhigh segments, NMOS output sink, start-up that acts in DC | 107.6 by 36.8 um, 0.0040 mm² |
+| ginra | `cells/ginra.spice` | the top cell, nine bit switches, ladder, buffer at unity gain, bias, and estimated loads for the routing between blocks | not drawn |
 
-The device comments cite the gm/ID tables that `make tables` writes to `build/gmid/` (sg13_lv_nmos and sg13_lv_pmos, L from 0.13 to 4 um, tt at 27 C and ss at 0 C). Long nets of the schematic blocks carry estimated wire loads as the kit's `cparasitic`. The ladder has none, because it is simulated as extracted. No project subcircuit uses `m=`.
+The outlines are the bounding boxes of the generated GDS, except the bias's area, which is the figure that signoff's LVS reports (its implant and well overhangs reach past the drawn box). The device comments cite the gm/ID tables that `make tables` writes to `build/gmid/` (sg13_lv_nmos and sg13_lv_pmos, L from 0.13 to 4 um, tt at 27 C and ss at 0 C). The leaf blocks carry no wire loads, because every configuration simulates them as extracted from their layouts. The top cell `ginra_open` carries the kit's `cparasitic` for the routing that is not drawn yet (the vref rail to both ends of the ladder, the legs, lad, out and ibias), sized in its comments from the planned floorplan. No project subcircuit uses `m=`.
 
-## Ladder layout
+## Layout
+
+`make gds` draws every leaf block into `build/gds/` (no GDS is committed), and `make plots` draws the PNGs below from those files. The ladder is drawn with gdstk. The bit switch, buffer and bias place the kit's own PCells (`nmos`, `pmos`, `rhigh`, `cmim`, `via_stack` of the library SG13_dev) through the klayout module, with `layout/kit.py` loading the library and drawing ties, pins and labels, and each block's own script doing its placement and wiring. Every block has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS in its own configuration. Each has a layout test (`tests/test_layout*.py`) that reads the GDS back and checks what LVS does not, such as resistor lengths, since the kit's LVS merges series resistors and does not compare resistor bodies.
+
+`python3 -m ginra.rules GDS` measures two of the kit's rules of our own on each drawn GDS and prints each figure: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the space beside wide lines on Metal1 to Metal5 and TopMetal2. `make rules` runs it on every drawn cell, CI runs that target, and a violation fails CI. The figures of this commit's layouts are:
+
+| cell | N+ areas | worst distance to a tie | wide Metal1 spaces, margin | wide Metal2 spaces, margin | violations |
+|---|---|---|---|---|---|
+| ladder | 0 (no N+ Activ) | | 208, 4.98 um | 0 | 0 |
+| bitswitch | 4 | 5.08 um | 9, 0.48 um | 6, 0.26 um | 0 |
+| buffer | 11 | 10.85 um | 44, 3.78 um | 0 | 0 |
+| bias | 10 | 15.40 um | 60, 0.23 um | 12, 0.36 um | 0 |
+
+### Ladder
 
 ![ladder layout](doc/ladder_layout.png)
 
-`make gds` draws the ladder with gdstk as `build/gds/ladder.gds` (no GDS is committed). Its outline is 162.2 by 1357.0 um, 0.220 mm² (the bounding box of the GDS, which signoff's LVS also reports as 2.201e5 um²). The 27 stripes stand side by side at a pitch of 5.7 um, the unit's 4.7 um width plus a 1 um gap, each running the full height of the array, so a gradient along them reaches every unit equally. Across the row each unit pair of bits 5 to 7 lies symmetric about the centre stripe, and the series units are spread between them, which cancels a linear gradient across the row in the MSB weights. Adjacent ends are joined on Metal1, the legs and nodes reach the port tracks on Metal2, and a substrate-tie strip runs around the array. `tests/test_layout.py` reads the GDS back and checks the unit count, every unit's W and L against the netlist, the orientation, the MSB symmetry and every port label on metal. LVS cannot do the length check, because the kit's LVS merges series resistors and does not compare resistor bodies.
+The 27 stripes stand side by side at a pitch of 5.7 um, the unit's 4.7 um width plus a 1 um gap, each running the full height of the array, so a gradient along them reaches every unit equally. Across the row each unit pair of bits 5 to 7 lies symmetric about the centre stripe, and the series units are spread between them, which cancels a linear gradient across the row in the MSB weights. Adjacent ends are joined on Metal1, the legs and nodes reach the port tracks on Metal2, and a substrate-tie strip runs around the array. `tests/test_layout.py` checks the unit count, every unit's W and L against the netlist, the orientation, the MSB symmetry and every port label on metal.
 
-`python3 -m ginra.rules build/gds/ladder.gds` measures two of the kit's rules of our own on the drawn GDS and prints each figure: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the space beside wide lines on Metal1 to Metal5 and TopMetal2. The ladder has no N+ area, so LU.b reports zero areas measured. CI runs it, and a violation fails CI. `make plots` draws the PNG above from the GDS.
+### Bit switch
+
+![bit switch layout](doc/bitswitch_layout.png)
+
+The nMOS devices stand on the left and the pMOS devices on the right, the vss-side pair above the vss rail and the vref-side pair below the vref rail. One Metal2 bar in the channel between the pairs joins the four drain plates and rises to the leg pin on the top edge. The vdd, vss and vref rails run the full width on Metal1 at fixed heights (0 to 1.3, 6.3 to 7.8 and 21.2 to 22.7 um), and only they reach the side edges, so instances abut in a row. The code pin sits on the bottom edge. The extracted switch (`rc`) adds 1.5 to 1.8 ohm to the vref-side Ron and 1.9 ohm to the vss side.
+
+### Buffer
+
+![buffer layout](doc/buffer_layout.png)
+
+From the top, the 41 current-source units of 2/2 um stand in one row with the two diode units beside the centre, the three tail units around them, the two regulator sources next, and two dummies at each end. Below them the input pair is a common-centroid row of 2/10.5 um halves (dummy, XM1a, XM2a, XM2b, XM1b, dummy), then the mirror halves and cascode halves are interdigitated beside the regulators and the output device. Cc (one 36.5 um cmim) and Rz (six 1/28.3 um rhigh segments) sit at the bottom. Every net has its own Metal3 trunk at the right edge, and cascode3, cascode4, out1, tail and d3c are labelled on metal.
+
+### Bias
+
+![bias layout](doc/bias_layout.png)
+
+RB is four 1/93.75 um rhigh segments stacked at a 2 um pitch and joined at alternate ends on Metal1. Above it the NMOS row stands in common centroid (dummy, MN2a, MN2b, MN1, MN2c, MN2d, dummy) beside the sink MN3 and the start-up devices, and the PMOS mirror is interdigitated (MP1a, MP2a, MP2b, MP1b). A substrate-tie ring surrounds the cell, and n1, n2, rb and s are labelled on metal, because the dead-state benches hold them by `.ic` and the alive checks probe rb.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine. Each installs what it needs.
 
 ```
-make          # draws the ladder, then the whole DAC at tt through its code walk: prints the rows it meets and the transfer
-make test     # pytest suite, the ladder GDS and its rule script, signoff run on every configuration in signoff/, the pending list
+make          # draws every leaf block, then the whole DAC at tt through its code walk: prints the rows it meets and the transfer
+make test     # pytest suite, the layout rule script on every drawn cell, signoff run on every configuration in signoff/, the pending list
 ```
 
-`make model` compiles the Verilog-A model `model/ginra.va` with OpenVAF into `build/model/ginra.osdi`. `make datasheet` runs the datasheet's records (`benches/datasheet.toml`) and draws its PNGs into `doc/`, and `make yield` writes the linearity yield record `doc/yield.md`. Both run outside CI. `make gds` draws the ladder, `make plots` its PNG, `make tables` writes the gm/ID tables, and `make crossings` runs the crossings record outside CI (`doc/crossings.md`). `make clean` removes `build/`. CI (`.ci/run`) runs both commands on its clean checkout, `make` first. The tools are ngspice, OpenVAF, KLayout, Magic and netgen (through `signoff`), Python 3 with pytest, gdstk and matplotlib (installed by `make` and `make test` when missing) and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
+`make model` compiles the Verilog-A model `model/ginra.va` with OpenVAF into `build/model/ginra.osdi`. `make datasheet` runs the datasheet's records (`benches/datasheet.toml`) and draws its PNGs into `doc/`, and `make yield` writes the linearity yield record `doc/yield.md`. Both run outside CI. `make gds` draws the leaf blocks, `make plots` their PNGs, `make tables` writes the gm/ID tables, and `make crossings` runs the crossings record outside CI (`doc/crossings.md`). `make inner-loops` writes the buffer with its two regulator gates opened, for the reference deck `benches/inner_loops.sp`, which runs under ngspice by hand. `make clean` removes `build/`. CI (`.ci/run`) runs both commands on its clean checkout, `make` first. The tools are ngspice, OpenVAF, KLayout, Magic and netgen (through `signoff`), Python 3 with pytest, gdstk, matplotlib and the klayout module (installed by `make` and `make test` when missing) and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
 
 ## Sign-off
 
-The project needs the command `signoff`, the sign-off tool installed on this machine. It judges two configurations, each including an exact copy of its locked limits. `signoff/ginra.toml` holds the whole DAC's rows, with the ladder simulated as extracted from its layout and the other blocks from their schematics, and the model bench, a command bench (`python3 -m ginra.model`) that takes the model's parameters from block runs and one-hot steps of the unchanged netlist and compares the model with a transistor sweep and a transistor step at the same seed. `signoff/ladder.toml` holds the drawn ladder alone, with DRC, LVS, extraction, the row ladder_dnl and a row of our own that shows that mismatch still acts on the extracted units. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list is empty now, because every row is met and every planted fault is caught.
+The project needs the command `signoff`, the sign-off tool installed on this machine. It judges five configurations, each including an exact copy of its locked limits.
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/ginra.toml` | models | the whole DAC's rows with every leaf block extracted, and the model bench, a command bench (`python3 -m ginra.model`) that takes the model's parameters from block runs and one-hot steps of the unchanged netlist and compares the model with a transistor sweep and a transistor step at the same seed |
+| `signoff/ladder.toml` | analog | the drawn ladder alone: DRC, LVS, extraction (`rc`), the row ladder_dnl and a row of our own that shows that mismatch still acts on the extracted units |
+| `signoff/bitswitch.toml` | analog | the drawn switch alone: DRC, LVS, extraction (`rc`) and the row switch_ron |
+| `signoff/bias.toml` | analog | the drawn bias alone: DRC, LVS, extraction (`c`) and the row bias_start, with the buffer's schematic as its load |
+| `signoff/buffer.toml` | analog | the drawn buffer alone: DRC, LVS, extraction (`c`), the row buffer_pm and a row of our own on its two inner loops, fed by the bias's schematic |
+
+The whole DAC takes the switch with capacitance alone (`c`), because the wiring inside a switch adds under 2 ohm to every leg alike and nine resistive networks would slow the linearity runs. signoff notes that the block benches hold kit devices that are in no layout: the ladder's output resistance and the bias in the buffer's bench, and the buffer in the bias's bench. Each configuration's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list holds no row of the five configurations. It names the parts that are not built yet: the drawn top cell, a flatter current over the corners and a power-down pin.
 
 ginra has no logic. The code pins are static, and the IP has no clock, register or reset, so no OpenROAD flow, Icarus reset test or logic fault applies.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug. A slip in a drawn block is planted in its schematic and its layout script alike, as a designer would make it, and the fault's `build` line redraws the layout, because signoff simulates the netlist extracted from the GDS. The figures come from the release runs above, with every leaf block extracted.
 
-| fault | slip | must fail | result |
-|---|---|---|---|
-| startup_never_released | the start-up sense device's gate tied to vss, so the start-up device never lets go | row startup | caught by the start-up row at tt, slow and fast (bias not alive) |
-| startup_gate_vss | the start-up device's gate tied to vss | row startup_dead | caught at tt (6.83 us against 5 us) and at slow (bias not alive after 60 us). At fast leakage starts the core in 0.53 us. The ramp row cannot see this slip (see the design failures) |
-| ladder_wrong_node | one leg unit joined to the wrong ladder node in the layout script | lvs | caught by LVS |
-| switch_nmos_gate_vss | the bit switch's nMOS to vref has its gate on vss, so every leg reaches vref through the pMOS alone (3.8 kohm against 35 ohm to vss) | row model_agreement | caught at tt: 0.724 LSB at both samples, with every output within 0.24 LSB of ideal (sample 1) |
+| fault | configuration | slip | must fail | result |
+|---|---|---|---|---|
+| startup_never_released | ginra | the start-up sense device's gate tied to vss, so the start-up device never lets go | row startup | caught at tt, slow and fast (bias not alive) |
+| startup_gate_vss | ginra | the start-up device's gate tied to vss | row startup_dead | caught at tt (8.12 us against 5 us) and at slow (bias not alive after 60 us). At fast leakage starts the core in 0.63 us. The ramp row cannot see this slip (see the design failures) |
+| switch_nmos_gate_vss | ginra | the bit switch's nMOS to vref has its gate on vss, so every leg reaches vref through the pMOS alone (3.8 kohm at tt against 37 ohm to vss) | row model_agreement | caught at tt: 0.721 and 0.727 LSB at the two samples |
+| ladder_wrong_node | ladder | one leg unit joined to the wrong ladder node in the layout script | lvs | caught by LVS |
+| bitswitch_layout_gate_vdd | bitswitch | the vss-side pMOS gate bar drawn onto the n-well tie, in the layout script alone | lvs | caught by LVS |
 
 ## Run time
 
