@@ -46,7 +46,7 @@ Rows of our own:
 | buffer loop gain at codes 128 and 255 (loop_gain) | all four extracted | at least 60 | 79.1 | 78.0 | 75.3 | dB |
 | model's 127 to 128 settling over the transistors' (model_settling) | model against all four extracted | 0.7 to 1.4 | 1.044 | | | |
 | sigma of the ladder's DNL at code 128 (ladder_dnl128_sigma) | extracted ladder alone | at least 0.0364 | 0.086 | | | |
-| overshoot of cascode3 and cascode4 after a 1 mV step on ibias (inner_overshoot) | extracted buffer alone | at most 10 | 0.217 | 0.231 | 0.076 | % |
+| overshoot of cascode3 and cascode4 after a 1 mV step on ibias (inner_overshoot) | extracted buffer alone | at most 10 | 0.211 | 0.231 | 0.069 | % |
 
 The bias_start figures are the worst of 40 samples at each corner. Every nominal figure of the whole DAC lies within 10 % of the one taken before the switch, buffer and bias were drawn. The largest moves are the phase margin at fast (79.4 to 77.8 deg) and the dead-state start-up, which rose from 0.046, 0.042 and 0.054 us to 0.050, 0.046 and 0.058 us with the extracted bias's wiring capacitance on n1 and n2. The sampled figures moved more (DNL 0.161, 0.167 and 0.159 LSB before), because Magic lists the devices in another order, so each seed draws a fresh set.
 
@@ -167,7 +167,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of the commit that recorded the release runs, with an empty HOME) took 8 min 37 s on 8 cores, with the same figures and verdicts as the release runs above. It runs `make` (the ladder GDS and the walk) before `make test`. Of the rest, the whole DAC's spec check took 235 s and its faults 177 s, and the ladder's checks about 40 s (DRC 5 s, extraction 9 s, spec 20 s, LVS and its fault 3 s). `make yield` took 8 min 43 s with three jobs, `make datasheet` 2 min 21 s and `make crossings` 1 min 41 s with eight.
+The CI run (`.ci/run` on a clean clone of the commit that recorded the release runs, with an empty HOME and no build/) took 29 min 38 s on 8 cores and ended with every configuration in SIGNOFF PASS, with the same figures as the release runs above. It runs `make` (the four GDS files and the walk) before `make test`. Of the rest, the whole DAC's spec check took 937 s and its faults 475 s, the bias's spec check 96 s, and the ladder's, switch's and buffer's checks under a minute each. The whole DAC's checks take about three times as long as on the schematic blocks (235 and 177 s), because Magic extracts every finger of the switches' 30 um gates as a device of its own, so the nine switches hold 252 transistors instead of 72. KLU in the whole DAC's configuration took a third off the linearity sweep. The margin to the 30 minute aim is small, and a slower host will exceed it. `make crossings` took 7 min 34 s and `make datasheet` 6 min 32 s with eight jobs. `make yield` was not run on the drawn blocks.
 
 ## Records
 

@@ -60,7 +60,7 @@ Further rows of our own, from the same runs, bound the buffer, the bias and the 
 | loop gain at codes 128 and 255 | at least 60 | 79.1 | 78.0 | 75.3 | dB |
 | start-up from the held zero-current state, supply settled | at most 5 | 0.050 | 0.046 | 0.058 | us |
 | model's 127 to 128 settling over the transistors', 2 samples | 0.7 to 1.4 | 1.044 | | | |
-| overshoot of the buffer's regulated cascodes after a 1 mV step on ibias | at most 10 | 0.217 | 0.231 | 0.076 | % |
+| overshoot of the buffer's regulated cascodes after a 1 mV step on ibias | at most 10 | 0.211 | 0.231 | 0.069 | % |
 
 ## Figures for an ECG front end
 
