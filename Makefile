@@ -49,7 +49,7 @@ plots: gds
 	for cell in $(LAYOUTS); do $(PYTHON) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # CODE WALK AT TT
-# The benches simulate the ladder as extracted from its drawn array, so the walk draws it first.
+# The benches simulate every leaf block as extracted from its drawn layout, so the walk draws them first.
 walk: netlists gds
 	$(SIGNOFF) sim signoff/ginra.toml function --corner tt
 	$(SIGNOFF) sim signoff/ginra.toml current --corner tt
