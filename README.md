@@ -167,7 +167,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of the commit that recorded the release runs, with an empty HOME and no build/) took 29 min 38 s on 8 cores and ended with every configuration in SIGNOFF PASS, with the same figures as the release runs above. It runs `make` (the four GDS files and the walk) before `make test`. Of the rest, the whole DAC's spec check took 937 s and its faults 475 s, the bias's spec check 96 s, and the ladder's, switch's and buffer's checks under a minute each. The whole DAC's checks take about three times as long as on the schematic blocks (235 and 177 s), because Magic extracts every finger of the switches' 30 um gates as a device of its own, so the nine switches hold 252 transistors instead of 72. KLU in the whole DAC's configuration took a third off the linearity sweep. The margin to the 30 minute aim is small, and a slower host will exceed it. `make crossings` took 7 min 34 s and `make datasheet` 6 min 32 s with eight jobs. `make yield` was not run on the drawn blocks.
+The CI run (`.ci/run` on a clean clone of the commit that recorded the release runs, with an empty HOME and no build/) took 28 min 23 s on 8 cores (29 min 38 s in an earlier run of the same circuit) and ended with every configuration in SIGNOFF PASS, with the same figures as the release runs above. It runs `make` (the four GDS files and the walk) before `make test`. Of the rest, the whole DAC's spec check took 882 s and its faults 452 s, the bias's spec check 101 s, and the ladder's, switch's and buffer's checks under a minute each. The whole DAC's checks take about three times as long as on the schematic blocks (235 and 177 s), because Magic extracts every finger of the switches' 30 um gates as a device of its own, so the nine switches hold 252 transistors instead of 72. KLU in the whole DAC's configuration took a third off the linearity sweep. The margin to the 30 minute aim is small, and a slower host will exceed it. `make crossings` took 7 min 34 s and `make datasheet` 6 min 32 s with eight jobs. `make yield` was not run on the drawn blocks.
 
 ## Records
 
