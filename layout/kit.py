@@ -115,13 +115,7 @@ class Block:
         size = {"metal1": 0.19, "metal2": 0.19}[bottom] + 0.22
         columns = max(1, int((x1 - x0 - 0.1) / size))
         rows = max(1, int((y1 - y0 - 0.1) / size))
-        names = {"metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3"}
-        cell = self.layout.create_cell("via_stack", "SG13_dev", {
-            "b_layer": names[bottom], "t_layer": names[top], "vn_columns": columns, "vn_rows": rows,
-            "vt1_columns": columns, "vt1_rows": rows})
-        centre = cell.dbbox().center()
-        transform = db.DCplxTrans(1.0, 0, False, snap((x0 + x1) / 2 - centre.x), snap((y0 + y1) / 2 - centre.y))
-        self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        return self.stack(bottom, top, (x0 + x1) / 2, (y0 + y1) / 2, columns, rows)
 
     def stack(self, bottom, top, x, y, columns=1, rows=1):
         """A via stack from the kit's PCell centred on (x, y), with one cut of each via unless asked."""
