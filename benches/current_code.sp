@@ -16,21 +16,21 @@ Rref vref_source vref 100
 Vcode code 0 0
 .include codes.inc
 
-* DAC AND LOAD
-Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out ginra
+* DAC AND LOAD, FB JOINED TO OUT AT THE LOAD
+Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
 Cload out 0 20p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(code) v(out) i(vdd) i(vref) v(xdut.xcore.xbias.rb) v(check_rblo) v(check_rbhi)
+save v(code) v(out) i(vdd) i(vref) v(xdut.xbias.rb) v(check_rblo) v(check_rbhi)
 dc vcode 0 255 1
 
 let code = v(code)
 let out = v(out)
 let itotal = -i(vdd) - i(vref)
-let rb = v(xdut.xcore.xbias.rb)
+let rb = v(xdut.xbias.rb)
 let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
 wrdata current_code.dat code out itotal alive
 

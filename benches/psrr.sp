@@ -36,8 +36,8 @@ Rb5 b5_drive b5 1k
 Rb6 b6_drive b6 1k
 Rb7 b7_drive b7 1k
 
-* DAC AND LOAD
-Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out ginra
+* DAC AND LOAD, FB JOINED TO OUT AT THE LOAD
+Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
 Cload out 0 20p
 
 .control
@@ -57,7 +57,7 @@ foreach code 8 128 255
     alter vbit$bit dc = $&level
   end
   op
-  let rb = v(xdut.xcore.xbias.rb)
+  let rb = v(xdut.xbias.rb)
   let error = abs(v(out) - $code*v(check_lsb))/v(check_lsb)
   let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi)) and (error lt 5)
   echo "code $code operating point: rb $&rb V, output error $&error LSB, alive $&alive"

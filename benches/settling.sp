@@ -20,21 +20,21 @@ Rb5 low_drive b5 1k
 Rb6 low_drive b6 1k
 Rb7 high_drive b7 1k
 
-* DAC AND LOAD
-Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out ginra
+* DAC AND LOAD, FB JOINED TO OUT AT THE LOAD
+Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
 Cload out 0 20p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(out) v(xdut.xcore.xbias.rb) v(check_rblo) v(check_rbhi) v(low_drive) v(high_drive)
+save v(vdd) v(out) v(xdut.xbias.rb) v(check_rblo) v(check_rbhi) v(low_drive) v(high_drive)
 tran 10n 100u uic
 
 let half = 0.5*v(vdd)
 let code = 127*(v(low_drive) gt half) + 128*(v(high_drive) gt half)
 let out = v(out)
-let rb = v(xdut.xcore.xbias.rb)
+let rb = v(xdut.xbias.rb)
 let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
 wrdata settling.dat code out alive
 .endc

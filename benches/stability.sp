@@ -37,7 +37,7 @@ Rb7 b7_drive b7 1k
 
 * DAC WITH THE LOOP OPENED AT FB
 * The injection source sits in front of a gate, so the voltage ratio alone gives the loop gain.
-Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 fb out ginra_open
+Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 fb out ginra
 Vinj fb out dc 0 ac 1
 Cload out 0 20p
 

@@ -27,15 +27,15 @@ Rb5 b5_drive b5 1k
 Rb6 b6_drive b6 1k
 Rb7 b7_drive b7 1k
 
-* DAC AND LOAD
-Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out ginra
+* DAC AND LOAD, FB JOINED TO OUT AT THE LOAD
+Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
 Cload out 0 20p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(out) v(xdut.xcore.xbias.rb) i(vdd) i(vref) v(check_rblo) v(check_rbhi)
+save v(vdd) v(out) v(xdut.xbias.rb) i(vdd) i(vref) v(check_rblo) v(check_rbhi)
 + v(b0_drive) v(b1_drive) v(b2_drive) v(b3_drive) v(b4_drive) v(b5_drive) v(b6_drive) v(b7_drive)
 tran 20n 300u uic
 
@@ -45,7 +45,7 @@ let code = (v(b0_drive) gt half) + 2*(v(b1_drive) gt half) + 4*(v(b2_drive) gt h
 let code = code + 16*(v(b4_drive) gt half) + 32*(v(b5_drive) gt half) + 64*(v(b6_drive) gt half) + 128*(v(b7_drive) gt half)
 let out = v(out)
 let itotal = -i(vdd) - i(vref)
-let rb = v(xdut.xcore.xbias.rb)
+let rb = v(xdut.xbias.rb)
 let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
 wrdata function.dat code out itotal alive
 wrdata current.dat code out itotal alive

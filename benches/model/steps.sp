@@ -40,8 +40,8 @@ Rb5 d5 b5 1k
 Rb6 d6 b6 1k
 Rb7 d7 b7 1k
 
-* DAC AND LOAD
-Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out ginra
+* DAC AND LOAD, FB JOINED TO OUT AT THE LOAD
+Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
 Cload out 0 20p
 
 .tran 10n {stop}
@@ -50,8 +50,8 @@ Cload out 0 20p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(out) v(xdut.xcore.lad)
-+ v(xdut.xcore.xbias.rb) v(check_rblo) v(check_rbhi)
+save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(out) v(xdut.lad)
++ v(xdut.xbias.rb) v(check_rblo) v(check_rbhi)
 
 * STEPS
 run
@@ -59,8 +59,8 @@ let half = 0.5*v(vdd)
 let code = (v(d0) gt half) + 2*(v(d1) gt half) + 4*(v(d2) gt half) + 8*(v(d3) gt half)
 + + 16*(v(d4) gt half) + 32*(v(d5) gt half) + 64*(v(d6) gt half) + 128*(v(d7) gt half)
 let out = v(out)
-let lad = v(xdut.xcore.lad)
-let rb = v(xdut.xcore.xbias.rb)
+let lad = v(xdut.lad)
+let rb = v(xdut.xbias.rb)
 let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
 wrdata steps.dat code out lad alive
 
@@ -72,8 +72,8 @@ op
 let half = 0.5*v(vdd)
 let code = (v(d0) gt half) + 2*(v(d1) gt half) + 4*(v(d2) gt half) + 8*(v(d3) gt half)
 + + 16*(v(d4) gt half) + 32*(v(d5) gt half) + 64*(v(d6) gt half) + 128*(v(d7) gt half)
-let lad = v(xdut.xcore.lad)
-let rb = v(xdut.xcore.xbias.rb)
+let lad = v(xdut.lad)
+let rb = v(xdut.xbias.rb)
 let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
 wrdata steps_op.dat code lad alive
 .endc

@@ -15,21 +15,21 @@ Rref vref_source vref 100
 
 Vcode code 0 8
 
-* DAC AND LOAD
-Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out ginra
+* DAC AND LOAD, FB JOINED TO OUT AT THE LOAD
+Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
 Cload out 0 20p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(code) v(out) v(xdut.xcore.lad) v(xdut.xcore.xbias.rb) v(check_rblo) v(check_rbhi)
+save v(code) v(out) v(xdut.lad) v(xdut.xbias.rb) v(check_rblo) v(check_rbhi)
 dc vcode 8 255 1
 
 let code = v(code)
 let out = v(out)
-let lad = v(xdut.xcore.lad)
-let rb = v(xdut.xcore.xbias.rb)
+let lad = v(xdut.lad)
+let rb = v(xdut.xbias.rb)
 let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
 wrdata sweep.dat code out lad alive
 .endc
