@@ -51,9 +51,8 @@ plots: gds
 # CODE WALK AT TT
 # The benches simulate every leaf block as extracted from its drawn layout, so the walk draws them first.
 walk: netlists gds
-	$(SIGNOFF) sim signoff/ginra.toml function --corner tt
-	$(SIGNOFF) sim signoff/ginra.toml current --corner tt
-	$(PYTHON) -m ginra.transfer build/signoff/ginra.sim.function/spec/function/tt/function.dat
+	$(SIGNOFF) sim signoff/ginra.toml function current --corner tt -j 2 --out build/walk
+	$(PYTHON) -m ginra.transfer build/walk/spec/function/tt/function.dat
 
 # CROSSINGS
 # Outside CI. Each block's shortest bench once at the crossings of process, supply, temperature and
@@ -111,9 +110,23 @@ packages:
 pytest: packages model
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, each into a folder of its own outside the project, because the
+# fault checks of each configuration copy the project tree and a run empties its folder first. The whole
+# DAC takes every core and the block configurations two each, so the short ones finish while the whole
+# DAC's linearity runs. The logs are printed one after another once all have ended, with their times.
 # The pending list is printed whatever the verdict, and a failed configuration fails the target.
+SIGNOFF_JOBS ?= ginra=8 macro=2 bias=2 buffer=2 ladder=2 bitswitch=2
+
 signoff: netlists gds model
-	@status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
+	@out=$$(mktemp -d /var/tmp/ginra-signoff.XXXXXX); echo "signoff runs into $$out"; \
+	for config in $(RUNS); do name=$$(basename $$config .toml); \
+	  cores=$$(echo "$(SIGNOFF_JOBS)" | tr ' ' '\n' | sed -n "s/^$$name=//p"); \
+	  ( start=$$(date +%s); $(SIGNOFF) run $$config -j $${cores:-2} --out $$out/$$name > $$out/$$name.log 2>&1; \
+	    echo $$? > $$out/$$name.status; echo $$(( $$(date +%s) - start )) > $$out/$$name.seconds ) & \
+	done; wait; \
+	status=0; for config in $(RUNS); do name=$$(basename $$config .toml); \
+	  echo "==== signoff run $$config, $$(cat $$out/$$name.seconds) s"; cat $$out/$$name.log; \
+	  [ "$$(cat $$out/$$name.status)" = 0 ] || status=1; done; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:

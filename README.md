@@ -7,9 +7,10 @@ ginra is an 8-bit, microwatt R-2R voltage DAC with a unity-gain output buffer in
     |
   b0..b7 --> bitswitch x8 ------ leg0..leg7 --+
   vss -----> bitswitch (term) -- term --------+--> ladder --lad--> (+)
-                                                                    buffer ---+--> out (20 pF)
-                                                           +------> (-)       |
-                                                           +------------------+
+                                                                    buffer ------> out pin ---+--> 20 pF
+                                                             fb pin --> (-)                   |
+                                                               |                              |
+                                                               +------- joined at the load ---+
   bias: sinks ibias (100 nA) out of the buffer's PMOS diode
 ```
 
@@ -76,6 +77,7 @@ The walk at tt settles as follows (`make`, all four extracted, on this commit's 
 | vref | input | 0.5 V | bench reference through 100 ohm |
 | b0 .. b7 | input | vss or vdd | static code, b7 is the MSB |
 | out | output | 15.6 to 498 mV | codes 8 to 255, 20 pF load |
+| fb | input | joined to out | the buffer's inverting input, a sense pin that must be joined to out at the load |
 
 ## Blocks
 
