@@ -8,204 +8,213 @@ from kit import Block  # noqa: E402
 TOP = "bitswitch"
 
 # DEVICES, AS IN THE SCHEMATIC
-SWITCH = {"w": "30u", "l": "0.3u", "ng": "6"}
+SWITCH = {"w": "30u", "l": "0.3u", "ng": "1"}
 INVERTER_N = {"w": "1u", "l": "0.13u", "ng": "1"}
 INVERTER_P = {"w": "2u", "l": "0.13u", "ng": "1"}
+DIODE = {"w": "0.48u", "l": "0.48u"}  # the PCell's minimum, 0.23 um² against Ant.g's 0.16 um²
 
-# PCELL GEOMETRY (um, device frame with Activ from the origin)
-SWITCH_WIDTH = 4.38
-SWITCH_HEIGHT = 5.0
-STRIP_PITCH = 0.68  # source and drain strips, outer ones on the Activ edges
-STRIP_FIRST = 0.15
-FINGER_FIRST = 0.34
-FINGER_LENGTH = 0.30
-INVERTER_WIDTH = 0.81
-INVERTER_FINGER = (0.34, 0.47)
-INVERTER_SOURCE = (0.07, 0.23)
-INVERTER_DRAIN = 0.66  # centre of the drain strip
+# Every MOS lies on its side, so W runs along x and the source and drain strips along the device.
+# Heights of the PCell shapes above the bottom edge of its Activ (um):
+SWITCH_ACTIV = 0.98
+SWITCH_GATE = (0.34, 0.64)
+INVERTER_ACTIV = 0.81
+INVERTER_GATE = (0.34, 0.47)
+STRIP_LOW = (0.07, 0.23)  # the strip on the bottom edge
+STRIP_HIGH = {"switch": (0.75, 0.91), "inverter": (0.58, 0.74)}
+SHARED = 0.68  # the upper device of a pair starts here, so its lower strip is the lower device's upper one
 
 # CUTS AND WIRES (um)
 CONT = 0.16
 VIA = 0.19
-VIA_PITCH = 0.45
-STRIP = 0.30  # widened source and drain Metal1
-GATE_POLY = (0.12, 0.58)  # gate bar, as distances from the Activ edge
-GATE_METAL = 0.30
-PAD = 0.30
+VIA_PITCH = 0.41
+COVER = 0.05  # Metal1 past a strip's contacts
+GATE_RUN = 0.30  # poly and pad width of a gate head
+GATE_OFFSET = (0.30, 0.60)  # gate head column beyond the Activ's end
+WIRE = 0.30
+SPACE = 0.22  # M1.e, beside a wide line
 
 # COLUMNS (x, um)
-WIDTH = 15.5
-TIE_LEFT = (0.4, 0.9)  # substrate-tie strip along the left edge
-NMOS_X = 1.6
-CODEB_X = 6.6  # codeb column, inverter 1 output
-CODEB_POLY_X = 7.2  # poly that carries codeb across the channel
-CODEP_X = 8.0  # codep column, inverter 2 output
-WELL_LEFT = 8.7
-PMOS_X = 9.1
-TIE_RIGHT = (14.2, 14.7)  # n-well tie strip along the right edge
-WELL_RIGHT = 15.05
-LEG_X = (6.0, 9.2)
+WIDTH = 32.0
+ACTIV_LEFT = 1.0
+ACTIV_RIGHT = ACTIV_LEFT + 30.0
+CODEB_COLUMN = ACTIV_LEFT - sum(GATE_OFFSET) / 2  # left gate column
+CODEP_COLUMN = ACTIV_RIGHT + sum(GATE_OFFSET) / 2  # right gate column
+INVERTER_X = (4.0, 7.0)  # Activ left edges of the first and second inverter
+DIODE_X = 2.7
+WELL_BAND = (3.55, 9.31)  # n-well of the inverter pMOS, in x
+SUBSTRATE_TIE = (8.7, 30.5)
+VSS_STRAPS = (2.0, 29.2)
+VDD_STRAP = 30.3
+LEG_STRAPS = [3.0 + 2.5 * index for index in range(11)]
+LEG_STRAP = 0.7
+LEG_PIN_X = (1.3, 29.8)
 
 # ROWS (y, um)
-VDD_RAIL = (0.0, 1.3)
-WELL_BAND_TOP = 4.3
-INVERTER_P_Y = 1.9
-INVERTER_N_Y = 4.7
-INVERTER_GATE_Y = 4.3
-VSS_RAIL = (6.3, 7.8)
-VSS_SWITCH_Y = 8.6
-LEG_BAR = (14.4, 15.1)
-VREF_SWITCH_Y = 15.6
-VREF_RAIL = (21.2, 22.7)
-HEIGHT = 23.2
-LEG_PIN = (22.7, HEIGHT)
-TIE_HEIGHT = (8.3, 20.6)  # both side strips
+VDD_RAIL = (0.0, 1.33)
+WELL_TIE = (0.31, 0.67)
+INVERTER_P_Y = 1.05
+INVERTER_N_Y = 2.48
+WELL_BAND_TOP = 2.17
+INPUT_Y = 1.93  # inverter input pads, codeb and codep lines on Metal1
+CODEB_Y = 2.50  # codeb line on Metal2
+VSS_RAIL_LOW = 3.01
+SWITCH_Y = 3.87  # n-switch to vss
+VSS_RAIL = (VSS_RAIL_LOW, SWITCH_Y + STRIP_LOW[1] + COVER)
+NMOS_VREF_Y = SWITCH_Y + SHARED
+PMOS_VREF_Y = NMOS_VREF_Y + SWITCH_ACTIV + 0.62  # NW.c and NW.d
+PMOS_VSS_Y = PMOS_VREF_Y + SHARED
+VREF_RAIL = (NMOS_VREF_Y + STRIP_HIGH["switch"][0] - COVER, PMOS_VREF_Y + STRIP_LOW[1] + COVER)
+LOW_PLATE = (SWITCH_Y + 0.53, NMOS_VREF_Y + 0.45)  # leg, drains of the two nMOS
+HIGH_PLATE = (PMOS_VREF_Y + 0.53, PMOS_VSS_Y + 0.45)  # leg, drains of the two pMOS
+VSS_TOP = (PMOS_VSS_Y + STRIP_HIGH["switch"][0] - COVER, PMOS_VSS_Y + 1.12)  # vss to the upper pMOS
+TOP_TIE = (PMOS_VSS_Y + 1.36, PMOS_VSS_Y + 1.72)
+TOP_WELL = PMOS_VREF_Y - 0.31
+NMOS_VSS_PAD = VSS_RAIL[1] + SPACE + WIRE / 2  # gate pads, each beside the drain plate
+NMOS_VREF_PAD = VREF_RAIL[0] - SPACE - WIRE / 2
+PMOS_VREF_PAD = VREF_RAIL[1] + SPACE + WIRE / 2
+PMOS_VSS_PAD = VSS_TOP[0] - SPACE - WIRE / 2
+HEIGHT = TOP_TIE[1] + 0.31
+LEG_PIN = (PMOS_VSS_Y + 1.34, HEIGHT)
 
 RAILS = {"vdd": VDD_RAIL, "vss": VSS_RAIL, "vref": VREF_RAIL}
 
 
-def strips(x, parity):
-    """Centres of the source (parity 0) or drain (parity 1) strips of a switch device."""
-    return [x + STRIP_FIRST + index * STRIP_PITCH for index in range(parity, 7, 2)]
-
-
-def fingers(x):
-    return [x + FINGER_FIRST + FINGER_LENGTH / 2 + index * STRIP_PITCH for index in range(6)]
-
-
-def via1(block, x, y):
-    block.box("via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+def via1(block, x, y, count=1):
+    first = x - (count - 1) * VIA_PITCH / 2
+    for index in range(count):
+        centre = first + index * VIA_PITCH
+        block.box("via1", centre - VIA / 2, y - VIA / 2, centre + VIA / 2, y + VIA / 2)
 
 
 def cont(block, x, y):
     block.box("cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
 
 
-def switch(block, kind, x, y, gate_above, source_to, leg_to):
-    """One 30/0.3 um device with widened strips, drains on Metal2 and a contacted gate bar.
+def pad(block, layer, x, y):
+    block.box(layer, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
 
-    Returns the y ranges of the gate bar's poly and Metal1, which the caller extends to its net.
-    """
-    block.device(kind, x, y, **SWITCH)
-    top = y + SWITCH_HEIGHT
 
-    # sources to the rail
-    for centre in strips(x, 0):
-        low, high = (source_to, top) if source_to < y else (y, source_to)
-        block.box("metal1", centre - STRIP / 2, low, centre + STRIP / 2, high)
+def lying(block, kind, x, y, parameters):
+    """A MOS turned to lie along x, its Activ from (x, y)."""
+    width = float(parameters["w"].rstrip("u"))
+    block.device(kind, x + width, y, rotation=90, **parameters)
 
-    # drains up to Metal2
-    for centre in strips(x, 1):
-        block.box("metal1", centre - STRIP / 2, y, centre + STRIP / 2, top)
-        count = int((SWITCH_HEIGHT - 0.4) / VIA_PITCH) + 1
-        first = y + SWITCH_HEIGHT / 2 - (count - 1) * VIA_PITCH / 2
-        for index in range(count):
-            via1(block, centre, first + index * VIA_PITCH)
-    block.box("metal2", x + 0.6, min(y, leg_to), x + 3.8, max(top, leg_to))
 
-    # gate bar joining the six fingers
-    if gate_above:
-        poly = (top + GATE_POLY[0], top + GATE_POLY[1])
+def switch_gate(block, y, side, pad_y):
+    """Gate head of a 30 um device: poly out past the Activ's end, along y to a contacted pad at pad_y."""
+    finger = (y + SWITCH_GATE[0], y + SWITCH_GATE[1])
+    if side == "left":
+        column = (ACTIV_LEFT - GATE_OFFSET[1], ACTIV_LEFT - GATE_OFFSET[0])
+        block.box("gatpoly", column[0], finger[0], ACTIV_LEFT - 0.18, finger[1])
     else:
-        poly = (y - GATE_POLY[1], y - GATE_POLY[0])
-    middle = (poly[0] + poly[1]) / 2
-    finger_ends = (x + FINGER_FIRST, x + FINGER_FIRST + 5 * STRIP_PITCH + FINGER_LENGTH)
-    block.box("gatpoly", finger_ends[0], poly[0], finger_ends[1], poly[1])
-    for centre in fingers(x):
-        cont(block, centre, middle)
-    metal = (middle - GATE_METAL / 2, middle + GATE_METAL / 2)
-    block.box("metal1", finger_ends[0], metal[0], finger_ends[1], metal[1])
-    return poly, metal
+        column = (ACTIV_RIGHT + GATE_OFFSET[0], ACTIV_RIGHT + GATE_OFFSET[1])
+        block.box("gatpoly", ACTIV_RIGHT + 0.18, finger[0], column[1], finger[1])
+    centre = sum(column) / 2
+    low, high = min(finger[0], pad_y - WIRE / 2), max(finger[1], pad_y + WIRE / 2)
+    block.box("gatpoly", column[0], low, column[1], high)
+    cont(block, centre, pad_y)
+    pad(block, "metal1", centre, pad_y)
 
 
 def inverter(block, x):
-    """pMOS in the well band, nMOS above it, gates joined on poly with a pad on the left."""
-    block.device("pmos", x, INVERTER_P_Y, **INVERTER_P)
-    block.device("nmos", x, INVERTER_N_Y, **INVERTER_N)
-    p_top = INVERTER_P_Y + 2.0
-    n_top = INVERTER_N_Y + 1.0
+    """pMOS above the vdd rail and nMOS below the vss rail, gates joined on poly at the left end."""
+    lying(block, "pmos", x, INVERTER_P_Y, INVERTER_P)
+    lying(block, "nmos", x, INVERTER_N_Y, INVERTER_N)
 
     # gate
-    block.box("gatpoly", x + INVERTER_FINGER[0], p_top, x + INVERTER_FINGER[1], INVERTER_N_Y)
-    pad = x - 0.25
-    block.box("gatpoly", pad - 0.15, INVERTER_GATE_Y - 0.15, x + INVERTER_FINGER[1], INVERTER_GATE_Y + 0.15)
-    cont(block, pad, INVERTER_GATE_Y)
-    block.box("metal1", pad - PAD / 2, INVERTER_GATE_Y - PAD / 2, pad + PAD / 2, INVERTER_GATE_Y + PAD / 2)
+    column = (x - 0.55, x - 0.25)
+    p_finger = (INVERTER_P_Y + INVERTER_GATE[0], INVERTER_P_Y + INVERTER_GATE[1])
+    n_finger = (INVERTER_N_Y + INVERTER_GATE[0], INVERTER_N_Y + INVERTER_GATE[1])
+    block.box("gatpoly", column[0], p_finger[0], x - 0.18, p_finger[1])
+    block.box("gatpoly", column[0], n_finger[0], x - 0.18, n_finger[1])
+    block.box("gatpoly", column[0], p_finger[0], column[1], n_finger[1])
+    centre = sum(column) / 2
+    cont(block, centre, INPUT_Y)
+    pad(block, "metal1", centre, INPUT_Y)
 
-    # sources to the rails
-    block.box("metal1", x + INVERTER_SOURCE[0], VDD_RAIL[1], x + INVERTER_SOURCE[1], INVERTER_P_Y)
-    block.box("metal1", x + INVERTER_SOURCE[0], n_top, x + INVERTER_SOURCE[1], VSS_RAIL[0])
-
-    # output, joined drains with a via up to its column
-    drain = x + INVERTER_DRAIN
-    block.box("metal1", drain - STRIP / 2, p_top - 0.3, drain + STRIP / 2, INVERTER_N_Y + 0.3)
-    via1(block, drain, INVERTER_GATE_Y)
-    return pad, drain
+    # output, the two drains joined
+    p_drain = INVERTER_P_Y + STRIP_HIGH["inverter"][0] - COVER
+    n_drain = INVERTER_N_Y + STRIP_LOW[1] + COVER
+    block.box("metal1", x + 0.1, p_drain, x + 0.9, n_drain)
+    return centre, x + 0.5
 
 
 def draw(path):
     block = Block(TOP)
 
     # WELLS AND TIES
-    block.box("nwell", 0.0, 0.0, WIDTH, WELL_BAND_TOP)
-    block.box("nwell", WELL_LEFT, WELL_BAND_TOP - 0.5, WELL_RIGHT, VREF_SWITCH_Y + SWITCH_HEIGHT + 0.4)
-    block.tie(0.5, 0.35, WIDTH - 0.5, 0.95, well=True)
-    block.tie(0.5, 6.75, WELL_LEFT - 0.5, 7.35)
-    block.tie(TIE_LEFT[0], TIE_HEIGHT[0], TIE_LEFT[1], TIE_HEIGHT[1])
-    block.box("metal1", TIE_LEFT[0], VSS_RAIL[1], TIE_LEFT[1], TIE_HEIGHT[0])
-    block.tie(TIE_RIGHT[0], TIE_HEIGHT[0], TIE_RIGHT[1], TIE_HEIGHT[1], well=True)
-
-    # The right tie strip lies between the vss and vref rails, so it reaches vdd on Metal2.
-    strap = sum(TIE_RIGHT) / 2
-    block.box("metal2", strap - 0.2, 0.4, strap + 0.2, TIE_HEIGHT[0] + 0.7)
-    via1(block, strap, 0.65)
-    via1(block, strap, TIE_HEIGHT[0] + 0.45)
+    block.box("nwell", WELL_BAND[0], 0.0, WELL_BAND[1], WELL_BAND_TOP)
+    block.tie(WELL_BAND[0] + 0.31, WELL_TIE[0], WELL_BAND[1] - 0.31, WELL_TIE[1], well=True)
+    block.tie(SUBSTRATE_TIE[0], VSS_RAIL[0], SUBSTRATE_TIE[1], VSS_RAIL[0] + 0.36)
+    block.box("nwell", ACTIV_LEFT - 0.31, TOP_WELL, ACTIV_RIGHT + 0.31, HEIGHT)
+    block.tie(ACTIV_LEFT, TOP_TIE[0], ACTIV_RIGHT, TOP_TIE[1], well=True)
 
     # RAILS
     for net, (low, high) in RAILS.items():
         block.pin("metal1", net, 0.0, low, WIDTH, high)
 
-    # CODE INVERTERS
-    code_pad, codeb = inverter(block, CODEB_X - INVERTER_DRAIN)
-    codeb_pad, codep = inverter(block, CODEP_X - INVERTER_DRAIN)
-    via1(block, code_pad, INVERTER_GATE_Y)
-    block.box("metal2", code_pad - PAD / 2, 0.0, code_pad + PAD / 2, INVERTER_GATE_Y + PAD / 2)
-    block.pin("metal2", "code", code_pad - PAD / 2, 0.0, code_pad + PAD / 2, 0.5)
-    block.box("metal1", codeb, INVERTER_GATE_Y - PAD / 2, codeb_pad, INVERTER_GATE_Y + PAD / 2)
+    # CODE INPUT, DIODE AND INVERTERS
+    code_pad, codeb = inverter(block, INVERTER_X[0])
+    codeb_pad, codep = inverter(block, INVERTER_X[1])
+    via1(block, code_pad, INPUT_Y)
+    block.box("metal2", code_pad - WIRE / 2, 0.0, code_pad + WIRE / 2, INPUT_Y + WIRE / 2)
+    block.pin("metal2", "code", code_pad - WIRE / 2, 0.0, code_pad + WIRE / 2, 0.5)
+    diode = block.diode("dantenna", DIODE_X, INPUT_Y - 0.24, **DIODE)
+    block.box("metal1", diode.left, diode.bottom, code_pad, diode.top)
 
-    # The two pMOS implants stand closer than pSD.b allows, so one implant covers both.
-    block.box("psd", CODEB_X - INVERTER_DRAIN - 0.18, INVERTER_P_Y - 0.3,
-              CODEP_X - INVERTER_DRAIN + INVERTER_WIDTH + 0.18, INVERTER_P_Y + 2.3)
+    # The two inverter pMOS implants stand closer than pSD.b allows, so one implant covers both.
+    block.box("psd", INVERTER_X[0] - 0.3, INVERTER_P_Y - 0.18, INVERTER_X[1] + 2.3, INVERTER_P_Y + INVERTER_ACTIV + 0.18)
 
-    # SWITCH TO VSS
-    vss_n_poly, vss_n_metal = switch(block, "nmos", NMOS_X, VSS_SWITCH_Y, True, VSS_RAIL[1], LEG_BAR[1])
-    vss_p_poly, vss_p_metal = switch(block, "pmos", PMOS_X, VSS_SWITCH_Y, True, VSS_RAIL[1], LEG_BAR[1])
+    # codeb to the second inverter on Metal1 and to its column on Metal2
+    block.box("metal1", codeb, INPUT_Y - WIRE / 2, codeb_pad, INPUT_Y + WIRE / 2)
+    via1(block, codeb, CODEB_Y)
+    block.box("metal2", CODEB_COLUMN - WIRE / 2, CODEB_Y - WIRE / 2, codeb + WIRE / 2, CODEB_Y + WIRE / 2)
 
-    # SWITCH TO VREF
-    vref_n_poly, vref_n_metal = switch(block, "nmos", NMOS_X, VREF_SWITCH_Y, False, VREF_RAIL[0], LEG_BAR[0])
-    vref_p_poly, vref_p_metal = switch(block, "pmos", PMOS_X, VREF_SWITCH_Y, False, VREF_RAIL[0], LEG_BAR[0])
+    # codep to its column on Metal1
+    block.box("metal1", codep, INPUT_Y - WIRE / 2, CODEP_COLUMN + WIRE / 2, INPUT_Y + WIRE / 2)
+    via1(block, CODEP_COLUMN, INPUT_Y)
+
+    # SWITCHES
+    # Each pair shares one drain strip, and each source strip lies under its rail.
+    lying(block, "nmos", ACTIV_LEFT, SWITCH_Y, SWITCH)
+    lying(block, "nmos", ACTIV_LEFT, NMOS_VREF_Y, SWITCH)
+    lying(block, "pmos", ACTIV_LEFT, PMOS_VREF_Y, SWITCH)
+    lying(block, "pmos", ACTIV_LEFT, PMOS_VSS_Y, SWITCH)
+    for plate in (LOW_PLATE, HIGH_PLATE, VSS_TOP):
+        block.box("metal1", ACTIV_LEFT, plate[0], ACTIV_RIGHT, plate[1])
 
     # GATES
-    # codeb crosses the channel on poly and codep on Metal1, so the two never meet.
-    channel = VSS_SWITCH_Y + SWITCH_HEIGHT
-    for column, pad_row in ((codeb, vss_n_metal), (codep, vss_p_metal)):
-        middle = sum(pad_row) / 2
-        block.box("metal2", column - PAD / 2, INVERTER_GATE_Y - PAD / 2, column + PAD / 2, pad_row[1])
-        via1(block, column, middle)
-    block.box("metal1", NMOS_X + 1.0, vss_n_metal[0], codeb + PAD / 2, vss_n_metal[1])
-    block.box("metal1", codep - PAD / 2, vss_p_metal[0], PMOS_X + 1.0, vss_p_metal[1])
-    block.box("gatpoly", NMOS_X + 1.0, vss_n_poly[0], CODEB_POLY_X + 0.15, vss_n_poly[1])
-    block.box("gatpoly", CODEB_POLY_X - 0.15, vss_n_poly[0], CODEB_POLY_X + 0.15, vref_p_poly[1])
-    block.box("gatpoly", CODEB_POLY_X - 0.15, vref_p_poly[0], PMOS_X + 1.0, vref_p_poly[1])
-    block.box("metal1", codep - PAD / 2, vss_p_metal[0], codep + PAD / 2, vref_n_metal[1])
-    block.box("metal1", NMOS_X + 1.0, vref_n_metal[0], codep + PAD / 2, vref_n_metal[1])
-    block.label("metal2", "codeb", codeb, channel - 2.0)
-    block.label("metal2", "codep", codep, channel - 2.0)
+    # codeb drives the nMOS to vss and the pMOS to vref from the left column, codep the other two from
+    # the right. Each head turns away from its source rail.
+    switch_gate(block, SWITCH_Y, "left", NMOS_VSS_PAD)
+    switch_gate(block, PMOS_VREF_Y, "left", PMOS_VREF_PAD)
+    switch_gate(block, NMOS_VREF_Y, "right", NMOS_VREF_PAD)
+    switch_gate(block, PMOS_VSS_Y, "right", PMOS_VSS_PAD)
+    via1(block, CODEB_COLUMN, NMOS_VSS_PAD)
+    via1(block, CODEB_COLUMN, PMOS_VREF_PAD)
+    via1(block, CODEP_COLUMN, NMOS_VREF_PAD)
+    via1(block, CODEP_COLUMN, PMOS_VSS_PAD)
+    block.box("metal2", CODEB_COLUMN - WIRE / 2, CODEB_Y - WIRE / 2, CODEB_COLUMN + WIRE / 2, PMOS_VREF_PAD + WIRE / 2)
+    block.box("metal2", CODEP_COLUMN - WIRE / 2, INPUT_Y - WIRE / 2, CODEP_COLUMN + WIRE / 2, PMOS_VSS_PAD + WIRE / 2)
+    block.label("metal2", "codeb", CODEB_COLUMN, VREF_RAIL[0])
+    block.label("metal2", "codep", CODEP_COLUMN, VREF_RAIL[0])
+
+    # STRAPS
+    # The upper pMOS and the upper well tie lie past the vref rail, so vss and vdd reach them on Metal2.
+    for x in VSS_STRAPS:
+        block.box("metal2", x - 0.2, sum(VSS_RAIL) / 2 - 0.15, x + 0.2, sum(VSS_TOP) / 2 + 0.15)
+        via1(block, x, sum(VSS_RAIL) / 2)
+        via1(block, x, sum(VSS_TOP) / 2)
+    block.box("metal2", VDD_STRAP - 0.2, sum(WELL_TIE) / 2 - 0.15, VDD_STRAP + 0.2, sum(TOP_TIE) / 2 + 0.15)
+    via1(block, VDD_STRAP, sum(WELL_TIE) / 2 + 0.2)
+    via1(block, VDD_STRAP, sum(TOP_TIE) / 2)
 
     # LEG
-    block.box("metal2", NMOS_X + 0.6, LEG_BAR[0], PMOS_X + 3.8, LEG_BAR[1])
-    block.box("metal2", LEG_X[0], LEG_BAR[0], LEG_X[1], HEIGHT)
-    block.pin("metal2", "leg", LEG_X[0], LEG_PIN[0], LEG_X[1], LEG_PIN[1])
+    for x in LEG_STRAPS:
+        block.box("metal2", x - LEG_STRAP / 2, LOW_PLATE[0], x + LEG_STRAP / 2, HEIGHT)
+        via1(block, x, sum(LOW_PLATE) / 2, 2)
+        via1(block, x, sum(HIGH_PLATE) / 2, 2)
+    block.pin("metal2", "leg", LEG_PIN_X[0], LEG_PIN[0], LEG_PIN_X[1], LEG_PIN[1])
 
     return block.write(path)
 

@@ -17,9 +17,14 @@ INNER = ["codeb", "codep"]
 METALS = {"metal1": 8, "metal2": 10}
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+CONT = (6, 0)
+VIA1 = (19, 0)
+NWELL = (31, 0)
+DIODE_MARK = (99, 31)
 TEXT = 25
 MAX_WIDTH = 32.0
-MAX_HEIGHT = 40.0
+MAX_HEIGHT = 10.0
+ANT_G = 0.16  # smallest protection diode the kit's antenna deck accepts, um²
 DBU = 0.001
 
 
@@ -35,14 +40,25 @@ def um(value):
 
 
 def netlist_fingers():
-    """Counter of (fingers, finger W, L) over the schematic's devices."""
+    """Counter of (finger W, L) over the schematic's MOS fingers."""
     found = Counter()
     for line in NETLIST.read_text().splitlines():
         if not line.startswith("XM"):
             continue
         params = dict(re.findall(r"(\w+)=([\w.]+)", line))
         fingers = int(params.get("ng", "1"))
-        found[(fingers, round(um(params["w"]) / fingers, 3), um(params["l"]))] += 1
+        found[(round(um(params["w"]) / fingers, 3), um(params["l"]))] += fingers
+    return found
+
+
+def netlist_diodes():
+    """(anode, cathode, w, l) of each dantenna in the schematic."""
+    found = []
+    for line in NETLIST.read_text().splitlines():
+        words = line.split()
+        if line.startswith("XD") and len(words) > 3 and words[3] == "dantenna":
+            params = dict(re.findall(r"(\w+)=([\w.]+)", line))
+            found.append((words[1], words[2], um(params["w"]), um(params["l"])))
     return found
 
 
@@ -52,18 +68,29 @@ def region(cell, layer, datatype=0):
 
 
 def drawn_fingers(cell):
-    """Counter of (fingers, W, L) over the Activ islands that carry gates; poly runs along y."""
-    gates = region(cell, *GATPOLY) & region(cell, *ACTIV)
+    """Counter of (W, L) over the gates, W being the longer side, as every device here has W above L."""
     found = Counter()
-    for island in region(cell, *ACTIV).merged().each():
-        inside = [gate.bbox() for gate in gates.each() if island.bbox().contains(gate.bbox().center())]
-        if not inside:
-            continue
-        sizes = {(round(box.height() * DBU, 3), round(box.width() * DBU, 3)) for box in inside}
-        assert len(sizes) == 1, f"fingers of unequal size in {island.bbox()}"
-        (width, length), = sizes
-        found[(len(inside), width, length)] += 1
+    for gate in (region(cell, *GATPOLY) & region(cell, *ACTIV)).merged().each():
+        box = gate.bbox()
+        sides = sorted((round(box.width() * DBU, 3), round(box.height() * DBU, 3)))
+        found[(sides[1], sides[0])] += 1
     return found
+
+
+def metal_net(cell, point):
+    """Metal1, Via1 and Metal2 joined to the Metal2 under point, as Metal1 pieces and Metal2 pieces."""
+    metal1 = region(cell, METALS["metal1"]).merged()
+    metal2 = region(cell, METALS["metal2"]).merged()
+    vias = region(cell, *VIA1)
+    on_metal2 = metal2.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
+    on_metal1 = db.Region()
+    while True:
+        cuts = vias.interacting(on_metal2) + vias.interacting(on_metal1)
+        grown1 = metal1.interacting(cuts)
+        grown2 = metal2.interacting(cuts) + on_metal2
+        if grown1.count() == on_metal1.count() and grown2.merged().count() == on_metal2.merged().count():
+            return on_metal1, on_metal2
+        on_metal1, on_metal2 = grown1, grown2.merged()
 
 
 def labels(cell):
@@ -107,6 +134,7 @@ def test_outline(top, script):
     box = top.dbbox()
     assert box.left == pytest.approx(0.0) and box.bottom == pytest.approx(0.0)
     assert box.width() == pytest.approx(script.WIDTH)
+    assert box.height() == pytest.approx(script.HEIGHT)
     assert box.width() <= MAX_WIDTH
     assert box.height() <= MAX_HEIGHT
 
@@ -147,4 +175,25 @@ def test_devices_and_fingers_match_netlist(top):
 
 
 def test_netlist_reader_counts_fingers():
-    assert netlist_fingers()[(6, 5.0, 0.3)] == 4
+    assert netlist_fingers()[(30.0, 0.3)] == 4
+
+
+def test_diode_sits_on_code(top):
+    assert netlist_diodes() == [("vss", "code", 0.48, 0.48)]
+    marks = region(top, *DIODE_MARK)
+    diodes = (region(top, *ACTIV) & marks).merged()
+    assert diodes.count() == 1
+    diode = next(iter(diodes.each()))
+    assert diode.area() * DBU * DBU >= ANT_G
+    assert (db.Region(diode) & region(top, *NWELL)).is_empty(), "dantenna in NWell (Ant.h)"
+
+    (point,) = [point for metal, point in labels(top)["code"] if metal == "metal2"]
+    code_metal1, _ = metal_net(top, point)
+    diode_cuts = region(top, *CONT) & db.Region(diode)
+    assert not diode_cuts.is_empty()
+    assert (diode_cuts - code_metal1).is_empty(), "the diode's contacts are off the code net"
+
+    # the leg is a net of its own, so the walk does not run everywhere
+    (leg,) = [point for metal, point in labels(top)["leg"] if metal == "metal2"]
+    leg_metal1, _ = metal_net(top, leg)
+    assert (diode_cuts & leg_metal1).is_empty()
