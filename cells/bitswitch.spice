@@ -10,9 +10,10 @@ XMn2 codep codeb vss vss sg13_lv_nmos w=1u l=0.13u
 XMp2 codep codeb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * GATE TO VREF
-* L = 0.3 um sits where the kit's threshold is lower than at 0.13 um. A deck of this cell alone
-* measured 221 ohm at 0.5 V at ss, 1.08 V and 0 C (92 at tt), against 1.37 kohm for 10/0.13 um,
-* so Ron stays below 0.05 % of R at wcs.
+* L = 0.3 um sits where the kit's threshold is lower than at 0.13 um, and one 30 um finger escapes the
+* narrow-width rise of VT. The switch's bench on this schematic gives 149 ohm at 0.5 V at slow (76 at tt),
+* against 222 ohm with six 5 um fingers and 1.37 kohm for 10/0.13 um, so Ron stays below 0.05 % of R
+* at wcs. The off gate leaks about three times as much as with six fingers (388 nA at fast).
 XMnr leg codep vref vss sg13_lv_nmos w=30u l=0.3u ng=1
 XMpr leg codeb vref vdd sg13_lv_pmos w=30u l=0.3u ng=1
 

@@ -88,3 +88,11 @@ In the first buffer drawing d3c and out1, and cascode3 and cascode4, ran on neig
 ## Kit PCell library collided with itself
 
 In the first release run of the whole DAC on the four drawn blocks, two planted faults rebuilt the bias and the switch layouts at the same moment, and both builds stopped with `FileNotFoundError` for `/tmp/via_stack_code_pre.py`. The kit's PCell library writes each PCell module to a fixed name in the temporary folder while importing it and deletes it after, so two imports at once remove each other's file. signoff counted both faults as errors, not catches. `layout/kit.py` now points the temporary folder to one of its own for the import, and twelve layout scripts started together all wrote their GDS.
+
+## Resistance extraction stopped on the antenna diode
+
+With the dantenna on the code input, Magic stopped with a segmentation fault in `extract all` whenever resistance extraction was on, at both 0.48 um and 0.78 um squares, so the switch's configuration failed its pex check and the row switch_ron gave no value. The same layout without the diode extracted with `rc`, and so did the flat GDS with the diode's recognition layer removed, which places the fault in Magic's resistance extraction of the diode device. The switch's configuration now extracts with capacitance alone (`c`), and the diode stays. The wiring resistance was taken once from the diode-less copy with `rc`: it adds 1.2 ohm to the vref-side Ron and 1.2 ohm to the vss side at every corner.
+
+## One wide finger leaks more
+
+Redrawn with one 30 um finger a device in place of six 5 um fingers, the switch has a lower threshold in the kit's model, because a wide finger escapes the narrow-width rise of VT. On the schematic the vref-side Ron fell from 92 to 76 ohm at tt and from 222 to 149 ohm at slow, and the leakage that an off gate draws from vref rose from 4.8 to 15.9 nA at tt and from 142 to 388 nA at fast. An on switch and an off switch draw about the same leakage, so it does not depend on the code and adds no DNL, but the nine switches now draw about 3.5 uA from vref at fast instead of 1.3 uA. This was kept, because the single finger gives the fewest devices and the smallest cell.
