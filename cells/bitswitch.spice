@@ -10,15 +10,17 @@ XMn2 codep codeb vss vss sg13_lv_nmos w=1u l=0.13u
 XMp2 codep codeb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * GATE TO VREF
-* L = 0.3 um sits where the kit's threshold is lower than at 0.13 um, and one 30 um finger escapes the
-* narrow-width rise of VT. The switch's bench on this schematic gives 149 ohm at 0.5 V at slow (76 at tt),
-* against 222 ohm with six 5 um fingers and 1.37 kohm for 10/0.13 um, so Ron stays below 0.05 % of R
-* at wcs. The off gate leaks about three times as much as with six fingers (388 nA at fast).
-XMnr leg codep vref vss sg13_lv_nmos w=30u l=0.3u ng=1
-XMpr leg codeb vref vdd sg13_lv_pmos w=30u l=0.3u ng=1
+* One 30 um finger escapes the narrow-width rise of VT, and in the kit's model VT rises again as L falls
+* from 0.3 um towards 0.13 um, so the off gates leak less at a shorter L. L = 0.17 um is the longest
+* length on the 10 nm grid whose leakage from vref at fast stays below that of six 5/0.3 um fingers.
+* The switch's bench on this schematic (signoff sim --schematic) gives a vref-side Ron of 192 ohm at
+* slow, 65 at tt and 43 at fast, and 128 nA of leakage from vref at fast, against 222 ohm and 142 nA
+* with six fingers and 149 ohm and 390 nA with one 30/0.3 um finger.
+XMnr leg codep vref vss sg13_lv_nmos w=30u l=0.17u ng=1
+XMpr leg codeb vref vdd sg13_lv_pmos w=30u l=0.17u ng=1
 
 * GATE TO VSS
 * Same devices as the vref side, so every leg sees one Ron whichever way it is switched.
-XMns leg codeb vss vss sg13_lv_nmos w=30u l=0.3u ng=1
-XMps leg codep vss vdd sg13_lv_pmos w=30u l=0.3u ng=1
+XMns leg codeb vss vss sg13_lv_nmos w=30u l=0.17u ng=1
+XMps leg codep vss vdd sg13_lv_pmos w=30u l=0.17u ng=1
 .ends bitswitch

@@ -8,20 +8,22 @@ from kit import Block  # noqa: E402
 TOP = "bitswitch"
 
 # DEVICES, AS IN THE SCHEMATIC
-SWITCH = {"w": "30u", "l": "0.3u", "ng": "1"}
+SWITCH_L = 0.17
+SWITCH = {"w": "30u", "l": f"{SWITCH_L}u", "ng": "1"}
 INVERTER_N = {"w": "1u", "l": "0.13u", "ng": "1"}
 INVERTER_P = {"w": "2u", "l": "0.13u", "ng": "1"}
 DIODE = {"w": "0.48u", "l": "0.48u"}  # the PCell's minimum, 0.23 um² against Ant.g's 0.16 um²
 
 # Every MOS lies on its side, so W runs along x and the source and drain strips along the device.
 # Heights of the PCell shapes above the bottom edge of its Activ (um):
-SWITCH_ACTIV = 0.98
-SWITCH_GATE = (0.34, 0.64)
+# the PCell puts 0.34 um of Activ on each side of the gate
+SWITCH_ACTIV = SWITCH_L + 0.68
+SWITCH_GATE = (0.34, 0.34 + SWITCH_L)
 INVERTER_ACTIV = 0.81
 INVERTER_GATE = (0.34, 0.47)
 STRIP_LOW = (0.07, 0.23)  # the strip on the bottom edge
-STRIP_HIGH = {"switch": (0.75, 0.91), "inverter": (0.58, 0.74)}
-SHARED = 0.68  # the upper device of a pair starts here, so its lower strip is the lower device's upper one
+STRIP_HIGH = {"switch": (SWITCH_ACTIV - 0.23, SWITCH_ACTIV - 0.07), "inverter": (0.58, 0.74)}
+SHARED = SWITCH_ACTIV - 0.30  # the upper device of a pair starts here, so its lower strip is the lower device's upper one
 
 # CUTS AND WIRES (um)
 CONT = 0.16
@@ -29,7 +31,9 @@ VIA = 0.19
 VIA_PITCH = 0.41
 COVER = 0.05  # Metal1 past a strip's contacts
 GATE_RUN = 0.30  # poly and pad width of a gate head
-GATE_OFFSET = (0.30, 0.60)  # gate head column beyond the Activ's end
+# The head column keeps Gat.b from the end caps of the other device in its pair, which stand 0.18 um
+# past the Activ and, at L = 0.17 um, within 0.1 um of the head's pad in y.
+GATE_OFFSET = (0.36, 0.66)  # gate head column beyond the Activ's end
 WIRE = 0.30
 SPACE = 0.22  # M1.e, beside a wide line
 
@@ -64,17 +68,17 @@ NMOS_VREF_Y = SWITCH_Y + SHARED
 PMOS_VREF_Y = NMOS_VREF_Y + SWITCH_ACTIV + 0.62  # NW.c and NW.d
 PMOS_VSS_Y = PMOS_VREF_Y + SHARED
 VREF_RAIL = (NMOS_VREF_Y + STRIP_HIGH["switch"][0] - COVER, PMOS_VREF_Y + STRIP_LOW[1] + COVER)
-LOW_PLATE = (SWITCH_Y + 0.53, NMOS_VREF_Y + 0.45)  # leg, drains of the two nMOS
-HIGH_PLATE = (PMOS_VREF_Y + 0.53, PMOS_VSS_Y + 0.45)  # leg, drains of the two pMOS
-VSS_TOP = (PMOS_VSS_Y + STRIP_HIGH["switch"][0] - COVER, PMOS_VSS_Y + 1.12)  # vss to the upper pMOS
-TOP_TIE = (PMOS_VSS_Y + 1.36, PMOS_VSS_Y + 1.72)
+LOW_PLATE = (NMOS_VREF_Y + 0.15 - WIRE / 2, NMOS_VREF_Y + 0.15 + WIRE / 2)  # leg, drains of the two nMOS
+HIGH_PLATE = (PMOS_VSS_Y + 0.15 - WIRE / 2, PMOS_VSS_Y + 0.15 + WIRE / 2)  # leg, drains of the two pMOS
+TOP_TIE = (PMOS_VSS_Y + SWITCH_ACTIV + 0.38, PMOS_VSS_Y + SWITCH_ACTIV + 0.74)
+VSS_TOP = (PMOS_VSS_Y + STRIP_HIGH["switch"][0] - COVER, TOP_TIE[0] - 0.24)  # vss to the upper pMOS
 TOP_WELL = PMOS_VREF_Y - 0.31
 NMOS_VSS_PAD = VSS_RAIL[1] + SPACE + WIRE / 2  # gate pads, each beside the drain plate
 NMOS_VREF_PAD = VREF_RAIL[0] - SPACE - WIRE / 2
 PMOS_VREF_PAD = VREF_RAIL[1] + SPACE + WIRE / 2
 PMOS_VSS_PAD = VSS_TOP[0] - SPACE - WIRE / 2
 HEIGHT = TOP_TIE[1] + 0.31
-LEG_PIN = (PMOS_VSS_Y + 1.34, HEIGHT)
+LEG_PIN = (sum(VSS_TOP) / 2 + 0.15 + 0.28, HEIGHT)  # clear of the vss straps' tops
 
 RAILS = {"vdd": VDD_RAIL, "vss": VSS_RAIL, "vref": VREF_RAIL}
 

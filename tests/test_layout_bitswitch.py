@@ -26,6 +26,16 @@ MAX_WIDTH = 32.0
 MAX_HEIGHT = 10.0
 ANT_G = 0.16  # smallest protection diode the kit's antenna deck accepts, um²
 DBU = 0.001
+PIN = 2
+
+# WIRING RESISTANCE
+# From the kit's Magic extraction deck libs.tech/magic/ihp-sg13g2-extract.tech, the nominal variant's
+# "resist (allm1)/metal1 110", "resist (allm2)/metal2 88" (mohm a square) and "contact via1 9000" (mohm a cut).
+METAL1_SHEET = 0.110
+METAL2_SHEET = 0.088
+VIA1_CUT = 9.0
+WIRING_MAX = 2.0  # ohm that the wiring may add to either side's Ron
+SWITCH_WIDTH = 10.0  # a gate this wide or wider belongs to the transmission gates
 
 
 def load_script():
@@ -105,6 +115,121 @@ def labels(cell):
     return found
 
 
+def line_resistance(feed, sinks, sheet, width):
+    """Resistance of a straight wire fed at x = feed and drained at sinks [(x, share)], in ohm.
+
+    Each segment counts its resistance times the square of the share it carries, so the result is the
+    share-weighted mean drop at the sinks for a unit current. Sinks spread evenly along a wire fed at
+    one end give a third of its end-to-end resistance.
+    """
+    if width <= 0:
+        raise ValueError(f"wire width {width} um")
+    total = 0.0
+    for side in (sorted(x for x in sinks if x[0] >= feed), sorted((x for x in sinks if x[0] < feed), reverse=True)):
+        carried = sum(share for _, share in side)
+        position = feed
+        for x, share in side:
+            total += carried ** 2 * sheet * abs(x - position) / width
+            carried -= share
+            position = x
+    return total
+
+
+def taps_resistance(taps, sinks, plate_width, pin_feed, pin_width):
+    """Leg wiring of one drain plate: the Metal2 pin to its straps, each strap's Via1 cuts, and the Metal1 plate.
+
+    taps are (x, strap width, strap length, cuts), sinks the plate's contacts [(x, share)]. Each contact
+    is fed from the nearest strap, and each strap carries the shares of its contacts.
+    """
+    if not taps or not sinks:
+        raise ValueError("a drain plate without straps or contacts")
+    nearest = {index: [] for index in range(len(taps))}
+    for x, share in sinks:
+        index = min(range(len(taps)), key=lambda k: abs(taps[k][0] - x))
+        nearest[index].append((x, share))
+    total = 0.0
+    pin_sinks = []
+    for index, (x, strap_width, strap_length, cuts) in enumerate(taps):
+        share = sum(weight for _, weight in nearest[index])
+        total += line_resistance(x, nearest[index], METAL1_SHEET, plate_width)
+        total += share ** 2 * (VIA1_CUT / cuts + METAL2_SHEET * strap_length / strap_width)
+        pin_sinks.append((x, share))
+    return total + line_resistance(pin_feed, pin_sinks, METAL2_SHEET, pin_width)
+
+
+def contact_rows(cell):
+    """{(Activ index, y): [x, ...]} of the contacts on the transmission gates' Activ, in um."""
+    gates = (region(cell, *GATPOLY) & region(cell, *ACTIV)).merged()
+    wide = db.Region([gate for gate in gates.each()
+                      if max(gate.bbox().width(), gate.bbox().height()) * DBU >= SWITCH_WIDTH])
+    actives = list(region(cell, *ACTIV).merged().interacting(wide).each())
+    rows = {}
+    for cut in region(cell, *CONT).each():
+        centre = cut.bbox().center()
+        for index, active in enumerate(actives):
+            if active.inside(centre):
+                rows.setdefault((index, round(centre.y * DBU, 3)), set()).add(round(centre.x * DBU, 3))
+    return {key: sorted(xs) for key, xs in rows.items()}
+
+
+def pin_box(cell, metal, net):
+    """Pin shape under the net's label on that metal as a DBox, and the label's x."""
+    points = [point for found, point in labels(cell).get(net, []) if found == metal]
+    if not points:
+        raise ValueError(f"{net} has no label on {metal}")
+    pins = region(cell, METALS[metal], PIN).interacting(db.Region(db.Box(points[0], points[0]).enlarged(1, 1)))
+    if pins.is_empty():
+        raise ValueError(f"{net} label is off its pin")
+    return pins.bbox().to_dtype(DBU), points[0].x * DBU
+
+
+def even_shares(xs):
+    return [(x, 1 / len(xs)) for x in xs]
+
+
+def wiring(cell):
+    """Wiring added to the vref-side and vss-side Ron, {net: ohm}.
+
+    Each rail is fed at its label and the leg at its own, as in the extracted netlist that the switch's
+    bench drives. On the vref side the worse of the two devices' paths is kept, which bounds their
+    parallel sum. The vss rail reaches only the nMOS to vss. The pMOS to vss, fed over two Metal2 straps,
+    is left out, because with the leg at vss it has no gate drive and carries none of the current.
+    """
+    rows = contact_rows(cell)
+    leg_box, leg_feed = pin_box(cell, "metal2", "leg")
+    (leg_point,) = [point for metal, point in labels(cell)["leg"] if metal == "metal2"]
+    plates, leg_metal2 = metal_net(cell, leg_point)
+    straps = [strap.bbox().to_dtype(DBU) for strap in (leg_metal2 - db.Region(leg_box.to_itype(DBU))).merged().each()]
+    vias = region(cell, *VIA1)
+
+    def leg_path(active):
+        for (index, y), xs in rows.items():
+            point = db.DPoint(xs[0], y).to_itype(DBU)
+            found = [piece.bbox() for piece in plates.each() if piece.inside(point)]
+            if index == active and found:
+                plate, drains = found[0], xs
+                break
+        else:
+            raise ValueError("a transmission gate has no drain on the leg")
+        taps = []
+        for strap in straps:
+            cuts = vias & db.Region(plate) & db.Region(strap.to_itype(DBU))
+            if not cuts.is_empty():
+                length = leg_box.bottom - cuts.bbox().center().y * DBU
+                taps.append((strap.center().x, strap.width(), length, cuts.count()))
+        return taps_resistance(taps, even_shares(drains), plate.height() * DBU, leg_feed, leg_box.height())
+
+    found = {}
+    for net in ("vref", "vss"):
+        rail, feed = pin_box(cell, "metal1", net)
+        branches = [line_resistance(feed, even_shares(xs), METAL1_SHEET, rail.height()) + leg_path(index)
+                    for (index, y), xs in rows.items() if rail.bottom < y < rail.top]
+        if not branches:
+            raise ValueError(f"no transmission gate has its source under the {net} rail")
+        found[net] = max(branches)
+    return found
+
+
 # FIXTURES
 
 @pytest.fixture(scope="module")
@@ -175,7 +300,7 @@ def test_devices_and_fingers_match_netlist(top):
 
 
 def test_netlist_reader_counts_fingers():
-    assert netlist_fingers()[(30.0, 0.3)] == 4
+    assert netlist_fingers()[(30.0, 0.17)] == 4
 
 
 def test_diode_sits_on_code(top):
@@ -197,3 +322,81 @@ def test_diode_sits_on_code(top):
     (leg,) = [point for metal, point in labels(top)["leg"] if metal == "metal2"]
     leg_metal1, _ = metal_net(top, leg)
     assert (diode_cuts & leg_metal1).is_empty()
+
+
+def test_line_resistance_known_answers():
+    assert line_resistance(0.0, [(10.0, 1.0)], METAL1_SHEET, 1.0) == pytest.approx(1.10)
+    assert line_resistance(10.0, [(0.0, 1.0)], METAL1_SHEET, 0.5) == pytest.approx(2.20)
+
+    # even sinks over 30 um of a 1 um wire of 0.1 ohm a square: a third of 3 ohm from one end,
+    # a twelfth from the middle
+    spread = [(0.015 + 0.03 * index, 0.001) for index in range(1000)]
+    assert line_resistance(0.0, spread, 0.1, 1.0) == pytest.approx(1.0, rel=0.01)
+    assert line_resistance(30.0, spread[::-1], 0.1, 1.0) == pytest.approx(1.0, rel=0.01)
+    assert line_resistance(15.0, spread, 0.1, 1.0) == pytest.approx(0.25, rel=0.01)
+
+
+def test_taps_resistance_known_answer():
+    # one strap over its only contact: two Via1 cuts and 2 um of a 0.5 um Metal2 strap
+    single = taps_resistance([(0.0, 0.5, 2.0, 2)], [(0.0, 1.0)], 0.3, 0.0, 1.0)
+    assert single == pytest.approx(4.5 + 0.352)
+
+    # two such straps 5 um either side of the pin's feed, each with half the current
+    double = taps_resistance([(-5.0, 0.5, 2.0, 2), (5.0, 0.5, 2.0, 2)], [(-5.0, 0.5), (5.0, 0.5)], 0.3, 0.0, 1.0)
+    assert double == pytest.approx(2 * 0.25 * 4.852 + 2 * 0.25 * 0.44)
+
+
+def test_wiring_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        line_resistance(0.0, [(1.0, 1.0)], METAL1_SHEET, 0.0)
+    with pytest.raises(ValueError):
+        taps_resistance([], [(0.0, 1.0)], 0.3, 0.0, 1.0)
+
+
+def test_wiring_needs_every_label(layout):
+    for net in ("vref", "leg"):
+        copy = layout.dup()
+        cell = copy.top_cells()[0]
+        for metal in METALS.values():
+            index = copy.find_layer(metal, TEXT)
+            if index is not None:
+                for shape in list(cell.shapes(index).each()):
+                    if shape.text.string == net:
+                        cell.shapes(index).erase(shape)
+        with pytest.raises(ValueError):
+            wiring(cell)
+
+
+def test_wiring_keeps_the_worse_device(layout):
+    healthy = wiring(layout.top_cells()[0])
+    rows = contact_rows(layout.top_cells()[0])
+    # each pair's shared drain is its middle row of contacts
+    pairs = {index for index, _ in rows}
+    drains = [sorted(y for index, y in rows if index == pair)[1] for pair in sorted(pairs)]
+    assert len(drains) == 2 and drains[0] < drains[1]
+
+    # Leave one strap's cuts on a drain plate: that device's path grows, and the vref side follows it
+    # whichever device it is.
+    for drain, vss_follows in zip(drains, (True, False)):
+        copy = layout.dup()
+        cell = copy.top_cells()[0]
+        index = copy.find_layer(*VIA1)
+        cuts = [shape.bbox() for shape in cell.shapes(index).each()]
+        first = min(cut.center().x for cut in cuts if abs(cut.center().y * DBU - drain) < 0.01)
+        cell.shapes(index).clear()
+        for cut in cuts:
+            if abs(cut.center().y * DBU - drain) > 0.01 or cut.center().x < first + 1000:
+                cell.shapes(index).insert(cut)
+        thinned = wiring(cell)
+        assert thinned["vref"] > healthy["vref"] + 1.0
+        assert (thinned["vss"] > healthy["vss"] + 1.0) == vss_follows
+
+
+def test_wiring_adds_at_most_2_ohm(top):
+    # This drawing gives 1.03 ohm on the vref side and 1.04 ohm on the vss side. Magic's rc extraction of a
+    # copy without the diode added 1.20 and 1.22 ohm to the switch bench's Ron at tt and slow (signoff sim,
+    # rc against c). Magic ties each device's source and drain to one node, where here the current leaves
+    # the strips evenly along their contacts.
+    found = wiring(top)
+    assert set(found) == {"vref", "vss"}
+    assert max(found.values()) <= WIRING_MAX
