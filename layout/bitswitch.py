@@ -15,8 +15,8 @@ INVERTER_P = {"w": "2u", "l": "0.13u", "ng": "1"}
 DIODE = {"w": "0.48u", "l": "0.48u"}  # the PCell's minimum, 0.23 um² against Ant.g's 0.16 um²
 
 # Every MOS lies on its side, so W runs along x and the source and drain strips along the device.
-# Heights of the PCell shapes above the bottom edge of its Activ (um):
-# the PCell puts 0.34 um of Activ on each side of the gate
+# Heights of the PCell shapes above the bottom edge of its Activ (um), with 0.34 um of Activ each side
+# of the gate:
 SWITCH_ACTIV = SWITCH_L + 0.68
 SWITCH_GATE = (0.34, 0.34 + SWITCH_L)
 INVERTER_ACTIV = 0.81
@@ -68,8 +68,8 @@ NMOS_VREF_Y = SWITCH_Y + SHARED
 PMOS_VREF_Y = NMOS_VREF_Y + SWITCH_ACTIV + 0.62  # NW.c and NW.d
 PMOS_VSS_Y = PMOS_VREF_Y + SHARED
 VREF_RAIL = (NMOS_VREF_Y + STRIP_HIGH["switch"][0] - COVER, PMOS_VREF_Y + STRIP_LOW[1] + COVER)
-LOW_PLATE = (NMOS_VREF_Y + 0.15 - WIRE / 2, NMOS_VREF_Y + 0.15 + WIRE / 2)  # leg, drains of the two nMOS
-HIGH_PLATE = (PMOS_VSS_Y + 0.15 - WIRE / 2, PMOS_VSS_Y + 0.15 + WIRE / 2)  # leg, drains of the two pMOS
+LOW_PLATE = (NMOS_VREF_Y + sum(STRIP_LOW) / 2 - WIRE / 2, NMOS_VREF_Y + sum(STRIP_LOW) / 2 + WIRE / 2)  # leg, nMOS drains
+HIGH_PLATE = (PMOS_VSS_Y + sum(STRIP_LOW) / 2 - WIRE / 2, PMOS_VSS_Y + sum(STRIP_LOW) / 2 + WIRE / 2)  # leg, pMOS drains
 TOP_TIE = (PMOS_VSS_Y + SWITCH_ACTIV + 0.38, PMOS_VSS_Y + SWITCH_ACTIV + 0.74)
 VSS_TOP = (PMOS_VSS_Y + STRIP_HIGH["switch"][0] - COVER, TOP_TIE[0] - 0.24)  # vss to the upper pMOS
 TOP_WELL = PMOS_VREF_Y - 0.31

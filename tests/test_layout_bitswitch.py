@@ -190,8 +190,7 @@ def even_shares(xs):
 def wiring(cell):
     """Wiring added to the vref-side and vss-side Ron, {net: ohm}.
 
-    Each rail is fed at its label and the leg at its own, as in the extracted netlist that the switch's
-    bench drives. On the vref side the worse of the two devices' paths is kept, which bounds their
+    Each rail and the leg pin are fed at their labels, where the cell's ports are marked. On the vref side the worse of the two devices' paths is kept, which bounds their
     parallel sum. The vss rail reaches only the nMOS to vss. The pMOS to vss, fed over two Metal2 straps,
     is left out, because with the leg at vss it has no gate drive and carries none of the current.
     """
