@@ -91,8 +91,25 @@ In the first release run of the whole DAC on the four drawn blocks, two planted 
 
 ## Resistance extraction stopped on the antenna diode
 
-With the dantenna on the code input, Magic stopped with a segmentation fault in `extract all` whenever resistance extraction was on, at both 0.48 um and 0.78 um squares, so the switch's configuration failed its pex check and the row switch_ron gave no value. The same layout without the diode extracted with `rc`, and so did the flat GDS with the diode's recognition layer removed, which places the fault in Magic's resistance extraction of the diode device. The switch's configuration now extracts with capacitance alone (`c`), and the diode stays. The wiring resistance was taken once from the diode-less copy with `rc`: it adds 1.2 ohm to the vref-side Ron and 1.2 ohm to the vss side at every corner.
+With the dantenna on the code input, Magic stopped with a segmentation fault in `extract all` whenever resistance extraction was on, at both 0.48 um and 0.78 um squares, so the switch's configuration failed its pex check and the row switch_ron gave no value. The same layout without the diode extracted with `rc`, and so did the flat GDS with the diode's recognition layer removed, which places the fault in Magic's resistance extraction of the diode device. The switch's configuration now extracts with capacitance alone (`c`), and the diode stays. The wiring resistance was taken from the diode-less copy with `rc` against `c`: at L = 0.17 um it adds 1.20 ohm to the vref-side Ron and 1.22 ohm to the vss side at tt, slow and fast. At fast the bench printed 2.16 ohm on the vref side, because it keeps the idle leg voltage as a string of six digits (1 uV at 0.5 V, so 1 ohm at 1 uA). Taking the difference of the two operating points in full precision gives 1.20 ohm there as well. The layout test `tests/test_layout_bitswitch.py` now stands in for that extraction. It computes the Metal1, Via1 and Metal2 resistance from each rail and from the leg pin to the devices' contacts with the sheet and cut resistances of the kit's Magic deck, and holds each side to 2 ohm (1.03 and 1.04 ohm on this drawing).
 
 ## One wide finger leaks more
 
-Redrawn with one 30 um finger a device in place of six 5 um fingers, the switch has a lower threshold in the kit's model, because a wide finger escapes the narrow-width rise of VT. On the schematic the vref-side Ron fell from 92 to 76 ohm at tt and from 222 to 149 ohm at slow, and the leakage that an off gate draws from vref rose from 4.8 to 15.9 nA at tt and from 142 to 388 nA at fast. An on switch and an off switch draw about the same leakage, so it does not depend on the code and adds no DNL, but the nine switches now draw about 3.5 uA from vref at fast instead of 1.3 uA. This was kept, because the single finger gives the fewest devices and the smallest cell.
+Redrawn with one 30 um finger a device in place of six 5 um fingers at L = 0.3 um, the switch had a lower threshold in the kit's model, because a wide finger escapes the narrow-width rise of VT. On the schematic the leakage that an off gate draws from vref rose from 142 to 390 nA at fast, so the nine switches would have drawn about 3.5 uA from vref there instead of 1.3 uA. The leakage does not depend on the code and adds no DNL, but it works against a flat supply current.
+
+A longer gate does not cut the leakage in the kit's model. From 0.3 to 0.8 um the leakage at fast keeps rising, to 587 nA, and it falls only as L goes below 0.3 um towards 0.13 um. The sweep below is the switch's bench on the schematic with all four devices at W = 30 um, ng = 1 (`signoff sim --schematic`, one configuration a length).
+
+| L (um) | Ron vref, tt (ohm) | Ron vref, slow (ohm) | Ron vref, fast (ohm) | leakage from vref, tt (nA) | leakage from vref, fast (nA) |
+|---|---|---|---|---|---|
+| 0.13 | 70.8 | 297.7 | 39.0 | 1.74 | 55.0 |
+| 0.15 | 67.0 | 229.5 | 41.4 | 2.82 | 87.0 |
+| 0.16 | 65.9 | 207.7 | 41.5 | 3.51 | 106.6 |
+| 0.17 | 65.3 | 191.8 | 42.6 | 4.29 | 127.6 |
+| 0.18 | 65.0 | 179.9 | 44.6 | 5.12 | 149.6 |
+| 0.20 | 65.4 | 164.4 | 46.6 | 6.93 | 194.7 |
+| 0.25 | 70.4 | 150.1 | 53.4 | 11.67 | 302.0 |
+| 0.30 | 76.3 | 149.4 | 61.2 | 16.13 | 390.1 |
+| 0.40 | 91.2 | 161.1 | 75.8 | 23.14 | 505.4 |
+| 0.50 | 107.3 | 178.7 | 91.3 | 27.76 | 562.6 |
+
+The leakage is the larger of code low and code high, which differ by about 1 %. The switch now uses L = 0.17 um, the longest length on the 10 nm grid whose leakage at fast stays below the six fingers' 142 nA. Its Ron at slow (192 ohm) is also below the six fingers' 222 ohm, at the cost of 42 ohm against the 0.3 um finger.
