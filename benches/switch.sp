@@ -19,29 +19,28 @@ set num_threads=1
 
 * Each on-resistance is the leg voltage at 1 uA less that at 0 A, over 1 uA. The off gate leaks
 * about 0.14 uA from the leg at fast, and a single point at 1 uA would read about 14 % low there.
-* Each result is kept as a variable, because every op starts a new plot.
+* Every op starts a new plot (op1 to op4 in order), so the idle leg voltage is read from its own plot
+* at full precision. A variable would keep six digits, 1 uV or 1 ohm at 1 uA.
 
 * CODE LOW
 alter ileg dc = 0
 op
-set leg_vss_idle = $&v(leg)
 let leak = -i(vref)*1e9
 set leak_low = $&leak
 alter ileg dc = 1u
 op
-let ron = (v(leg) - $leg_vss_idle)/1u
+let ron = (v(leg) - op1.v(leg))/1u
 set ron_vss = $&ron
 
 * CODE HIGH
 alter vcode dc = $&v(vdd)
 alter ileg dc = 0
 op
-set leg_vref_idle = $&v(leg)
 let leak = -i(vref)*1e9
 set leak_high = $&leak
 alter ileg dc = 1u
 op
-let ron = (v(leg) - $leg_vref_idle)/1u
+let ron = (v(leg) - op3.v(leg))/1u
 set ron_vref = $&ron
 
 echo "ron_vss_ohm = $ron_vss"
