@@ -1,9 +1,12 @@
 .subckt bitswitch code leg vref vdd vss
 
 * CODE BUFFER
-* The code line to a switch can run 1.5 mm and otherwise ends on gates alone, so a protection diode
-* lifts its antenna limit from Ant.b to Ant.e.
-XDcode vss code dantenna w=0.48u l=0.48u
+* The code line to a switch can run 1.5 mm and otherwise ends on gates alone. An nMOS held off protects
+* it in place of the kit's dantenna, whose model stalls ngspice's transient once its reverse bias passes
+* about 78 mV. The antenna deck counts the drain's 0.34 um² of Activ as a diode, so the line is held to
+* Ant.e instead of Ant.b. An op of this schematic at fast gives 1.08 nA from code into it, and
+* L = 0.13 um leaks least in the kit's model.
+XMantenna code vss vss vss sg13_lv_nmos w=1u l=0.13u
 XMn1 codeb code vss vss sg13_lv_nmos w=1u l=0.13u       ; drives 180 fF of gates in a few ns
 XMp1 codeb code vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMn2 codep codeb vss vss sg13_lv_nmos w=1u l=0.13u

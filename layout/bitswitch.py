@@ -12,7 +12,7 @@ SWITCH_L = 0.17
 SWITCH = {"w": "30u", "l": f"{SWITCH_L}u", "ng": "1"}
 INVERTER_N = {"w": "1u", "l": "0.13u", "ng": "1"}
 INVERTER_P = {"w": "2u", "l": "0.13u", "ng": "1"}
-DIODE = {"w": "0.48u", "l": "0.48u"}  # the PCell's minimum, 0.23 um² against Ant.g's 0.16 um²
+PROTECTION = {"w": "1u", "l": "0.13u", "ng": "1"}  # off nMOS on code, 0.34 um² of drain against the deck's 0.16 um²
 
 # Every MOS lies on its side, so W runs along x and the source and drain strips along the device.
 # Heights of the PCell shapes above the bottom edge of its Activ (um), with 0.34 um of Activ each side
@@ -44,7 +44,7 @@ ACTIV_RIGHT = ACTIV_LEFT + 30.0
 CODEB_COLUMN = ACTIV_LEFT - sum(GATE_OFFSET) / 2  # left gate column
 CODEP_COLUMN = ACTIV_RIGHT + sum(GATE_OFFSET) / 2  # right gate column
 INVERTER_X = (4.0, 7.0)  # Activ left edges of the first and second inverter
-DIODE_X = 2.7
+PROTECTION_X = 2.0  # Activ left edge of the off nMOS on code
 WELL_BAND = (3.55, 9.31)  # n-well of the inverter pMOS, in x
 SUBSTRATE_TIE = (8.7, 30.5)
 VSS_STRAPS = (2.0, 29.2)
@@ -64,6 +64,7 @@ CODEB_Y = 2.50  # codeb line on Metal2
 VSS_RAIL_LOW = 3.01
 SWITCH_Y = 3.87  # n-switch to vss
 VSS_RAIL = (VSS_RAIL_LOW, SWITCH_Y + STRIP_LOW[1] + COVER)
+PROTECTION_GATE_Y = VSS_RAIL_LOW + 0.24  # gate contact of the off nMOS, under the vss rail
 NMOS_VREF_Y = SWITCH_Y + SHARED
 PMOS_VREF_Y = NMOS_VREF_Y + SWITCH_ACTIV + 0.62  # NW.c and NW.d
 PMOS_VSS_Y = PMOS_VREF_Y + SHARED
@@ -157,14 +158,27 @@ def draw(path):
     for net, (low, high) in RAILS.items():
         block.pin("metal1", net, 0.0, low, WIDTH, high)
 
-    # CODE INPUT, DIODE AND INVERTERS
+    # CODE INPUT AND INVERTERS
     code_pad, codeb = inverter(block, INVERTER_X[0])
     codeb_pad, codep = inverter(block, INVERTER_X[1])
     via1(block, code_pad, INPUT_Y)
     block.box("metal2", code_pad - WIRE / 2, 0.0, code_pad + WIRE / 2, INPUT_Y + WIRE / 2)
     block.pin("metal2", "code", code_pad - WIRE / 2, 0.0, code_pad + WIRE / 2, 0.5)
-    diode = block.diode("dantenna", DIODE_X, INPUT_Y - 0.24, **DIODE)
-    block.box("metal1", diode.left, diode.bottom, code_pad, diode.top)
+
+    # ANTENNA PROTECTION
+    # An nMOS in the inverter nMOS row, held off with its gate and source on the vss rail. Its drain strip
+    # joins the code pad on Metal1, and the antenna deck counts that drain as the code net's diode.
+    protection_right = PROTECTION_X + float(PROTECTION["w"].rstrip("u"))
+    lying(block, "nmos", PROTECTION_X, INVERTER_N_Y, PROTECTION)
+    column = (PROTECTION_X - 0.55, PROTECTION_X - 0.25)
+    finger = (INVERTER_N_Y + INVERTER_GATE[0], INVERTER_N_Y + INVERTER_GATE[1])
+    block.box("gatpoly", column[0], finger[0], PROTECTION_X - 0.18, finger[1])
+    block.box("gatpoly", column[0], finger[0], column[1], PROTECTION_GATE_Y + WIRE / 2)
+    cont(block, sum(column) / 2, PROTECTION_GATE_Y)
+    pad(block, "metal1", sum(column) / 2, PROTECTION_GATE_Y)
+    drain = INVERTER_N_Y + STRIP_LOW[1] + COVER
+    block.box("metal1", protection_right - WIRE, INPUT_Y - WIRE / 2, protection_right, drain)
+    block.box("metal1", protection_right - WIRE, INPUT_Y - WIRE / 2, code_pad, INPUT_Y + WIRE / 2)
 
     # The two inverter pMOS implants stand closer than pSD.b allows, so one implant covers both.
     block.box("psd", INVERTER_X[0] - 0.3, INVERTER_P_Y - 0.18, INVERTER_X[1] + 2.3, INVERTER_P_Y + INVERTER_ACTIV + 0.18)

@@ -48,7 +48,6 @@ CONT_SIZE = 0.16
 CONT_PITCH = 0.5
 PSD_OVER = 0.3
 NWELL_OVER = 0.31  # NW.c1, well beyond the tie's Activ
-M1_OVER_CONT = 0.05  # M1.c1
 
 
 def snap(value):
@@ -80,21 +79,6 @@ class Block:
         transform = db.DCplxTrans(1.0, rotation, mirror, snap(x), snap(y))
         self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
         return cell.dbbox().transformed(transform)
-
-    def diode(self, kind, x=0.0, y=0.0, **parameters):
-        """Place a protection diode (dantenna or dpantenna) with its Activ from (x, y) and return its Metal1 box.
-
-        The PCell's Metal1 is no larger than its contacts, so Metal1 is grown by M1_OVER_CONT around them.
-        """
-        cell = self.layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in parameters.items()})
-        if cell is None:
-            raise ValueError(f"the kit has no PCell {kind}")
-        transform = db.DCplxTrans(1.0, 0, False, snap(x), snap(y))
-        self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
-        contacts = db.Region(cell.begin_shapes_rec(self.layer("cont"))).bbox().to_dtype(self.layout.dbu)
-        metal = contacts.transformed(transform).enlarged(M1_OVER_CONT, M1_OVER_CONT)
-        self.box("metal1", metal.left, metal.bottom, metal.right, metal.top)
-        return metal
 
     def shapes(self, kind, **parameters):
         """The PCell's own shapes by layer name, in its own frame, to find its terminals."""

@@ -20,11 +20,11 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 VIA1 = (19, 0)
 NWELL = (31, 0)
-DIODE_MARK = (99, 31)
+PSD = (14, 0)
 TEXT = 25
 MAX_WIDTH = 32.0
 MAX_HEIGHT = 10.0
-ANT_G = 0.16  # smallest protection diode the kit's antenna deck accepts, um²
+ANT_G = 0.16  # diode area above which the kit's antenna deck counts a net as protected, um²
 DBU = 0.001
 PIN = 2
 
@@ -61,14 +61,15 @@ def netlist_fingers():
     return found
 
 
-def netlist_diodes():
-    """(anode, cathode, w, l) of each dantenna in the schematic."""
+def netlist_protection(text=None):
+    """(name, w, l) of each nMOS in the schematic with its drain on code and gate, source and bulk on vss."""
     found = []
-    for line in NETLIST.read_text().splitlines():
+    for line in (NETLIST.read_text() if text is None else text).splitlines():
         words = line.split()
-        if line.startswith("XD") and len(words) > 3 and words[3] == "dantenna":
+        if line.startswith("XM") and len(words) > 5 and words[5] == "sg13_lv_nmos" \
+                and words[1] == "code" and words[2:5] == ["vss", "vss", "vss"]:
             params = dict(re.findall(r"(\w+)=([\w.]+)", line))
-            found.append((words[1], words[2], um(params["w"]), um(params["l"])))
+            found.append((words[0], um(params["w"]), um(params["l"])))
     return found
 
 
@@ -229,6 +230,20 @@ def wiring(cell):
     return found
 
 
+def code_diodes(cell):
+    """N+ Activ off gate poly and outside NWell with a contact on the code net's Metal1, as a Region.
+
+    The kit's antenna deck counts such Activ as a protection diode of the net once it exceeds Ant.g.
+    """
+    points = [point for metal, point in labels(cell).get("code", []) if metal == "metal2"]
+    if not points:
+        raise ValueError("code has no label on metal2")
+    code_metal1, _ = metal_net(cell, points[0])
+    n_plus = region(cell, *ACTIV) - region(cell, *GATPOLY) - region(cell, *PSD) - region(cell, *NWELL)
+    code_cuts = region(cell, *CONT).inside(code_metal1)
+    return n_plus.merged().interacting(code_cuts)
+
+
 # FIXTURES
 
 @pytest.fixture(scope="module")
@@ -294,7 +309,7 @@ def test_rails_cross_at_promised_heights(top, script):
 
 def test_devices_and_fingers_match_netlist(top):
     expected = netlist_fingers()
-    assert sum(expected.values()) == 8
+    assert sum(expected.values()) == 9
     assert drawn_fingers(top) == expected
 
 
@@ -302,25 +317,52 @@ def test_netlist_reader_counts_fingers():
     assert netlist_fingers()[(30.0, 0.17)] == 4
 
 
-def test_diode_sits_on_code(top):
-    assert netlist_diodes() == [("vss", "code", 0.48, 0.48)]
-    marks = region(top, *DIODE_MARK)
-    diodes = (region(top, *ACTIV) & marks).merged()
-    assert diodes.count() == 1
-    diode = next(iter(diodes.each()))
-    assert diode.area() * DBU * DBU >= ANT_G
-    assert (db.Region(diode) & region(top, *NWELL)).is_empty(), "dantenna in NWell (Ant.h)"
-
-    (point,) = [point for metal, point in labels(top)["code"] if metal == "metal2"]
-    code_metal1, _ = metal_net(top, point)
-    diode_cuts = region(top, *CONT) & db.Region(diode)
-    assert not diode_cuts.is_empty()
-    assert (diode_cuts - code_metal1).is_empty(), "the diode's contacts are off the code net"
+def test_code_is_protected(top):
+    ((name, width, length),) = netlist_protection()
+    assert (width, length) == (1.0, 0.13)
+    diodes = code_diodes(top)
+    assert diodes.count() == 1, "the code net needs exactly the protection nMOS's drain"
+    area = diodes.area() * DBU * DBU
+    assert area > ANT_G
+    # the PCell's drain strip is 0.34 um deep, so one drain and not the source as well
+    assert area == pytest.approx(width * 0.34, abs=0.005)
 
     # the leg is a net of its own, so the walk does not run everywhere
     (leg,) = [point for metal, point in labels(top)["leg"] if metal == "metal2"]
     leg_metal1, _ = metal_net(top, leg)
-    assert (diode_cuts & leg_metal1).is_empty()
+    assert (region(top, *CONT) & diodes & leg_metal1).is_empty()
+
+
+def test_protection_reader_needs_every_terminal():
+    line = "XMantenna code vss vss vss sg13_lv_nmos w=1u l=0.13u"
+    assert netlist_protection(line) == [("XMantenna", 1.0, 0.13)]
+    assert netlist_protection(line.replace("code vss", "code code")) == []
+    assert netlist_protection(line.replace("vss vss vss", "vss vss vdd")) == []
+    assert netlist_protection(line.replace("nmos", "pmos")) == []
+    assert netlist_protection("XDcode vss code dantenna w=0.48u l=0.48u") == []
+
+
+def test_code_diodes_sees_a_missing_drain(layout):
+    copy = layout.dup()
+    cell = copy.top_cells()[0]
+    drains = code_diodes(cell)
+    assert not drains.is_empty()
+    index = copy.find_layer(*ACTIV)
+    for shape in list(cell.shapes(index).each()):
+        if not (db.Region(shape.polygon) & drains).is_empty():
+            cell.shapes(index).erase(shape)
+    assert code_diodes(cell).is_empty()
+
+
+def test_code_diodes_needs_the_code_label(layout):
+    copy = layout.dup()
+    cell = copy.top_cells()[0]
+    index = copy.find_layer(METALS["metal2"], TEXT)
+    for shape in list(cell.shapes(index).each()):
+        if shape.text.string == "code":
+            cell.shapes(index).erase(shape)
+    with pytest.raises(ValueError):
+        code_diodes(cell)
 
 
 def test_line_resistance_known_answers():
@@ -392,10 +434,10 @@ def test_wiring_keeps_the_worse_device(layout):
 
 
 def test_wiring_adds_at_most_2_ohm(top):
-    # This drawing gives 1.03 ohm on the vref side and 1.04 ohm on the vss side. Magic's rc extraction of a
-    # copy without the diode added 1.20 and 1.22 ohm to the switch bench's Ron at tt and slow (signoff sim,
-    # rc against c). Magic ties each device's source and drain to one node, where here the current leaves
-    # the strips evenly along their contacts.
+    # This drawing gives 1.03 ohm on the vref side and 1.04 ohm on the vss side. Magic's rc extraction adds
+    # 1.20 and 1.22 ohm to the switch bench's Ron at tt and slow (signoff sim, rc against the schematic).
+    # Magic ties each device's source and drain to one node, where here the current leaves the strips
+    # evenly along their contacts.
     found = wiring(top)
     assert set(found) == {"vref", "vss"}
     assert max(found.values()) <= WIRING_MAX
