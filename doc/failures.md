@@ -89,9 +89,24 @@ In the first buffer drawing d3c and out1, and cascode3 and cascode4, ran on neig
 
 In the first release run of the whole DAC on the four drawn blocks, two planted faults rebuilt the bias and the switch layouts at the same moment, and both builds stopped with `FileNotFoundError` for `/tmp/via_stack_code_pre.py`. The kit's PCell library writes each PCell module to a fixed name in the temporary folder while importing it and deletes it after, so two imports at once remove each other's file. signoff counted both faults as errors, not catches. `layout/kit.py` now points the temporary folder to one of its own for the import, and twelve layout scripts started together all wrote their GDS.
 
-## Resistance extraction stopped on the antenna diode
+## Antenna diode stalled the transient and Magic's rc extraction
 
-With the dantenna on the code input, Magic stopped with a segmentation fault in `extract all` whenever resistance extraction was on, at both 0.48 um and 0.78 um squares, so the switch's configuration failed its pex check and the row switch_ron gave no value. The same layout without the diode extracted with `rc`, and so did the flat GDS with the diode's recognition layer removed, which places the fault in Magic's resistance extraction of the diode device. The switch's configuration now extracts with capacitance alone (`c`), and the diode stays. The wiring resistance was taken from the diode-less copy with `rc` against `c`: at L = 0.17 um it adds 1.20 ohm to the vref-side Ron and 1.22 ohm to the vss side at tt, slow and fast. At fast the bench printed 2.16 ohm on the vref side, because it keeps the idle leg voltage as a string of six digits (1 uV at 0.5 V, so 1 ohm at 1 uA). Taking the difference of the two operating points in full precision gives 1.20 ohm there as well. The layout test `tests/test_layout_bitswitch.py` now stands in for that extraction. It computes the Metal1, Via1 and Metal2 resistance from each rail and from the leg pin to the devices' contacts with the sheet and cut resistances of the kit's Magic deck, and holds each side to 2 ohm (1.03 and 1.04 ohm on this drawing).
+The redrawn switch first protected its code input with the kit's dantenna (w = l = 0.48 um), because a code line of about 1.5 mm that ends on gates alone fails Ant.b. The diode broke two things:
+
+- ngspice stopped with "Timestep too small" as soon as the dantenna's reverse bias passed about 78 mV (3nkT/q), so every transient of the whole DAC stopped once a code pin ramped up from 0. A deck of the diode alone (1 kohm from a 0 to 1.2 V ramp in 10 us, `tran 20n 20u uic`, reltol=1e-4, gear) stalled at 0.653 us. It ran when either the breakdown parameters (bv, ibv, nbv) or the transit time tt were taken out of the models darea and dperim, so the fault lies in the kit's diode model. No simulator option got past it (trap, chgtol, trtol, reltol 1e-3, abstol, gmin, maxord, xmu, cshunt, rshunt).
+- Magic stopped with a segmentation fault in `extract all` whenever resistance extraction was on, at 0.48 and 0.78 um squares, while the same layout without the diode extracted with `rc`. The switch's configuration had to extract capacitance alone.
+
+The dantenna is now replaced by a 1/0.13 um nMOS held off (gate, source and bulk on vss) with its drain on code, drawn in the inverter nMOS row. The kit's antenna deck counts any contacted N+ or P+ Activ off gate poly as a protection diode, and the drain's 0.34 um² is above Ant.g's 0.16 um². The junction is the same N+ to substrate one, but the MOS model simulates it without trouble. We checked the change as follows:
+
+| check | dantenna | off nMOS |
+|---|---|---|
+| switch schematic at tt, code through 1 kohm and vdd both ramped from 0 to 1.2 V in 10 us, `tran 20n 20u uic` | runs to the end | runs to the end |
+| the same with vdd held at 1.2 V | stalls at 0.653 us, code at 78 mV | runs to the end, also at slow and fast |
+| the same with both ramped in 20 us, `tran 20n 30u uic` | stalls at 1.305 us, code at 78 mV | runs to the end |
+| kit's antenna deck (`run_drc.py --antenna_only`) with 1.5 mm of 0.2 um Metal2 on the code pin | | passes, and fails Ant.b with the nMOS's Activ removed |
+| `signoff run signoff/bitswitch.toml` with `rc` | pex fails | passes |
+
+In the kit's model the off nMOS leaks least at the minimum length. An op at fast (ff, 1.32 V, 70 C) with 1.32 V on its drain gives 1.08 nA at L = 0.13 um, 3.07 nA at 0.2 um and 7.68 nA at 0.5 um (W = 1 um). In the switch schematic code then draws 1.37 nA at fast, the rest being the inverters' gate leakage. The whole-DAC benches were not rerun on this switch here.
 
 ## One wide finger leaks more
 
