@@ -36,12 +36,16 @@ LAYERS = {
     "metal5": (67, 0),
     "topvia1": (125, 0),
     "topmetal1": (126, 0),
+    "topvia2": (133, 0),
+    "topmetal2": (134, 0),
     "text": (63, 0),
+    "boundary": (189, 4),
 }
 STACK_NAMES = {"gatpoly": "GatPoly", "metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3",
                "metal4": "Metal4", "metal5": "Metal5", "topmetal1": "TopMetal1"}
 PIN = 2
 TEXT = 25
+NOFILL = 23
 
 # TIE STRIPS (um)
 CONT_SIZE = 0.16
@@ -145,9 +149,14 @@ class Block:
             x, y = (centre, middle) if along_x else (middle, centre)
             self.box("cont", x - CONT_SIZE / 2, y - CONT_SIZE / 2, x + CONT_SIZE / 2, y + CONT_SIZE / 2)
 
-    def write(self, path):
-        """Flatten the top cell and write it alone."""
-        self.top.flatten(-1, True)
+    def write(self, path, keep=()):
+        """Flatten the top cell, except instances of the cells named in keep, and write it with them."""
+        if keep:
+            for instance in list(self.top.each_inst()):
+                if instance.cell.name not in keep:
+                    instance.flatten()
+        else:
+            self.top.flatten(-1, True)
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()
