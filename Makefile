@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all packages netlists model gds rules plots tables walk crossings yield datasheet inner-loops test pytest signoff clean
+.PHONY: all packages netlists model gds lef rules plots tables walk crossings yield datasheet inner-loops test pytest signoff clean
 
 all: netlists walk
 
@@ -28,22 +28,44 @@ tables:
 	$(PYTHON) -m ginra.gmid --out build/gmid
 
 # LAYOUT
-# Every script in layout/ but the shared module and the plotter draws the cell of its name.
+# Every script in layout/ but the shared module and the plotter draws the cell of its name. The macro
+# places the leaf layouts as drawn, so it is redrawn whenever one of them is.
 LAYOUTS := $(filter-out kit plot,$(basename $(notdir $(wildcard layout/*.py))))
+LEAVES := ladder bitswitch buffer bias
+KIT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 
 gds: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/ladder.gds: layout/ladder.py cells/ladder.py | packages
 	$(PYTHON) layout/ladder.py $@
 
+build/gds/ginra.gds: layout/ginra.py layout/kit.py $(LEAVES:%=build/gds/%.gds) | packages
+	$(PYTHON) layout/ginra.py $@
+
 build/gds/%.gds: layout/%.py layout/kit.py | packages
 	$(PYTHON) layout/$*.py $@
 
+# The no-fill layers that the macro draws over its outline reach the LEF as obstructions on every
+# routing layer. Magic exits 0 on most errors, so the target checks what it wrote.
+lef: build/lef/ginra.lef
+
+build/lef/ginra.lef: build/gds/ginra.gds
+	mkdir -p $(dir $@)
+	rm -f $@
+	printf 'gds readonly true\ngds read %s\nload ginra\nlef write %s -hide -pinonly\nquit -noprompt\n' $< $@ > build/lef/ginra.tcl
+	magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc build/lef/ginra.tcl > build/lef/ginra.log 2>&1
+	grep -q '^MACRO ginra' $@ && grep -q '^END ginra' $@
+
 # A violation exits 1 and a layout that can't be read exits 2, so either fails the target once
-# every drawn cell has been measured.
+# every drawn cell has been measured. The kit's antenna deck then runs on the macro, and its report
+# is read back, so a deck that did not run fails too.
 rules: gds
 	@status=0; for cell in $(LAYOUTS); do echo "ginra.rules build/gds/$$cell.gds"; \
-	  $(PYTHON) -m ginra.rules build/gds/$$cell.gds || status=1; done; exit $$status
+	  $(PYTHON) -m ginra.rules build/gds/$$cell.gds || status=1; done; \
+	rm -rf build/antenna; echo "antenna deck on build/gds/ginra.gds"; \
+	$(PYTHON) $(KIT_TECH)/klayout/tech/drc/run_drc.py --path=build/gds/ginra.gds --topcell=ginra --antenna_only \
+	  --run_dir=build/antenna > build/antenna.log 2>&1 || status=1; \
+	$(PYTHON) -m ginra.wiring antenna build/antenna/ginra_ginra_antenna.lyrdb || status=1; exit $$status
 
 plots: gds
 	for cell in $(LAYOUTS); do $(PYTHON) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
@@ -102,17 +124,17 @@ build/inner_loops/buffer_open.spice: cells/buffer.spice
 	grep -q '^XMR3 cascode3 gate3 ' $@ && grep -q '^XMR4 cascode4 gate4 ' $@ && grep -q '^\.subckt buffer_open' $@
 
 # TESTS AND SIGN-OFF
-test: pytest rules signoff
+test: lef pytest rules signoff
 
 packages:
 	$(PYTHON) -c "import pytest, gdstk, matplotlib, klayout.db" 2>/dev/null || \
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check pytest gdstk matplotlib klayout
 
-pytest: packages model
+pytest: packages model gds
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed whatever the verdict, and a failed configuration fails the target.
-signoff: netlists gds model
+signoff: netlists gds model lef
 	@status=0; for config in $(RUNS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -94,7 +94,8 @@ def leaf_ports(layout, cell):
         pin = layout.find_layer(number, PIN)
         drawn = layout.find_layer(number, 0)
         for shape in cell.shapes(text).each():
-            point = shape.text.trans.disp.to_dtype(layout.dbu)
+            spot = shape.text.trans.disp.to_dtype(layout.dbu)
+            point = db.DPoint(spot.x, spot.y)
             boxes = []
             for index in (pin, drawn):
                 if index is None:
@@ -159,9 +160,8 @@ class Macro(Block):
                 raise ValueError(f"{name}.gds must hold the one top cell {name}")
             self.cells[name] = tops[0]
         self.paths = {}
-        self.instances = []
 
-    def place(self, name, x, y, mirror=False, label=""):
+    def place(self, name, x, y, mirror=False):
         """Place a leaf with its outline's lower left corner at (x, y)."""
         cell = self.cells[name]
         box = cell.dbbox()
@@ -170,7 +170,6 @@ class Macro(Block):
         else:
             transform = db.DCplxTrans(1.0, 0, False, snap(x - box.left), snap(y - box.bottom))
         self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
-        self.instances.append((label or name, name, transform))
         return transform
 
     def ports(self, name, transform):
@@ -179,11 +178,11 @@ class Macro(Block):
 
     def cuts(self, via, box, size, space, enclosure):
         inner = box.enlarged(-enclosure, -enclosure)
+        if inner.width() < size - 1e-6 or inner.height() < size - 1e-6:
+            raise ValueError(f"no room for {via} in {box}")
         pitch = size + space
         columns = int((inner.width() - size) / pitch + 1e-6) + 1
         rows = int((inner.height() - size) / pitch + 1e-6) + 1
-        if inner.width() < size - 1e-6 or inner.height() < size - 1e-6:
-            raise ValueError(f"no room for {via} in {box}")
         x0 = inner.center().x - (columns - 1) * pitch / 2
         y0 = inner.center().y - (rows - 1) * pitch / 2
         for column in range(columns):
@@ -241,15 +240,14 @@ def draw(path, folder=None):
         raise ValueError("the buffer reaches the lad track")
 
     # LEAVES
-    bias = macro.place("bias", LEAF_X, BIAS_Y, label="xbias")
-    buffer = macro.place("buffer", LEAF_X, BUFFER_Y, label="xbuf")
-    ladder = macro.place("ladder", LADDER_X, ladder_y, label="xlad")
+    bias = macro.place("bias", LEAF_X, BIAS_Y)
+    buffer = macro.place("buffer", LEAF_X, BUFFER_Y)
+    ladder = macro.place("ladder", LADDER_X, ladder_y)
     rows = {}
     for index, leg in enumerate(BOTTOM_ORDER):
-        rows[leg] = macro.place("bitswitch", ROW_X + index * switch.width, bottom_row, label=f"xsw_{leg}")
+        rows[leg] = macro.place("bitswitch", ROW_X + index * switch.width, bottom_row)
     for index, leg in enumerate(TOP_ORDER):
-        rows[leg] = macro.place("bitswitch", ROW_X + index * switch.width, top_row, mirror=True,
-                                label=f"xsw_{leg}")
+        rows[leg] = macro.place("bitswitch", ROW_X + index * switch.width, top_row, mirror=True)
     if ROW_X + len(TOP_ORDER) * switch.width > LADDER_X + ladder_box.width():
         raise ValueError("the top row is wider than the ladder")
     ladder_ports = macro.ports("ladder", ladder)
@@ -261,15 +259,14 @@ def draw(path, folder=None):
         return port
 
     # TIE RING
-    inner = (RING[0], RING[1])
-    macro.tie(inner[0], inner[0], WIDTH - inner[0], inner[1])
-    macro.tie(inner[0], height - inner[1], WIDTH - inner[0], height - inner[0])
-    macro.tie(inner[0], inner[1], inner[1], height - inner[1])
-    macro.tie(WIDTH - inner[1], inner[1], WIDTH - inner[0], height - inner[1])
+    macro.tie(RING[0], RING[0], WIDTH - RING[0], RING[1])
+    macro.tie(RING[0], height - RING[1], WIDTH - RING[0], height - RING[0])
+    macro.tie(RING[0], RING[1], RING[1], height - RING[1])
+    macro.tie(WIDTH - RING[1], RING[1], WIDTH - RING[0], height - RING[1])
 
     # SUPPLY AND REFERENCE RAILS
     rail_rows = {"bottom": (bottom_row, False), "top": (top_row, True)}
-    rail_top = {}
+    rail_top = {"vss": ladder.disp.y + LADDER_VSS_STRAP[1]}
     for label, (row_y, mirrored) in rail_rows.items():
         for net, (low, high) in switch.rails.items():
             if mirrored:
@@ -294,9 +291,9 @@ def draw(path, folder=None):
     bias_ring = bias_box.transformed(bias).bottom
     for x0, x1 in BIAS_BRIDGES:
         macro.wire("metal1", LEAF_X + x0, RING[0], LEAF_X + x1, bias_ring + 0.8)
-    ladder_ring = ladder_box.transformed(ladder).left + 1.0  # the ring's Metal1 starts 1 um inside
+    ladder_ring = pin_of(ladder_ports, "vss", "metal1")
     strap = [ladder.disp.y + y for y in LADDER_VSS_STRAP]
-    macro.wire("metal1", vss_x[0], strap[0], ladder_ring + 0.5, strap[1])
+    macro.wire("metal1", vss_x[0], strap[0], ladder_ring.right, strap[1])
     macro.stack("metal1", "topmetal2", vss_x[0], strap[0], vss_x[1], strap[1])
 
     # bias supply
@@ -316,7 +313,7 @@ def draw(path, folder=None):
         macro.stack("metal3", "metal5", trunk.left, y - 1.0, trunk.right, y + 1.0)
         macro.stack("metal5", "topmetal1", trunk.left - 0.6, y - 1.0, trunk.right + 0.6, y + 1.0)
 
-    # LEGS, TOP END
+    # LEGS
     def leg_route(leg, column, track, pin, port, upward):
         """Port stub to its column on Metal2, column and track on Metal3, pad beyond the switch's leg pin."""
         port_y = centre((port.bottom, port.top))
@@ -343,14 +340,15 @@ def draw(path, folder=None):
                            ("metal2", pin_x, centre(outside)),
                            ("metal2", pin_x, centre((pin.bottom, pin.top)))])
 
+    # top end
     y = top_tracks
     for leg in reversed(TOP_ORDER):
         track = (y, y + TRACK_WIDTH[leg])
         y = track[1] + TRACK_SPACE
-        net = leg
         leg_pin = pin_of(macro.ports("bitswitch", rows[leg]), "leg", "metal2")
-        leg_route(leg, TOP_COLUMNS[leg], track, leg_pin, pin_of(ladder_ports, net, "metal2"), upward=True)
+        leg_route(leg, TOP_COLUMNS[leg], track, leg_pin, pin_of(ladder_ports, leg, "metal2"), upward=True)
 
+    # bottom end
     y = bottom_tracks
     for leg in BOTTOM_ORDER:
         track = (y, y + TRACK_WIDTH[leg])

@@ -35,6 +35,17 @@ BLOCK_STYLE = [
 ]
 LABEL_ROOM = 14.0  # um left of the array kept free for port names
 
+# MACRO ROUTING, BOTTOM TO TOP
+MACRO_STYLE = [
+    ((8, 0), "Metal1", "#3060d0", 0.5),
+    ((10, 0), "Metal2", "#c040c0", 0.5),
+    ((30, 0), "Metal3", "#e08020", 0.5),
+    ((50, 0), "Metal4", "#20a0a0", 0.6),
+    ((126, 0), "TopMetal1", "#808000", 0.5),
+    ((134, 0), "TopMetal2", "#606060", 0.5),
+]
+LEAF_COLOUR = {"ladder": "#f4e0e0", "bitswitch": "#e0f0e0", "buffer": "#e0e8f8", "bias": "#f8f0d0"}
+
 
 def draw_layers(axes, cell, style=STYLE):
     for layer, _, colour, alpha in style:
@@ -120,8 +131,67 @@ def plot_block(gds, png):
     plt.close(figure)
 
 
+def plot_macro(gds, png):
+    """The macro whole with its leaves as outlines, and both ends of the ladder with every metal."""
+    library = gdstk.read_gds(str(gds))
+    (cell,) = library.top_level()
+    (left, bottom), (right, top) = cell.bounding_box()
+    own = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) in dict.fromkeys(
+        layer for layer, *_ in MACRO_STYLE)]
+    flat = cell.get_polygons(include_paths=False)
+    ladder = next(reference for reference in cell.references if reference.cell.name == "ladder")
+    (_, ladder_bottom), (_, ladder_top) = ladder.bounding_box()
+
+    figure = plt.figure(figsize=(9, 6.4))
+    grid = figure.add_gridspec(2, 2, width_ratios=[1, 5], hspace=0.25, wspace=0.08, left=0.06, right=0.99,
+                               top=0.92, bottom=0.1)
+
+    def outlines(axes):
+        for reference in cell.references:
+            (x0, y0), (x1, y1) = reference.bounding_box()
+            axes.add_patch(plt.Rectangle((x0, y0), x1 - x0, y1 - y0, facecolor=LEAF_COLOUR[reference.cell.name],
+                                         edgecolor="grey", linewidth=0.3))
+
+    # WHOLE MACRO
+    whole = figure.add_subplot(grid[:, 0])
+    outlines(whole)
+    draw_layers(whole, gdstk.Cell("own").add(*own), MACRO_STYLE)
+    whole.set_xlim(left, right)
+    whole.set_ylim(bottom, top)
+    whole.set_xticks([0, 100])
+    whole.set_ylabel("um")
+    whole.set_title("whole", fontsize=9)
+
+    # ENDS OF THE LADDER
+    windows = (("top row, top leg tracks and top code lines", ladder_top - 12, top),
+               ("bottom row, buffer's pins and bottom leg tracks", 118, ladder_bottom + 12))
+    for row, (name, low, high) in enumerate(windows):
+        axes = figure.add_subplot(grid[row, 1])
+        outlines(axes)
+        inside = [polygon for polygon in flat if polygon.bounding_box()[1][1] > low and polygon.bounding_box()[0][1] < high]
+        draw_layers(axes, gdstk.Cell("end").add(*inside), MACRO_STYLE)
+        axes.set_xlim(left, right)
+        axes.set_ylim(low, high)
+        axes.set_title(name, fontsize=9)
+        axes.tick_params(labelsize=7)
+        whole.axhspan(low, high, color="orange", alpha=0.4)
+
+    handles = [Patch(facecolor=colour, alpha=alpha, label=name) for _, name, colour, alpha in MACRO_STYLE]
+    handles += [Patch(facecolor=colour, edgecolor="grey", label=name) for name, colour in LEAF_COLOUR.items()]
+    figure.legend(handles=handles, loc="lower center", ncol=5, fontsize=7, frameon=False)
+    figure.suptitle(f"ginra macro as drawn by layout/ginra.py (make plots), {right - left:.1f} by {top - bottom:.1f} um",
+                    fontsize=10)
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png, dpi=90)
+    plt.close(figure)
+
+
 if __name__ == "__main__":
     gds = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "ladder.gds"
+    if gds.stem == "ginra":
+        plot_macro(gds, sys.argv[2])
+        sys.exit(0)
     if gds.stem != "ladder":
         plot_block(gds, sys.argv[2])
         sys.exit(0)
