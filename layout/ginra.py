@@ -21,6 +21,7 @@ CUTS = {  # via below each metal: layer, size, space, enclosure by either metal 
     "topmetal2": ("topvia2", 0.9, 1.06, 0.5),
 }
 THICK_PAD = 1.9  # TopVia2 with its enclosure, also above TopMetal1's minimum width
+STACK_REACH = 2.4  # height of the pads above a rail's Metal1, which is narrower than TopVia1 needs
 
 # TIE RING (um)
 RING = (0.3, 1.1)  # Activ and Metal1 from the outer edge, pSD reaches the edge
@@ -52,6 +53,7 @@ BOTTOM_CODE_FIRST = 141.4
 TRACK_SPACE = 0.5
 PAD_DEPTH = 3.0  # Metal2 pad under each leg column, from its port stub toward the tracks
 LEG_PAD = 1.5  # Metal2 pad beyond each switch's leg pin
+LEG_JOG = 8.0  # widest jog from a track to a leg pin
 MARGIN = 0.5
 
 # The farthest switch gets the track nearest the ladder and the column nearest it, so no route
@@ -190,13 +192,18 @@ class Macro(Block):
                 x, y = x0 + column * pitch, y0 + row * pitch
                 self.box(via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def stack(self, low, high, x0, y0, x1, y1):
-        """Pads on every metal from low to high over the box, with a full array of each via between."""
+    def stack(self, low, high, x0, y0, x1, y1, reach=0.0):
+        """Pads on every metal from low to high over the box, with a full array of each via between.
+
+        The pads above the lowest metal grow to reach in height, centred on the box.
+        """
         box = db.DBox(x0, y0, x1, y1)
         levels = METALS[METALS.index(low):METALS.index(high) + 1]
         pads = {}
         for metal in levels:
             pad = box
+            if metal != low and reach > box.height():
+                pad = box.enlarged(0.0, (reach - box.height()) / 2)
             if metal.startswith("top"):
                 grow_x = max(0.0, (THICK_PAD - box.width()) / 2)
                 grow_y = max(0.0, (THICK_PAD - box.height()) / 2)
@@ -274,8 +281,8 @@ def draw(path, folder=None):
             y0, y1 = row_y + low, row_y + high
             x0, x1 = RAILS[net]
             macro.wire("metal1", x0, y0, ROW_X, y1)
-            macro.stack("metal1", "topmetal2", x0, y0, min(x1, STACK_RIGHT), y1)
-            rail_top[net] = max(rail_top.get(net, 0.0), (y0 + y1) / 2 + THICK_PAD / 2)
+            macro.stack("metal1", "topmetal2", x0, y0, min(x1, STACK_RIGHT), y1, STACK_REACH)
+            rail_top[net] = max(rail_top.get(net, 0.0), (y0 + y1) / 2 + STACK_REACH / 2)
             if net != "vdd":
                 macro.record(f"{net}_{label}", [("topmetal2", centre(RAILS[net]), 1.0),
                                                 ("topmetal2", centre(RAILS[net]), (y0 + y1) / 2),
@@ -328,12 +335,13 @@ def draw(path, folder=None):
         macro.wire("metal2", x0, pad[0], x1, pad[1])
         macro.stack("metal2", "metal3", x0, pad[0], x1, pad[1])
         macro.wire("metal3", x0, min(port_y, track[0]), x1, max(port_y, track[1]))
-        macro.wire("metal3", x0, track[0], pin.right, track[1])
-        macro.wire("metal2", pin.left, leg_pad[0], pin.right, leg_pad[1])
-        outside = (leg_pad[0], pin.bottom) if upward else (pin.top, leg_pad[1])
-        macro.stack("metal2", "metal3", pin.left, outside[0], pin.right, outside[1])
-        macro.wire("metal3", pin.left, min(track[0], outside[0]), pin.right, max(track[1], outside[1]))
         pin_x = centre((pin.left, pin.right))
+        jog = (max(pin.left, pin_x - LEG_JOG / 2), min(pin.right, pin_x + LEG_JOG / 2))
+        macro.wire("metal3", x0, track[0], jog[1], track[1])
+        macro.wire("metal2", jog[0], leg_pad[0], jog[1], leg_pad[1])
+        outside = (leg_pad[0], pin.bottom) if upward else (pin.top, leg_pad[1])
+        macro.stack("metal2", "metal3", jog[0], outside[0], jog[1], outside[1])
+        macro.wire("metal3", jog[0], min(track[0], outside[0]), jog[1], max(track[1], outside[1]))
         macro.record(leg, [("metal2", centre((port.left, port.right)), port_y), ("metal2", centre(column), port_y),
                            ("metal3", centre(column), port_y), ("metal3", centre(column), centre(track)),
                            ("metal3", pin_x, centre(track)), ("metal3", pin_x, centre(outside)),

@@ -96,3 +96,19 @@ With the dantenna on the code input, Magic stopped with a segmentation fault in 
 ## One wide finger leaks more
 
 Redrawn with one 30 um finger a device in place of six 5 um fingers, the switch has a lower threshold in the kit's model, because a wide finger escapes the narrow-width rise of VT. On the schematic the vref-side Ron fell from 92 to 76 ohm at tt and from 222 to 149 ohm at slow, and the leakage that an off gate draws from vref rose from 4.8 to 15.9 nA at tt and from 142 to 388 nA at fast. An on switch and an off switch draw about the same leakage, so it does not depend on the code and adds no DNL, but the nine switches now draw about 3.5 uA from vref at fast instead of 1.3 uA. This was kept, because the single finger gives the fewest devices and the smallest cell.
+
+## Macro LEF smaller than its layout and open over the ladder
+
+Magic gave the first LEF of the macro a size of 183.86 by 1578.79 um, taken from the shapes that it knows, while the GDS outline reached 184.2 by 1578.96 um with the tie ring's pSD. With `lef write -hide` it also obstructed each layer only over the box of that layer's own shapes, which left most of TopMetal1, TopMetal2 and Metal5 open over the ladder, and it made each code pin the whole 1.5 mm Metal4 column. The macro now draws the kit's boundary layer (189/4) and the no-fill layers of Metal1 to TopMetal2 (datatype 23) over its outline. Magic reads the no-fill layers as obstructions, so the LEF has the GDS's size and every routing layer obstructed over the whole outline, and the chip's fill stays off the macro too. `-pinonly` keeps each pin to its pin shape on the bottom edge. signoff's LEF check passes with no metal outside a PIN or OBS.
+
+## No-fill on Activ and GatPoly broke the macro's LVS
+
+Drawing the no-fill layers of Activ and GatPoly over the outline as well made Magic read them as its obstruction types on those planes, and LVS then found no rhigh and three times the MOS devices of the schematic. Only the metal no-fill layers are drawn.
+
+## Rail via stacks on the redrawn switch
+
+The redrawn bit switch has Metal1 rails 1.14 um high, under the 1.26 um that a TopVia1 cut needs with its TopMetal1 enclosure, so the macro script stopped with no room for TopVia1 in the first rail stack. The pads above Metal1 in each rail's stack now grow to 2.4 um high. The three rails' stacks stand in their own columns, so the taller pads meet nothing.
+
+## Resistance extraction of the macro stopped on the antenna diodes
+
+With the redrawn switch, signoff's `rc` extraction of the macro stopped with signal 11 in Magic's `extresist all`, as it did on the switch alone, so the pex check and the row macro_function_tt gave no value. The macro is extracted with capacitance alone (`c`), and `tests/test_layout_ginra.py` computes the drawn resistance of the vref and vss rails and of every leg route from the GDS and holds them to their budgets. Before the switch was redrawn, the macro extracted with `rc` in 88 s and gave a walk error of 0.0998 LSB at tt.
