@@ -112,3 +112,7 @@ The redrawn bit switch has Metal1 rails 1.14 um high, under the 1.26 um that a T
 ## Resistance extraction of the macro stopped on the antenna diodes
 
 With the redrawn switch, signoff's `rc` extraction of the macro stopped with signal 11 in Magic's `extresist all`, as it did on the switch alone, so the pex check and the row macro_function_tt gave no value. The macro is extracted with capacitance alone (`c`), and `tests/test_layout_ginra.py` computes the drawn resistance of the vref and vss rails and of every leg route from the GDS and holds them to their budgets. Before the switch was redrawn, the macro extracted with `rc` in 88 s and gave a walk error of 0.0998 LSB at tt.
+
+## Code walk stopped at 0.65 us with the antenna diodes
+
+With the redrawn switch merged, the code walk stopped at 0.6526 us with "Timestep too small", on the macro extracted with `c` (trouble at vdd's branch) and on the whole DAC of `signoff/ginra.toml` (trouble at the internal node of b3's dantenna). It stopped there with KLU, without KLU, with trapezoidal integration and with rshunt=1e12. The same deck with the eight dantenna instances on the code lines commented out ran through the whole walk. The stop falls where the ramp on b3 reaches 78.3 mV, which is 3nkT/q of the diode model (n = 1.009), and there ngspice's diode model changes from its forward to its reverse expression. A looser vntol (1e-5) got past that instant but then crept on in 9 ps steps. This is open: the walk, and every bench that ramps a code pin from 0 V, needs a remedy in the switch's schematic or in the benches before the macro's row can be measured with the diode.
