@@ -45,8 +45,9 @@ build/gds/ginra.gds: layout/ginra.py layout/kit.py $(LEAVES:%=build/gds/%.gds) |
 build/gds/%.gds: layout/%.py layout/kit.py | packages
 	$(PYTHON) layout/$*.py $@
 
-# The no-fill layers that the macro draws over its outline reach the LEF as obstructions on every
-# routing layer. Magic exits 0 on most errors, so the target checks what it wrote.
+# Magic obstructs each layer over the box of its own shapes, and the macro's no-fill frame carries every
+# routing layer to the outline. Magic exits 0 on most errors, so the target checks what it wrote, and the
+# obstructions must cover each routing layer over the whole outline above the pins.
 lef: build/lef/ginra.lef
 
 build/lef/ginra.lef: build/gds/ginra.gds
@@ -55,6 +56,7 @@ build/lef/ginra.lef: build/gds/ginra.gds
 	printf 'gds readonly true\ngds read %s\nload ginra\nlef write %s -hide -pinonly\nquit -noprompt\n' $< $@ > build/lef/ginra.tcl
 	magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc build/lef/ginra.tcl > build/lef/ginra.log 2>&1
 	grep -q '^MACRO ginra' $@ && grep -q '^END ginra' $@
+	$(PYTHON) -m ginra.wiring lef $@ > build/lef/ginra.open || { cat build/lef/ginra.open; rm -f $@; exit 1; }
 
 # A violation exits 1 and a layout that can't be read exits 2, so either fails the target once
 # every drawn cell has been measured. The kit's antenna deck then runs on the macro, and its report

@@ -211,18 +211,87 @@ def antenna_violations(path):
     return found
 
 
+# LEF OBSTRUCTIONS
+
+LEF_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+PIN_BAND = 5.0  # um above the bottom edge, where the pins and their access gaps lie
+
+
+def lef_macro(path, name):
+    """(width, height, {layer: [(x0, y0, x1, y1)]}) of one macro's SIZE and OBS rectangles in a LEF."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path} does not exist, so no LEF was written")
+    words = Path(path).read_text().replace(";", " ; ").split()
+    pairs = [words[index:index + 2] for index in range(len(words) - 1)]
+    if ["MACRO", name] not in pairs or ["END", name] not in pairs:
+        raise MeasureError(f"{path} holds no complete macro {name}")
+    start = pairs.index(["MACRO", name])
+    size, obstructions, layer, inside = None, {}, None, False
+    index = start
+    try:
+        while index < len(words):
+            word = words[index]
+            if word == "END" and words[index + 1] == name:
+                break
+            if word == "SIZE":
+                size = (float(words[index + 1]), float(words[index + 3]))
+            elif word == "OBS":
+                inside = True
+            elif inside and word == "END":
+                inside = False
+            elif inside and word == "LAYER":
+                layer = words[index + 1]
+                obstructions.setdefault(layer, [])
+            elif inside and word == "RECT":
+                obstructions[layer].append(tuple(float(value) for value in words[index + 1:index + 5]))
+            index += 1
+    except (ValueError, IndexError, KeyError):
+        raise MeasureError(f"cannot read the macro {name} in {path}") from None
+    if size is None:
+        raise MeasureError(f"the macro {name} in {path} has no SIZE")
+    return size[0], size[1], obstructions
+
+
+def lef_open_area(path, name):
+    """{routing layer: um2 of the outline above the pin band that no obstruction of that layer covers}"""
+    if db is None:
+        raise MeasureError("the klayout module is not installed")
+    width, height, obstructions = lef_macro(path, name)
+    scale = 1000
+    found = {}
+    for layer in LEF_METALS:
+        covered = db.Region()
+        for x0, y0, x1, y1 in obstructions.get(layer, []):
+            covered.insert(db.Box(round(x0 * scale), round(y0 * scale), round(x1 * scale), round(y1 * scale)))
+        outline = db.Region(db.Box(0, round(PIN_BAND * scale), round(width * scale), round(height * scale)))
+        found[layer] = (outline - covered).area() / scale ** 2
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ginra.wiring")
     commands = parser.add_subparsers(dest="command", required=True)
     antenna = commands.add_parser("antenna", help="count the violations in the kit's antenna report")
     antenna.add_argument("report")
+    lef = commands.add_parser("lef", help="the area of each routing layer that a macro's LEF leaves open")
+    lef.add_argument("lef")
+    lef.add_argument("--macro", default="ginra")
     args = parser.parse_args(argv)
 
     try:
-        violations = antenna_violations(args.report)
+        if args.command == "lef":
+            areas = lef_open_area(args.lef, args.macro)
+        else:
+            violations = antenna_violations(args.report)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    if args.command == "lef":
+        for layer, area in areas.items():
+            print(f"open_um2_{layer} = {area:.3f}")
+        opened = [layer for layer, area in areas.items() if area > 0.0]
+        print(f"lef_open_layers = {len(opened)}")
+        return 1 if opened else 0
     for rule, count in sorted(violations.items()):
         print(f"{rule} = {count}")
     print(f"antenna_violations = {sum(violations.values())}")

@@ -25,6 +25,7 @@ STACK_REACH = 2.4  # height of the pads above a rail's Metal1, which is narrower
 
 # TIE RING (um)
 RING = (0.3, 1.1)  # Activ and Metal1 from the outer edge, pSD reaches the edge
+FRAME = 0.3  # no-fill on every metal outside the ring
 
 # COLUMNS (x, um)
 WIDTH = 184.2
@@ -48,8 +49,9 @@ CODE_WIDTH = 0.4
 BIAS_Y = 2.6
 BUFFER_Y = 41.6
 LAD_TRACK = (140.0, 140.8)
+LAD_SHIELD = (141.3, 141.9)  # vss on Metal3 between lad and the bottom row's code tracks
 CODE_PITCH = 0.8
-BOTTOM_CODE_FIRST = 141.4
+BOTTOM_CODE_FIRST = 142.4
 TRACK_SPACE = 0.5
 PAD_DEPTH = 3.0  # Metal2 pad under each leg column, from its port stub toward the tracks
 LEG_PAD = 1.5  # Metal2 pad beyond each switch's leg pin
@@ -379,6 +381,12 @@ def draw(path, folder=None):
     macro.stack("metal3", "metal4", middle - 0.2, LAD_TRACK[0], middle + 0.2, LAD_TRACK[1])
     macro.label("metal3", "lad", (x0 + middle) / 2, centre(LAD_TRACK))
 
+    # A code edge would kick lad through the code tracks that run beside it, so a vss line runs
+    # between them, from the vss rail to past the end of the lad track.
+    shield_end = inp.right + 1.0
+    macro.wire("metal3", RAILS["vss"][0], LAD_SHIELD[0], shield_end, LAD_SHIELD[1])
+    macro.stack("metal3", "topmetal2", RAILS["vss"][0], LAD_SHIELD[0], RAILS["vss"][1], LAD_SHIELD[1], STACK_REACH)
+
     # FB AND OUT, DOWN TO THEIR PINS
     inn = pin_of(buffer_ports, "inn", "metal3")
     y = centre((inn.bottom, inn.top))
@@ -443,11 +451,20 @@ def draw(path, folder=None):
     macro.stack("metal1", "metal2", middle - 0.25, ring[0], middle + 0.25, ring[1])
 
     # OUTLINE AND NO-FILL
-    # The no-fill layers keep the chip's fill off the ladder's surroundings, and Magic reads them as
-    # obstructions, so the LEF blocks every routing layer over the whole outline.
+    # The no-fill layers keep the chip's fill off the ladder, where it would break the units' matching.
+    # Magic reads them as obstructions that shield the metal under them from the substrate, so they
+    # cover the ladder alone and leave the extracted wiring of the other blocks and the routes whole.
     macro.box("boundary", 0.0, 0.0, WIDTH, height)
+    #
+    # Magic's `lef write -hide` obstructs each layer only over the box of that layer's own shapes, so a
+    # no-fill frame outside the tie ring carries every routing layer to the outline, and the LEF keeps
+    # the chip's routes and fill off the whole macro.
+    array = ladder_box.transformed(ladder)
     for layer in METALS:
-        macro.box(layer, 0.0, 0.0, WIDTH, height, NOFILL)
+        macro.box(layer, array.left, array.bottom, array.right, array.top, NOFILL)
+        for x0, y0, x1, y1 in ((0.0, 0.0, WIDTH, FRAME), (0.0, height - FRAME, WIDTH, height),
+                               (0.0, FRAME, FRAME, height - FRAME), (WIDTH - FRAME, FRAME, WIDTH, height - FRAME)):
+            macro.box(layer, x0, y0, x1, y1, NOFILL)
 
     # PROBED AND HELD NETS OF THE BIAS
     for net, text in BIAS_PROBES.items():

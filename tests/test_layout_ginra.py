@@ -26,6 +26,7 @@ PROBED = {"lad": [("ladder", "lad"), ("buffer", "inp")], "ibias": [("bias", "ibi
 METAL_LAYERS = {layer: name for name, (layer, _) in STACK if name in METALS}
 TEXT = 25
 PIN = 2
+NOFILL = 23
 POLYRES = (128, 0)
 
 
@@ -199,6 +200,17 @@ def test_nothing_of_the_macro_over_the_ladder_body(built, top):
     for layer in METAL_LAYERS:
         own = region(built, top, layer, 0, False)
         assert (own & db.Region(body)).is_empty(), f"{METAL_LAYERS[layer]} of the macro lies over the ladder"
+
+
+@pytest.mark.parametrize("layer", METAL_LAYERS)
+def test_no_fill_over_the_ladder_alone(built, top, layer):
+    nofill = region(built, top, layer, NOFILL, False)
+    for instance in top.each_inst():
+        outline = db.Region(instance.bbox())
+        if instance.cell.name == "ladder":
+            assert (outline - nofill).is_empty(), f"{METAL_LAYERS[layer]} no-fill leaves part of the ladder open"
+        else:
+            assert (outline & nofill).is_empty(), f"{METAL_LAYERS[layer]} no-fill lies over {instance.cell.name}"
 
 
 # RAILS THROUGH METAL ALONE

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from ginra.measure import MeasureError
-from ginra.wiring import CUT, SHEET, Wiring, antenna_violations, main
+from ginra.wiring import CUT, LEF_METALS, SHEET, Wiring, antenna_violations, lef_open_area, main
 
 LAYERS = {"metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
           "via3": (49, 0), "metal4": (50, 0)}
@@ -160,3 +160,71 @@ def test_garbled_antenna_report_fails(tmp_path):
     path.write_text("<other/>")
     with pytest.raises(MeasureError, match="not a KLayout report"):
         antenna_violations(path)
+
+
+# LEF OBSTRUCTIONS
+
+LEF = """VERSION 5.7 ;
+MACRO ginra
+  CLASS BLOCK ;
+  SIZE 100.000 BY 205.000 ;
+  PIN vdd
+    PORT
+      LAYER TopMetal2 ;
+        RECT 1.000 0.000 3.000 2.000 ;
+    END
+  END vdd
+  OBS
+{layers}  END
+END ginra
+END LIBRARY
+"""
+
+
+def lef(tmp_path, rects):
+    """A LEF of one 100 by 205 um macro with the given {layer: [(x0, y0, x1, y1)]} obstructions."""
+    layers = "".join(f"      LAYER {layer} ;\n" + "".join(f"        RECT {x0} {y0} {x1} {y1} ;\n"
+                                                         for x0, y0, x1, y1 in boxes)
+                     for layer, boxes in rects.items())
+    path = tmp_path / "ginra.lef"
+    path.write_text(LEF.format(layers=layers))
+    return path
+
+
+def test_whole_outline_obstructed_passes(tmp_path, capsys):
+    rects = {layer: [(0, 0, 100, 205)] for layer in LEF_METALS}
+    rects["TopMetal2"] = [(0, 4, 100, 205), (3.5, 0, 100, 4)]
+    assert lef_open_area(lef(tmp_path, rects), "ginra") == {layer: 0.0 for layer in LEF_METALS}
+    assert main(["lef", str(tmp_path / "ginra.lef")]) == 0
+    assert "lef_open_layers = 0" in capsys.readouterr().out
+
+
+def test_open_part_of_a_layer_is_measured(tmp_path):
+    rects = {layer: [(0, 0, 100, 205)] for layer in LEF_METALS}
+    rects["Metal3"] = [(0, 0, 100, 105), (0, 105, 40, 205)]
+    rects["Metal5"] = [(0, 0, 100, 195)]
+    found = lef_open_area(lef(tmp_path, rects), "ginra")
+    assert found["Metal3"] == pytest.approx(60 * 100)
+    assert found["Metal5"] == pytest.approx(100 * 10)
+    assert found["Metal1"] == 0.0
+    assert main(["lef", str(tmp_path / "ginra.lef")]) == 1
+
+
+def test_layer_missing_from_obs_is_open(tmp_path):
+    rects = {layer: [(0, 0, 100, 205)] for layer in LEF_METALS if layer != "TopMetal1"}
+    assert lef_open_area(lef(tmp_path, rects), "ginra")["TopMetal1"] == pytest.approx(100 * 200)
+
+
+def test_missing_or_garbled_lef_fails(tmp_path):
+    with pytest.raises(MeasureError, match="does not exist"):
+        lef_open_area(tmp_path / "none.lef", "ginra")
+    assert main(["lef", str(tmp_path / "none.lef")]) == 2
+    path = lef(tmp_path, {"Metal1": [(0, 0, 100, 205)]})
+    with pytest.raises(MeasureError, match="no complete macro"):
+        lef_open_area(path, "other")
+    path.write_text(path.read_text().replace("RECT 0 0 100 205", "RECT 0 0 x 205"))
+    with pytest.raises(MeasureError, match="cannot read"):
+        lef_open_area(path, "ginra")
+    path.write_text(path.read_text().replace("RECT 0 0 x 205", "RECT 0 0 100 205").replace("  SIZE 100.000 BY 205.000 ;\n", ""))
+    with pytest.raises(MeasureError, match="no SIZE"):
+        lef_open_area(path, "ginra")
