@@ -225,6 +225,7 @@ def test_missing_or_garbled_lef_fails(tmp_path):
     path.write_text(path.read_text().replace("RECT 0 0 100 205", "RECT 0 0 x 205"))
     with pytest.raises(MeasureError, match="cannot read"):
         lef_open_area(path, "ginra")
-    path.write_text(path.read_text().replace("RECT 0 0 x 205", "RECT 0 0 100 205").replace("  SIZE 100.000 BY 205.000 ;\n", ""))
+    path = lef(tmp_path, {"Metal1": [(0, 0, 100, 205)]})
+    path.write_text(path.read_text().replace("  SIZE 100.000 BY 205.000 ;\n", ""))
     with pytest.raises(MeasureError, match="no SIZE"):
         lef_open_area(path, "ginra")
