@@ -116,7 +116,30 @@ The leakage is the larger of code low and code high, which differ by about 1 %. 
 
 ## Macro LEF smaller than its layout and open over the ladder
 
-Magic gave the first LEF of the macro a size of 183.86 by 1578.79 um, taken from the shapes that it knows, while the GDS outline reached 184.2 by 1578.96 um with the tie ring's pSD. With `lef write -hide` it also obstructed each layer only over the box of that layer's own shapes, which left most of TopMetal1, TopMetal2 and Metal5 open over the ladder, and it made each code pin the whole 1.5 mm Metal4 column. The macro now draws the kit's boundary layer (189/4) and the no-fill layers of Metal1 to TopMetal2 (datatype 23) over its outline. Magic reads the no-fill layers as obstructions, so the LEF has the GDS's size and every routing layer obstructed over the whole outline, and the chip's fill stays off the macro too. `-pinonly` keeps each pin to its pin shape on the bottom edge. signoff's LEF check passes with no metal outside a PIN or OBS.
+Magic gave the first LEF of the macro a size of 183.86 by 1578.79 um, taken from the shapes that it knows, while the GDS outline reached 184.2 by 1578.96 um with the tie ring's pSD. With `lef write -hide` it also obstructed each layer only over the box of that layer's own shapes, which left most of TopMetal1, TopMetal2 and Metal5 open over the ladder, and it made each code pin the whole 1.5 mm Metal4 column. The macro now draws the kit's boundary layer (189/4), and `-pinonly` keeps each pin to its pin shape on the bottom edge. The obstructions come from the no-fill layers, as described in the next section.
+
+## No-fill over the whole macro hid its wiring capacitance
+
+The macro first drew the no-fill layers of Metal1 to TopMetal2 (datatype 23) over its whole outline, so that the LEF would obstruct every routing layer. Magic reads those boxes as its obstruction types on each metal plane, and an obstruction shields the metal above it from the substrate without adding a capacitance of its own. The macro's `c` extraction therefore lost most of its wiring capacitance. We compared the total capacitance of each net in signoff's extracted netlist (`signoff run --only pex`, `c`) for three drawings of the same macro before the lad shield below was drawn, and with each leaf's own configuration:
+
+| net | leaf alone | no-fill over the outline | no-fill over the ladder | no no-fill | unit |
+|---|---|---|---|---|---|
+| buffer out1 | 46.7 | 2.7 | 46.9 | 46.9 | fF |
+| bias n1 | 34.5 | 20.0 | 34.5 | 34.5 | fF |
+| bias n2 | 20.6 | 5.5 | 20.6 | 20.6 | fF |
+| bias rb | 7.7 | 0.7 | 7.7 | 7.7 | fF |
+| lad | | 12.0 | 47.9 | 65.5 | fF |
+| leg0 to leg7 | | 4.3 to 9.1 | 33.6 to 51.3 | 39.7 to 72.9 | fF |
+| term | | 4.2 | 33.6 | 37.1 | fF |
+| ladder nodes n0 to n6 | | 2.2 to 2.6 | 2.2 to 2.6 | 8.5 to 20.7 | fF |
+
+The no-fill layers now cover the ladder's outline alone, where the chip's fill would break the units' matching, and the buffer's and bias's inner nets carry the capacitance of their own extractions again. Under the boxes Magic still drops the ladder's own wiring capacitance, 3.5 to 21.6 fF on a leg or term and 6.3 to 18.2 fF on a ladder node. The kit's rhigh model puts 0.63 pF of each unit at its two ends (0.31 pF at each), so the dropped part is at most 7 % of the single unit end on a leg and at most 3 % of the two or more unit ends on a ladder node. It does not change the DC transfer. A unit of about 385 kohm with about 1 pF at a node gives a ladder time constant near 0.4 us (an estimate, not a run), small against the settling of several microseconds, so the dropped part is left as it is.
+
+A no-fill frame 0.3 um wide runs on every metal outside the tie ring, because `lef write -hide` obstructs each layer only over the box of its own shapes. With the frame, each routing layer's obstruction reaches the whole outline, except the access gaps that Magic leaves beside the pins within 4 um of the bottom edge. `make lef` checks that with `python3 -m ginra.wiring lef`, which fails when any part of a routing layer above the pins' 5 um band is left open.
+
+## Code tracks coupled into lad
+
+The bottom row's code tracks run on Metal3 beside the lad track toward their columns, and the nearest one (b3) ran 0.6 um from lad over about 140 um. The extraction gave 9.55 fF from b3 to lad, so a code edge kicked lad before the switches acted. The code tracks now start 1 um further up, and a vss line on Metal3 runs between them and lad, from the vss rail to past the end of the lad track. The b3 to lad capacitance fell to 0.016 fF, and lad gained 12 fF to vss. The 10.5 fF from lad to fb lies between the buffer's inp and inn trunks inside the buffer cell (10.49 fF in the buffer's own extraction). Both inputs follow each other in the closed loop, so it was left as it is.
 
 ## No-fill on Activ and GatPoly broke the macro's LVS
 
