@@ -135,7 +135,7 @@ Magic gave the first LEF of the macro a size of 183.86 by 1578.79 um, taken from
 
 ## No-fill over the whole macro hid its wiring capacitance
 
-The macro first drew the no-fill layers of Metal1 to TopMetal2 (datatype 23) over its whole outline, so that the LEF would obstruct every routing layer. Magic reads those boxes as its obstruction types on each metal plane, and an obstruction shields the metal above it from the substrate without adding a capacitance of its own. The macro's `c` extraction therefore lost most of its wiring capacitance. We compared the total capacitance of each net in signoff's extracted netlist (`signoff run --only pex`, `c`) for three drawings of the same macro before the lad shield below was drawn, and with each leaf's own configuration:
+The macro first drew the no-fill layers of Metal1 to TopMetal2 (datatype 23) over its whole outline, so that the LEF would obstruct every routing layer. Magic reads those boxes as its obstruction types on each metal plane, and an obstruction shields the metal above it from the substrate without adding a capacitance of its own. The macro's `c` extraction therefore lost most of its wiring capacitance. We compared the total capacitance of each net in signoff's extracted netlist (`signoff run --only pex`, `c`) for three drawings of the same macro, and with each leaf's own configuration:
 
 | net | leaf alone | no-fill over the outline | no-fill over the ladder | no no-fill | unit |
 |---|---|---|---|---|---|
@@ -143,10 +143,12 @@ The macro first drew the no-fill layers of Metal1 to TopMetal2 (datatype 23) ove
 | bias n1 | 34.5 | 20.0 | 34.5 | 34.5 | fF |
 | bias n2 | 20.6 | 5.5 | 20.6 | 20.6 | fF |
 | bias rb | 7.7 | 0.7 | 7.7 | 7.7 | fF |
-| lad | | 12.0 | 47.9 | 65.5 | fF |
+| lad | | 12.0 | 50.3 | 67.9 | fF |
 | leg0 to leg7 | | 4.3 to 9.1 | 33.6 to 51.3 | 39.7 to 72.9 | fF |
 | term | | 4.2 | 33.6 | 37.1 | fF |
 | ladder nodes n0 to n6 | | 2.2 to 2.6 | 2.2 to 2.6 | 8.5 to 20.7 | fF |
+
+The outline column was taken before the lad shield below was drawn, which adds 12 fF to vss on lad alone. The other columns are of the signed-off drawing.
 
 The no-fill layers now cover the ladder's outline alone, where the chip's fill would break the units' matching, and the buffer's and bias's inner nets carry the capacitance of their own extractions again. Under the boxes Magic still drops the ladder's own wiring capacitance, 3.5 to 21.6 fF on a leg or term and 6.3 to 18.2 fF on a ladder node. The kit's rhigh model puts 0.63 pF of each unit at its two ends (0.31 pF at each), so the dropped part is at most 7 % of the single unit end on a leg and at most 3 % of the two or more unit ends on a ladder node. It does not change the DC transfer. A unit of about 385 kohm with about 1 pF at a node gives a ladder time constant near 0.4 us (an estimate, not a run), small against the settling of several microseconds, so the dropped part is left as it is.
 
@@ -154,7 +156,7 @@ A no-fill frame 0.3 um wide runs on every metal outside the tie ring, because `l
 
 ## Code tracks coupled into lad
 
-The bottom row's code tracks run on Metal3 beside the lad track toward their columns, and the nearest one (b3) ran 0.6 um from lad over about 140 um. The extraction gave 9.55 fF from b3 to lad, so a code edge kicked lad before the switches acted. The code tracks now start 1 um further up, and a vss line on Metal3 runs between them and lad, from the vss rail to past the end of the lad track. The b3 to lad capacitance fell to 0.016 fF, and lad gained 12 fF to vss. The 10.5 fF from lad to fb lies between the buffer's inp and inn trunks inside the buffer cell (10.49 fF in the buffer's own extraction). Both inputs follow each other in the closed loop, so it was left as it is.
+The bottom row's code tracks run on Metal3 beside the lad track toward their columns, and the nearest one (b3) ran 0.6 um from lad over about 140 um. The extraction gave 9.55 fF from b3 to lad, so a code edge kicked lad before the switches acted. The code tracks now start 1 um further up, and a vss line on Metal3 runs between them and lad, from the vss rail to past the end of the lad track. The b3 to lad capacitance fell to 0.018 fF, and lad gained 12 fF to vss. The 10.5 fF from lad to fb lies between the buffer's inp and inn trunks inside the buffer cell (10.49 fF in the buffer's own extraction). Both inputs follow each other in the closed loop, so it was left as it is.
 
 ## No-fill on Activ and GatPoly broke the macro's LVS
 
@@ -164,10 +166,7 @@ Drawing the no-fill layers of Activ and GatPoly over the outline as well made Ma
 
 The redrawn bit switch has Metal1 rails 1.14 um high, under the 1.26 um that a TopVia1 cut needs with its TopMetal1 enclosure, so the macro script stopped with no room for TopVia1 in the first rail stack. The pads above Metal1 in each rail's stack now grow to 2.4 um high. The three rails' stacks stand in their own columns, so the taller pads meet nothing.
 
-## Resistance extraction of the macro stopped on the antenna diodes
+## Resistance extraction and the code walk of the macro stopped on the antenna diodes
 
-With the redrawn switch, signoff's `rc` extraction of the macro stopped with signal 11 in Magic's `extresist all`, as it did on the switch alone, so the pex check and the row macro_function_tt gave no value. The macro is extracted with capacitance alone (`c`), and `tests/test_layout_ginra.py` computes the drawn resistance of the vref and vss rails and of every leg route from the GDS and holds them to their budgets. Before the switch was redrawn, the macro extracted with `rc` in 88 s and gave a walk error of 0.0998 LSB at tt.
+While the switch carried the kit's dantenna on its code input, signoff's `rc` extraction of the macro stopped with signal 11 in Magic's `extresist all`, and the code walk stopped at 0.6526 us with "Timestep too small" where the ramp on b3 reached 78.3 mV. The macro was extracted with capacitance alone (`c`) in that time, and the row macro_function_tt gave no value. With the switch protected by the off nMOS (see above), the macro extracts with `rc` again (89 s in `signoff run signoff/macro.toml --release`), and the walk on that netlist gives 0.0998 LSB at tt, the figure of the macro before the switch was redrawn. `tests/test_layout_ginra.py` still computes the drawn resistance of the vref and vss rails and of every leg route from the GDS and holds them to their budgets.
 
-## Code walk stopped at 0.65 us with the antenna diodes
-
-With the redrawn switch merged, the code walk stopped at 0.6526 us with "Timestep too small", on the macro extracted with `c` (trouble at vdd's branch) and on the whole DAC of `signoff/ginra.toml` (trouble at the internal node of b3's dantenna). It stopped there with KLU, without KLU, with trapezoidal integration and with rshunt=1e12. The same deck with the eight dantenna instances on the code lines commented out ran through the whole walk. The stop falls where the ramp on b3 reaches 78.3 mV, which is 3nkT/q of the diode model (n = 1.009), and there ngspice's diode model changes from its forward to its reverse expression. A looser vntol (1e-5) got past that instant but then crept on in 9 ps steps. This is open: the walk, and every bench that ramps a code pin from 0 V, needs a remedy in the switch's schematic or in the benches before the macro's row can be measured with the diode.
