@@ -2,6 +2,7 @@ import argparse
 import bisect
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -13,7 +14,6 @@ from ginra.post import number, read_table, report
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-TOP = ROOT / "cells" / "ginra.spice"
 CHECKS = ROOT / "benches" / "checks.inc"
 CODE_PINS = ROOT / "benches" / "codes.inc"
 OSDI = ROOT / "build" / "model" / "ginra.osdi"
@@ -28,22 +28,51 @@ SETTLED_FRACTION = 0.01  # of the step
 LAG_BAND = 0.1  # of the step, where each lag meets its leg
 
 
+# Inner nets by their names in the macro as signoff extracts it flat (xbias/rb becomes xbias_rb).
+# signoff renames the probes of a plain deck but not those of a command bench, so every model deck
+# takes its probes from here.
+PROBES = {
+    "lad": "xdut.lad",
+    "rb": "xdut.xbias_rb",
+}
+PLACEHOLDER = re.compile(r"<(\w+)>")
+
+
 class DrawError(MeasureError):
     """The block runs and the sweep did not see the same mismatch draw."""
 
 
 # NETLIST
 
-def top_netlist(path=TOP):
-    """The ginra top cell without its includes, which signoff's netlist of the blocks replaces."""
+def check_netlist(path, probes=PROBES):
+    """Fail unless the netlist defines ginra and every probed net inside it."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    kept = [line for line in lines if not line.lower().startswith(".include")]
-    if not any(line.lower().startswith(".subckt ginra ") for line in kept):
+    cell = re.search(r"(?ims)^\.subckt\s+ginra\s(.*?)^\.ends\b", text)
+    if not cell:
         raise MeasureError(f"{path} holds no subcircuit ginra")
-    return "\n".join(kept) + "\n"
+    lines = [line.split(";")[0].split("$")[0] for line in cell.group(1).lower().splitlines()]
+    nets = {word for line in lines if not line.lstrip().startswith("*") for word in line.split() if "=" not in word}
+    for probe in probes.values():
+        net = probe.split(".", 1)[1]
+        if net.lower() not in nets:
+            raise MeasureError(f"ginra in {path} has no net {net}, so the deck cannot probe {probe}")
+
+
+def deck_text(deck, probes=PROBES):
+    """A model deck with its probe placeholders filled in."""
+    def probe(match):
+        if match.group(1) not in probes:
+            raise MeasureError(f"{deck} probes <{match.group(1)}>, which is not in the probe table")
+        return probes[match.group(1)]
+
+    try:
+        text = (DECKS / deck).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {DECKS / deck}: {error}") from None
+    return PLACEHOLDER.sub(probe, text)
 
 
 # PARAMETERS FROM BLOCK RUNS
@@ -187,7 +216,7 @@ def model_card(parameters, vdd, vref, name="dac"):
 
 
 def run_deck(folder, deck, files, also=()):
-    """Copy a deck and its includes into folder and run it; return the data file it writes.
+    """Write a deck with its probes and copy its includes into folder, run it, and return the data file it writes.
 
     Files named in also must be written as well.
     """
@@ -200,7 +229,7 @@ def run_deck(folder, deck, files, also=()):
             shutil.copyfile(source, folder / name)
         else:
             (folder / name).write_text(source)
-    shutil.copyfile(DECKS / deck, folder / deck)
+    (folder / deck).write_text(deck_text(deck))
     data = folder / deck.replace(".sp", ".dat")
     outputs = [data] + [folder / name for name in also]
     for output in outputs:
@@ -214,18 +243,18 @@ def run_deck(folder, deck, files, also=()):
 
 
 def transistor_files(header, netlist):
-    return {"header.spice": Path(header), "cells.spice": Path(netlist), "top.spice": top_netlist(),
-            "checks.inc": CHECKS, "codes.inc": CODE_PINS}
+    check_netlist(netlist)
+    return {"header.spice": Path(header), "cells.spice": Path(netlist), "checks.inc": CHECKS, "codes.inc": CODE_PINS}
 
 
 def transistor_run(folder, deck, header, netlist):
-    """One deck of the unchanged ginra netlist: code, out, lad and the alive flag."""
+    """One deck of signoff's ginra netlist: code, out, lad and the alive flag."""
     data = run_deck(Path(folder) / deck.replace(".sp", ""), deck, transistor_files(header, netlist))
     return read_table(data, ("code", "out", "lad", "alive"))
 
 
 def transistor_steps(folder, header, netlist):
-    """The steps deck of the unchanged ginra netlist: its transient, and lad at code 128 from an operating point."""
+    """The steps deck of signoff's ginra netlist: its transient, and lad at code 128 from an operating point."""
     data = run_deck(Path(folder) / "steps", "steps.sp", transistor_files(header, netlist), also=("steps_op.dat",))
     return (read_table(data, ("time", "code", "out", "lad", "alive")),
             read_table(data.with_name("steps_op.dat"), ("code", "lad", "alive")))

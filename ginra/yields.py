@@ -11,6 +11,8 @@ from ginra.measure import MeasureError, transfer_errors
 from ginra.post import number, report
 
 LIMITS = {"dnl": (0.25, 0.5), "inl": (1.0,)}  # LSB, the fractions over these are recorded
+# The netlist of benches/yield.toml, named in the record. Change it with that file.
+CIRCUIT = "the macro `ginra` extracted flat from its layout with capacitance alone (`c`)"
 WHERE = re.compile(r"(\w+) sample (\d+)")
 
 
@@ -82,7 +84,7 @@ def histogram(runs, path):
         axis.set_xlabel(f"worst |{name}| over codes 8 to 255 (LSB)")
         axis.set_ylabel("draws")
         axis.legend(fontsize=7)
-    figure.suptitle("Model with block-run parameters, extracted ladder", fontsize=9)
+    figure.suptitle("Model with block-run parameters, extracted macro", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -94,11 +96,13 @@ def record(runs, command):
         "# Linearity yield",
         "",
         "Each draw is one fixed mismatch seed of the whole DAC. Its block runs take lad at code 0 and at the",
-        "eight one-hot codes and out minus lad at codes 8, 128 and 255 from the unchanged `ginra` netlist",
-        "(extracted ladder, schematic switches, buffer and bias). The compiled Verilog-A model is then swept",
-        "over codes 8 to 255 with those parameters, and DNL and INL are taken from the model's output against",
-        "the endpoint line of those codes. Every figure below therefore comes from the model with block-run",
-        "parameters, not from a transistor sweep. The row model_agreement bounds the gap between the two.",
+        "eight one-hot codes and out minus lad at codes 8, 128 and 255 from the `ginra` netlist. The compiled",
+        "Verilog-A model is then swept over codes 8 to 255 with those parameters, and DNL and INL are taken",
+        "from the model's output against the endpoint line of those codes. Every figure below therefore comes",
+        "from the model with block-run parameters, not from a transistor sweep. The row model_agreement bounds",
+        "the gap between the two.",
+        "",
+        f"The block runs were simulated on {CIRCUIT}.",
         "",
         f"It was made by `{command}`.",
         "",

@@ -259,10 +259,81 @@ def header(path, seed):
     return path
 
 
-def test_bench_with_two_seeds_fails_the_draw_check(tmp_path, osdi):
+LEAVES = ("ladder", "bitswitch", "buffer", "bias")
+
+
+def inlined_bias():
+    """The bias's devices as lines of ginra, its inner nets and devices named as signoff flattens them."""
+    ports = {"ibias": "ibias", "vdd": "vdd", "vss": "vss"}
+    lines = []
+    for line in (ROOT / "cells" / "bias.spice").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0][0] in "*." or words[0].lower() == ".ends":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        model_and_sizes = words[1 + len(nodes):]
+        renamed = [ports.get(node, f"xbias_{node}") for node in nodes]
+        lines.append(" ".join([f"X{words[0][1:]}_xbias", *renamed, *model_and_sizes]))
+    return lines
+
+
+def flat_netlist(path):
+    """The schematic leaves and a ginra whose bias is flattened, so that xdut.xbias_rb exists as in the macro."""
+    top = [line for line in (ROOT / "cells" / "ginra.spice").read_text().splitlines()
+           if not line.lower().startswith(".include")]
+    index = next(i for i, line in enumerate(top) if line.lower().startswith("xbias "))
+    top[index:index + 1] = inlined_bias()
+    leaves = "".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in LEAVES)
+    path.write_text(leaves + "\n".join(top) + "\n")
+    return path
+
+
+def test_flat_netlist_has_the_probed_nets(tmp_path):
+    text = flat_netlist(tmp_path / "cells.spice").read_text()
+    assert " xbias_rb " in text and "Xbias " not in text
+    model.check_netlist(tmp_path / "cells.spice")
+
+
+def test_netlist_without_ginra_fails(tmp_path, osdi):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n"
-                               for cell in ("ladder", "bitswitch", "buffer", "bias")))
+    netlist.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in LEAVES))
+    with pytest.raises(MeasureError, match="no subcircuit ginra"):
+        model.check_netlist(netlist)
+    run = bench(tmp_path, "--header", str(header(tmp_path / "seed1.spice", 1)), "--netlist", str(netlist),
+                "--vdd", "1.2", "--vref", "0.5", "--osdi", str(osdi))
+    assert run.returncode == 1 and run.stdout == "" and "no subcircuit ginra" in run.stderr
+
+
+def test_hierarchical_ginra_fails(tmp_path):
+    # The schematic keeps rb inside the bias instance, where the flat probe cannot reach it.
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in (*LEAVES, "ginra")))
+    with pytest.raises(MeasureError, match="no net xbias_rb"):
+        model.check_netlist(netlist)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        model.check_netlist(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("deck", ["blocks.sp", "sweep.sp", "steps.sp"])
+def test_decks_probe_through_the_table(deck):
+    raw = (model.DECKS / deck).read_text()
+    assert "xdut." not in raw.lower() and ".include top" not in raw.lower()
+    text = model.deck_text(deck)
+    assert "v(xdut.lad)" in text and "v(xdut.xbias_rb)" in text and "<" not in text
+
+
+def test_deck_with_an_unknown_probe_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "DECKS", tmp_path)
+    (tmp_path / "odd.sp").write_text("odd probe\n.control\nlet x = v(<nowhere>)\n.endc\n.end\n")
+    with pytest.raises(MeasureError, match="<nowhere>"):
+        model.deck_text("odd.sp")
+
+
+def test_bench_with_two_seeds_fails_the_draw_check(tmp_path, osdi):
+    netlist = flat_netlist(tmp_path / "cells.spice")
     run = bench(tmp_path, "--header", str(header(tmp_path / "seed1.spice", 1)),
                 "--sweep-header", str(header(tmp_path / "seed2.spice", 2)),
                 "--netlist", str(netlist), "--vdd", "1.2", "--vref", "0.5", "--osdi", str(osdi))

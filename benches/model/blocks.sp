@@ -1,8 +1,9 @@
 ginra model parameters from block runs at ten codes
 
+* ginra/model.py fills in <lad> and <rb> from its probe table before the run, and cells.spice
+* is signoff's netlist, which defines ginra.
 .include header.spice
 .include cells.spice
-.include top.spice
 .include checks.inc
 .include codes.inc
 
@@ -26,13 +27,13 @@ Cload out 0 20p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(code) v(out) v(xdut.lad) v(xdut.xbias.rb) v(check_rblo) v(check_rbhi)
+save v(code) v(out) v(<lad>) v(<rb>) v(check_rblo) v(check_rbhi)
 dc vindex 0 9 1
 
 let code = v(code)
 let out = v(out)
-let lad = v(xdut.lad)
-let rb = v(xdut.xbias.rb)
+let lad = v(<lad>)
+let rb = v(<rb>)
 let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
 wrdata blocks.dat code out lad alive
 .endc

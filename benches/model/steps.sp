@@ -1,8 +1,9 @@
 ginra one-hot steps at lad and the code 127 to 128 step into 20 pF
 
+* ginra/model.py fills in <lad> and <rb> from its probe table before the run, and cells.spice
+* is signoff's netlist, which defines ginra.
 .include header.spice
 .include cells.spice
-.include top.spice
 .include checks.inc
 
 .option rshunt=1e14
@@ -50,8 +51,8 @@ Cload out 0 20p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(out) v(xdut.lad)
-+ v(xdut.xbias.rb) v(check_rblo) v(check_rbhi)
+save v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(out) v(<lad>)
++ v(<rb>) v(check_rblo) v(check_rbhi)
 
 * STEPS
 run
@@ -59,8 +60,8 @@ let half = 0.5*v(vdd)
 let code = (v(d0) gt half) + 2*(v(d1) gt half) + 4*(v(d2) gt half) + 8*(v(d3) gt half)
 + + 16*(v(d4) gt half) + 32*(v(d5) gt half) + 64*(v(d6) gt half) + 128*(v(d7) gt half)
 let out = v(out)
-let lad = v(xdut.lad)
-let rb = v(xdut.xbias.rb)
+let lad = v(<lad>)
+let rb = v(<rb>)
 let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
 wrdata steps.dat code out lad alive
 
@@ -72,8 +73,8 @@ op
 let half = 0.5*v(vdd)
 let code = (v(d0) gt half) + 2*(v(d1) gt half) + 4*(v(d2) gt half) + 8*(v(d3) gt half)
 + + 16*(v(d4) gt half) + 32*(v(d5) gt half) + 64*(v(d6) gt half) + 128*(v(d7) gt half)
-let lad = v(xdut.lad)
-let rb = v(xdut.xbias.rb)
+let lad = v(<lad>)
+let rb = v(<rb>)
 let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
 wrdata steps_op.dat code lad alive
 .endc

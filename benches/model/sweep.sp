@@ -1,8 +1,9 @@
 ginra model reference sweep over codes 8 to 255
 
+* ginra/model.py fills in <lad> and <rb> from its probe table before the run, and cells.spice
+* is signoff's netlist, which defines ginra.
 .include header.spice
 .include cells.spice
-.include top.spice
 .include checks.inc
 .include codes.inc
 
@@ -23,13 +24,13 @@ Cload out 0 20p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(code) v(out) v(xdut.lad) v(xdut.xbias.rb) v(check_rblo) v(check_rbhi)
+save v(code) v(out) v(<lad>) v(<rb>) v(check_rblo) v(check_rbhi)
 dc vcode 8 255 1
 
 let code = v(code)
 let out = v(out)
-let lad = v(xdut.lad)
-let rb = v(xdut.xbias.rb)
+let lad = v(<lad>)
+let rb = v(<rb>)
 let alive = (rb gt v(check_rblo)) and (rb lt v(check_rbhi))
 wrdata sweep.dat code out lad alive
 .endc

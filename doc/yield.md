@@ -1,11 +1,15 @@
 # Linearity yield
 
 Each draw is one fixed mismatch seed of the whole DAC. Its block runs take lad at code 0 and at the
-eight one-hot codes and out minus lad at codes 8, 128 and 255 from the unchanged `ginra` netlist
-(extracted ladder, schematic switches, buffer and bias). The compiled Verilog-A model is then swept
-over codes 8 to 255 with those parameters, and DNL and INL are taken from the model's output against
-the endpoint line of those codes. Every figure below therefore comes from the model with block-run
-parameters, not from a transistor sweep. The row model_agreement bounds the gap between the two.
+eight one-hot codes and out minus lad at codes 8, 128 and 255 from the `ginra` netlist. The compiled
+Verilog-A model is then swept over codes 8 to 255 with those parameters, and DNL and INL are taken
+from the model's output against the endpoint line of those codes. Every figure below therefore comes
+from the model with block-run parameters, not from a transistor sweep. The row model_agreement bounds
+the gap between the two.
+
+The block runs were simulated on the ladder extracted from its layout with wire resistance and
+capacitance (`rc`) and on the schematic bit switches, buffer and bias, before those three were drawn.
+The record has not been taken on the macro yet.
 
 It was made by `make yield`.
 
