@@ -25,6 +25,9 @@ DRAW_TOLERANCE = 1e-6  # V, lad at DRAW_CODE in the block runs against the sweep
 BITS = 8
 SETTLED_TIME = 5e-6  # end of each one-hot hold, where lad must already be settled
 SETTLED_FRACTION = 0.01  # of the step
+# The code is judged at half the supply, 2.5 ns into the steps deck's 5 ns ramp, and the macro's code
+# lines couple the start of that ramp onto lad. Every look at a hold ends this long before its edge.
+EDGE_GUARD = 10e-9
 LAG_BAND = 0.1  # of the step, where each lag meets its leg
 
 
@@ -130,13 +133,13 @@ def lag_time(time, lad, edge, stop):
 
     # settled at both edges
     for level, end in ((initial, edge), (final, stop)):
-        late = measure.window_points(time, lad, end - SETTLED_TIME, end)
+        late = measure.window_points(time, lad, end - SETTLED_TIME, end - EDGE_GUARD)
         if max(abs(value - level) for _, value in late) > SETTLED_FRACTION * abs(step):
             raise CircuitFault(f"lad has not settled within 1 % of the step by {end:.6g} s")
     if step == 0:
         raise CircuitFault(f"lad does not move at the edge at {edge:.6g} s")
 
-    hold = bisect.bisect_right(time, stop)
+    hold = bisect.bisect_right(time, stop - EDGE_GUARD)
     inside = measure.settle_instant(time[:hold], lad[:hold], final, LAG_BAND * abs(step), edge)
     return (inside - edge) / math.log(1 / LAG_BAND)
 

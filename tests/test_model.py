@@ -451,6 +451,22 @@ def test_lag_time_ignores_an_early_kick():
     assert model.lag_time(time, kicked, 5e-6, 30e-6) == pytest.approx(1e-6, rel=0.005)
 
 
+def test_lag_time_ignores_feedthrough_before_the_judged_edge():
+    # The ramp's first nanoseconds kick lad by 5 % of the step before the code is judged changed.
+    time = [i * 1e-9 for i in range(30001)]
+    smooth = [0.1 * (1 - math.exp(-(t - 5e-6) / 1e-6)) if t > 5e-6 else 0.0 for t in time]
+    kicked = [v + (0.005 if 4.998e-6 < t <= 5e-6 or 29.998e-6 < t <= 30e-6 else 0.0) for t, v in zip(time, smooth)]
+    assert model.lag_time(time, kicked, 5e-6, 30e-6) == pytest.approx(1e-6, rel=0.005)
+
+
+def test_lag_time_still_sees_a_move_before_the_guard():
+    time = [i * 1e-9 for i in range(30001)]
+    smooth = [0.1 * (1 - math.exp(-(t - 5e-6) / 1e-6)) if t > 5e-6 else 0.0 for t in time]
+    drifting = [v + (0.005 if 29.9e-6 < t <= 29.95e-6 else 0.0) for t, v in zip(time, smooth)]
+    with pytest.raises(CircuitFault, match="not settled"):
+        model.lag_time(time, drifting, 5e-6, 30e-6)
+
+
 def test_lag_times_known_answer(lagged):
     found = model.lag_times(*lagged)
     assert list(found) == [f"tau{bit}" for bit in range(8)]

@@ -88,3 +88,11 @@ In the first buffer drawing d3c and out1, and cascode3 and cascode4, ran on neig
 ## Kit PCell library collided with itself
 
 In the first release run of the whole DAC on the four drawn blocks, two planted faults rebuilt the bias and the switch layouts at the same moment, and both builds stopped with `FileNotFoundError` for `/tmp/via_stack_code_pre.py`. The kit's PCell library writes each PCell module to a fixed name in the temporary folder while importing it and deletes it after, so two imports at once remove each other's file. signoff counted both faults as errors, not catches. `layout/kit.py` now points the temporary folder to one of its own for the import, and twelve layout scripts started together all wrote their GDS.
+
+## No-fill boxes hid the macro's capacitance
+
+The first macro draws the no-fill datatype (23) of Metal1 to TopMetal2 over its whole outline, so that the chip's fill keeps off the ladder. Magic reads these boxes as obstruction types on the metal planes, and its extraction then takes them as shields, so nearly all wiring capacitance of the macro vanished. In the whole DAC's netlist (`signoff extract signoff/ginra.toml ginra`, `c`) the buffer's out1 carried 2.7 fF and the bias's n2 5.5 fF, against 46.9 and 20.6 fF in the leaf extractions. With the boxes taken out of a copy of the GDS, the same extraction gives the leaf figures again inside the leaves, and the routing adds 33 to 53 fF on each leg, 66 fF on lad, 99 fF on out and 269 fF on the code line b0. The first runs on the macro looked healthy for this reason, and startup_dead fell from 0.050 to 0.045 us at tt. On the copy without the boxes it reads 0.050 us. The extracted GDS must not carry the boxes, while the LEF still needs its obstructions, and that fix belongs to the macro's layout script.
+
+## Code-line feedthrough broke the model's lag fit
+
+With the macro's real capacitance, the model bench stopped with "lad has not settled within 1 % of the step" (tt, both samples). The code lines couple 9.4 fF from b3 onto lad and 11.7 fF from b1 onto b3, so the first nanoseconds of each 5 ns code ramp kick lad by about 40 uV, before the bench judges the code changed at half the supply. The check of a settled hold and the lag's band search looked at those nanoseconds as part of the hold. Both now stop 10 ns before each edge. The lags then read 0.62 to 1.82 us, and model_agreement and model_settling read 0.043 LSB and 1.047 (extracted macro without the no-fill boxes, `signoff sim` of the model bench at tt).
