@@ -170,3 +170,6 @@ The redrawn bit switch has Metal1 rails 1.14 um high, under the 1.26 um that a T
 
 While the switch carried the kit's dantenna on its code input, signoff's `rc` extraction of the macro stopped with signal 11 in Magic's `extresist all`, and the code walk stopped at 0.6526 us with "Timestep too small" where the ramp on b3 reached 78.3 mV. The macro was extracted with capacitance alone (`c`) in that time, and the row macro_function_tt gave no value. With the switch protected by the off nMOS (see above), the macro extracts with `rc` again (89 s in `signoff run signoff/macro.toml --release`), and the walk on that netlist gives 0.0998 LSB at tt, the figure of the macro before the switch was redrawn. `tests/test_layout_ginra.py` still computes the drawn resistance of the vref and vss rails and of every leg route from the GDS and holds them to their budgets.
 
+## Code-line feedthrough broke the model's lag fit
+
+With the macro's real capacitance, the model bench stopped with "lad has not settled within 1 % of the step" (tt, both samples). The code lines coupled 9.4 fF from b3 onto lad and 11.7 fF from b1 onto b3 in the first drawing, so the first nanoseconds of each 5 ns code ramp kick lad by about 40 uV, before the bench judges the code changed at half the supply. The check of a settled hold and the lag's band search looked at those nanoseconds as part of the hold. Both now stop 10 ns before each edge. The lags then read 0.62 to 1.82 us, and model_agreement and model_settling read 0.043 LSB and 1.047 (extracted macro without the no-fill boxes, `signoff sim` of the model bench at tt). The lad shield (above) has since removed most of that coupling, and the guard stays, because a code edge still reaches lad through the buffer's and the switches' own capacitance.
