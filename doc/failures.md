@@ -172,4 +172,4 @@ While the switch carried the kit's dantenna on its code input, signoff's `rc` ex
 
 ## Code-line feedthrough broke the model's lag fit
 
-With the macro's real capacitance, the model bench stopped with "lad has not settled within 1 % of the step" (tt, both samples). The code lines coupled 9.4 fF from b3 onto lad and 11.7 fF from b1 onto b3 in the first drawing, so the first nanoseconds of each 5 ns code ramp kick lad by about 40 uV, before the bench judges the code changed at half the supply. The check of a settled hold and the lag's band search looked at those nanoseconds as part of the hold. Both now stop 10 ns before each edge. The lags then read 0.62 to 1.82 us, and model_agreement and model_settling read 0.043 LSB and 1.047 (extracted macro without the no-fill boxes, `signoff sim` of the model bench at tt). The lad shield (above) has since removed most of that coupling, and the guard stays, because a code edge still reaches lad through the buffer's and the switches' own capacitance.
+With the macro's real capacitance, the model bench stopped with "lad has not settled within 1 % of the step" (tt, both samples). The code lines coupled 9.4 fF from b3 onto lad and 11.7 fF from b1 onto b3 in the first drawing, so the first nanoseconds of each 5 ns code ramp kick lad by about 40 uV, before the bench judges the code changed at half the supply. The check of a settled hold and the lag's band search looked at those nanoseconds as part of the hold. Both now stop 10 ns before each edge. The lags then read 0.62 to 1.82 us, and model_agreement and model_settling read 0.043 LSB and 1.047 (extracted macro without the no-fill boxes, `signoff sim` of the model bench at tt). The lad shield (above) has since taken the b3 coupling down to 0.018 fF. The guard stays, and the model bench was not run without it on the shielded drawing.
