@@ -73,7 +73,7 @@ plots: gds
 	for cell in $(LAYOUTS); do $(PYTHON) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # CODE WALK AT TT
-# The benches simulate every leaf block as extracted from its drawn layout, so the walk draws them first.
+# The benches simulate the macro as extracted from its drawn layout, so the walk draws it and its leaves first.
 walk: netlists gds
 	$(SIGNOFF) sim signoff/ginra.toml function current --corner tt -j 2 --out build/walk
 	$(PYTHON) -m ginra.transfer build/walk/spec/function/tt/function.dat

@@ -350,3 +350,78 @@ Not covered by any row: the bias_start row's check on the sunk current has littl
 where the lowest of the 40 samples sits 2 % above the window's lower edge (0.5 times the typical
 145 nA). A fresh seed set could withhold the figure there. The inner-loop margins are a reference
 run by hand, not a row.
+
+Fifth review: the macro
+-----------------------
+
+The landed DAC with all four leaf blocks drawn was measured on a clean clone, and the plan for the
+macro (the top cell placed and routed, the whole DAC extracted as one cell, its LEF) was then read
+against the landed project, signoff's manual, the kit's antenna deck and the CI log. W1 to W4 come
+from the reading, W5 from the measurements. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The Makefile found layouts by wildcard and named no leaf GDS for the macro, so on a clean
+       clone the macro script could run before the ladder's GDS existed, and an edited leaf was
+       redrawn while the macro kept the old one, which every configuration that lists only the
+       macro would then sign off.
+     - serious
+     - ``build/gds/ginra.gds`` depends on the four leaf GDS files, the LEF on the macro, and
+       ``make test`` on the LEF. Each fault of the whole DAC redraws its leaf and then the macro.
+     - The clean-clone CI run. ``tests/test_layout_ginra.py`` draws each leaf afresh and
+       compares it with the cell placed in the macro.
+   * - W2
+     - The model bench copied ``cells/ginra.spice`` beside signoff's netlist and probed
+       hierarchical names. With the macro listed, the copy defines a second ``ginra`` whose leaf
+       cells are gone, and a command bench's decks are not rewritten to the flat names. The
+       datasheet, crossings and yield configurations still listed the leaves.
+     - serious
+     - The model's decks include signoff's netlist alone and take their probes (``xdut.lad``,
+       ``xdut.xbias_rb``) from one table in ``ginra.model``. The datasheet, crossings and yield
+       configurations list the macro with its layout and ``c``.
+     - Rows model_agreement and model_settling and the fault ``switch_nmos_gate_vss`` in
+       ``signoff/ginra.toml``. ``tests/test_model.py`` fails a netlist with no ``ginra`` and a
+       hierarchical one. ``make crossings`` and ``make datasheet`` on the macro.
+   * - W3
+     - Every leaf ties vss to the substrate and LVS takes a tie as a wire, so a vss route left out
+       of the macro matches, and every simulation sees an ideal ground. A thin vref rail passes
+       every row, because the only ``rc`` row bounds the walk at 5 LSB.
+     - serious
+     - A test over Metal1 to TopMetal2 and their vias alone: each leaf's vss, vdd and vref rails
+       reach the pin of that name, and the drawn resistance of vref and each vss rail is at most
+       15 ohm to the farthest switch row and of each leg route at most 10 ohm. The fault
+       ``macro_top_vss_missing`` leaves the top row's vss rail out.
+     - ``tests/test_layout_ginra.py`` with ``ginra.wiring`` (vref 8.67 and 4.31 ohm, vss 8.98 and
+       4.61 ohm to the top and bottom rows, legs 4.96 to 6.84 ohm). The fault is caught by that
+       test in ``signoff/macro.toml``. signoff's LVS now also reports a device that reaches its
+       net only through the substrate, so the fault fails LVS as well.
+   * - W4
+     - The code lines to the top row run about 1.5 mm and ended on 0.39 um² of gate with no
+       diffusion, against the kit's Ant.b ratio of 200.
+     - serious
+     - Every switch's code input carries the drain of an off 1/0.13 um NMOS (0.34 um² of N+
+       Activ), which the kit's antenna deck counts as a protection diode, in the schematic and
+       the layout alike. The kit's ``dantenna`` was drawn first, but ngspice's transient stalls
+       on its model once its reverse bias passes 78 mV, and Magic's ``rc`` extraction crashes on
+       it (see the design failures).
+     - ``make rules`` runs the kit's antenna deck on the macro and fails on a violation (0 on
+       this drawing). ``tests/test_layout_bitswitch.py`` checks the protecting drain on the code
+       net. On a copy of the switch with 1.5 mm of Metal2 on code, the deck passes with the drain
+       and fails Ant.b without it (run by hand, not in CI).
+   * - W5
+     - Fewer switch fingers were expected to halve the whole DAC's runs at best, while the macro
+       adds its own checks and a macro redraw in each whole-DAC fault, about 22 minutes against a
+       20 minute budget.
+     - moderate
+     - The configurations run side by side, each into its own folder outside the project, and
+       the switch's gates are one finger each (72 switch transistors in place of 252). Each CI
+       stage's time is printed.
+     - The CI time in the README's run-time section.

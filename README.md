@@ -14,7 +14,7 @@ ginra is an 8-bit, microwatt R-2R voltage DAC with a unity-gain output buffer in
   bias: sinks ibias (100 nA) out of the buffer's PMOS diode
 ```
 
-Every ratio comes from matched units. The ladder is 25 identical rhigh units (4.7/1329 um, 6246 um² each) plus a dummy at each end, with R as one unit and 2R as two in series. Every leg, the terminating one too, is switched by the same transmission-gate cell, so every leg sees the same Ron. The bias is a weak-inversion beta multiplier whose resistor is rhigh of 1 um width, and the buffer's Miller nulling resistor is the same rhigh, so Rz tracks 1/gm2 over process and temperature. Every leaf block is drawn, the ladder by a gdstk script and the bit switch, buffer and bias over the kit's own PCells, and every row below is met on their extracted netlists.
+Every ratio comes from matched units. The ladder is 25 identical rhigh units (4.7/1329 um, 6246 um² each) plus a dummy at each end, with R as one unit and 2R as two in series. Every leg, the terminating one too, is switched by the same transmission-gate cell, so every leg sees the same Ron. The bias is a weak-inversion beta multiplier whose resistor is rhigh of 1 um width, and the buffer's Miller nulling resistor is the same rhigh, so Rz tracks 1/gm2 over process and temperature. Every leaf block is drawn, the ladder by a gdstk script and the bit switch, buffer and bias over the kit's own PCells, and the macro `ginra` places and routes them. Every row below is met on the macro extracted as one cell.
 
 ## Results
 
@@ -84,25 +84,44 @@ The walk at tt settles as follows (`make`, all four extracted, on this commit's 
 | cell | files | content | drawn outline |
 |---|---|---|---|
 | ladder | `cells/ladder.spice`, `layout/ladder.py` | 25 rhigh units and 2 dummies, typed out by `cells/ladder.py` and drawn by `layout/ladder.py` | 162.2 by 1357.0 um, 0.220 mm² |
-| bitswitch | `cells/bitswitch.spice`, `layout/bitswitch.py` | two inverters, a 30/0.3 um transmission gate to vref and one to vss, each device six 5 um fingers | 15.5 by 23.2 um, 360 um² |
+| bitswitch | `cells/bitswitch.spice`, `layout/bitswitch.py` | two inverters, a 30/0.17 um transmission gate to vref and one to vss, each device one finger, and an off 1/0.13 um nMOS whose drain protects the code input against antenna charge | 32.0 by 8.34 um, 267 um² |
 | buffer | `cells/buffer.spice`, `layout/buffer.py` | PMOS pair 4/10.5 um as two halves a side, NMOS mirror with regulated cascodes, NMOS output 12/0.26 um, Cc of 2 pF in cap_cmim, Rz in six rhigh segments | 147.6 by 97.4 um, 0.0144 mm² |
 | bias | `cells/bias.spice`, `layout/bias.py` | NMOS beta multiplier with K = 4 and RB of four 1/93.75 um rhigh segments, NMOS output sink, start-up that acts in DC | 107.6 by 36.8 um, 0.0040 mm² |
-| ginra | `cells/ginra.spice` | the top cell, nine bit switches, ladder, buffer at unity gain, bias, and estimated loads for the routing between blocks | not drawn |
+| ginra | `cells/ginra.spice`, `layout/ginra.py` | the macro: nine bit switches, ladder, buffer, bias and the routing between them, with fb brought out as a pin | 184.2 by 1550.2 um, 0.286 mm² |
 
-The outlines are the bounding boxes of the generated GDS, except the bias's area, which is the figure that signoff's LVS reports (its implant and well overhangs reach past the drawn box). The device comments cite the gm/ID tables that `make tables` writes to `build/gmid/` (sg13_lv_nmos and sg13_lv_pmos, L from 0.13 to 4 um, tt at 27 C and ss at 0 C). The leaf blocks carry no wire loads, because every configuration simulates them as extracted from their layouts. The top cell `ginra_open` carries the kit's `cparasitic` for the routing that is not drawn yet (the vref rail to both ends of the ladder, the legs, lad, out and ibias), sized in its comments from the planned floorplan. No project subcircuit uses `m=`.
+The outlines are the bounding boxes of the generated GDS, except the bias's area, which is the figure that signoff's LVS reports (its implant and well overhangs reach past the drawn box). The device comments cite the gm/ID tables that `make tables` writes to `build/gmid/` (sg13_lv_nmos and sg13_lv_pmos, L from 0.13 to 4 um, tt at 27 C and ss at 0 C). No cell carries estimated wire loads, because every configuration simulates the drawn layouts as extracted. No project subcircuit uses `m=`.
 
 ## Layout
 
-`make gds` draws every leaf block into `build/gds/` (no GDS is committed), and `make plots` draws the PNGs below from those files. The ladder is drawn with gdstk. The bit switch, buffer and bias place the kit's own PCells (`nmos`, `pmos`, `rhigh`, `cmim`, `via_stack` of the library SG13_dev) through the klayout module, with `layout/kit.py` loading the library and drawing ties, pins and labels, and each block's own script doing its placement and wiring. Every block has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS in its own configuration. Each has a layout test (`tests/test_layout*.py`) that reads the GDS back and checks what LVS does not, such as resistor lengths, since the kit's LVS merges series resistors and does not compare resistor bodies.
+`make gds` draws every leaf block and then the macro into `build/gds/` (no GDS is committed), and `make plots` draws the PNGs below from those files. The ladder is drawn with gdstk. The bit switch, buffer and bias place the kit's own PCells (`nmos`, `pmos`, `rhigh`, `cmim`, `via_stack` of the library SG13_dev) through the klayout module, with `layout/kit.py` loading the library and drawing ties, pins and labels, and each block's own script doing its placement and wiring. Every block has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS in its own configuration. Each has a layout test (`tests/test_layout*.py`) that reads the GDS back and checks what LVS does not, such as resistor lengths, since the kit's LVS merges series resistors and does not compare resistor bodies.
 
-`python3 -m ginra.rules GDS` measures two of the kit's rules of our own on each drawn GDS and prints each figure: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the space beside wide lines on Metal1 to Metal5 and TopMetal2. `make rules` runs it on every drawn cell, CI runs that target, and a violation fails CI. The figures of this commit's layouts are:
+`python3 -m ginra.rules GDS` measures two of the kit's rules of our own on each drawn GDS and prints each figure: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the space beside wide lines on Metal1 to Metal5 and TopMetal2. `make rules` runs it on every drawn cell and then runs the kit's own antenna deck on the macro. CI runs that target, and a violation of either fails CI. The figures of this commit's layouts are:
 
 | cell | N+ areas | worst distance to a tie | wide Metal1 spaces, margin | wide Metal2 spaces, margin | violations |
 |---|---|---|---|---|---|
 | ladder | 0 (no N+ Activ) | | 208, 4.98 um | 0 | 0 |
-| bitswitch | 4 | 5.08 um | 9, 0.48 um | 6, 0.26 um | 0 |
+| bitswitch | 4 | 7.93 um | 12, 0.02 um | 17, 0.21 um | 0 |
 | buffer | 11 | 10.85 um | 44, 3.78 um | 0 | 0 |
 | bias | 10 | 15.40 um | 60, 0.23 um | 12, 0.36 um | 0 |
+| ginra (macro) | 57 | 15.40 um | 509, 0.02 um | 298, 0.21 um | 0 |
+
+On the macro the wide spaces on Metal3, Metal4 and Metal5 have margins of 0.16, 0.16 and 5.04 um, and the kit's antenna deck reports no violation.
+
+### Macro
+
+![macro layout](doc/ginra_layout.png)
+
+`layout/ginra.py` reads the four leaf GDS files and places them as drawn, each as a cell of its own, and draws straight routes with no general router. The ladder stands in the middle. Five switches (leg0, leg2, leg4, leg6 and term, whose code is tied to vss) abut in a row above its top end and four (leg1, leg3, leg5, leg7) below its bottom end, each row flipped so that its legs face the ladder, and every leg runs on Metal3 to its ladder port without crossing another. The buffer and the bias sit below the bottom row. vdd, vss and vref run on TopMetal2 in a 16 um channel on the left from the bottom edge to both switch rows, and the code lines to the top row run on Metal4 up the right side. A grounded Metal3 line runs between lad and the bottom row's code tracks. Every pin (vdd, vss, vref, b0 to b7, fb, out) sits on the bottom edge on metal and is labelled, and lad, ibias and the bias's nets rb, n1, n2 and s are labelled in the top cell under their flat names (`xbias_rb` and so on), because the benches probe or hold them. A substrate-tie ring closes the macro.
+
+The no-fill layers of Metal1 to TopMetal2 cover the ladder, so that the chip's metal fill keeps off its units, and a no-fill frame runs round the outline. `make lef` writes `build/lef/ginra.lef` from the macro's GDS with Magic (built, not committed). Every routing layer is obstructed over the whole outline except the access gaps beside the pins, so that no route or fill of the chip crosses the ladder, and `python3 -m ginra.wiring lef` fails the target if any routing layer is left open above the pins.
+
+`tests/test_layout_ginra.py` checks what LVS does not. Each placed leaf equals a fresh drawing of it. Each leaf's vss, vdd and vref rails reach the pin of that name through Metal1 to TopMetal2 and their vias alone, because every leaf ties vss to the substrate and LVS takes a tie as a wire. The drawn resistance of each rail and leg route, computed by `ginra.wiring` from the drawn lengths and widths and the sheet and via resistances of the kit's Magic extraction deck, stays within its budget:
+
+| route | drawn resistance | budget |
+|---|---|---|
+| vref, pin to the top and bottom switch rows | 8.67 and 4.31 ohm | at most 15 ohm |
+| vss, pin to the top and bottom switch rows | 8.98 and 4.61 ohm | at most 15 ohm |
+| legs leg0 to leg7 and term, switch to ladder port | 4.96 to 6.84 ohm | at most 10 ohm |
 
 ### Ladder
 
@@ -114,7 +133,9 @@ The 27 stripes stand side by side at a pitch of 5.7 um, the unit's 4.7 um width 
 
 ![bit switch layout](doc/bitswitch_layout.png)
 
-The nMOS devices stand on the left and the pMOS devices on the right, the vss-side pair above the vss rail and the vref-side pair below the vref rail. One Metal2 bar in the channel between the pairs joins the four drain plates and rises to the leg pin on the top edge. The vdd, vss and vref rails run the full width on Metal1 at fixed heights (0 to 1.3, 6.3 to 7.8 and 21.2 to 22.7 um), and only they reach the side edges, so instances abut in a row. The code pin sits on the bottom edge. The extracted switch (`rc`) adds 1.5 to 1.8 ohm to the vref-side Ron and 1.9 ohm to the vss side.
+Every MOS lies on its side, so each 30 um gate is one finger running along the cell, and the nine switches of the macro hold 72 transistors in place of the 252 of six-finger gates. From the bottom, the vdd rail, the two inverters and the protecting off nMOS stand below the vss rail, the two nMOS of the gates share one drain strip between the vss and vref rails, and the two pMOS share one above the vref rail in their own n-well. Metal2 straps join both drain strips to the leg pin on the top edge. The vdd, vss and vref rails run the full width on Metal1 at fixed heights (0 to 1.33, 3.01 to 4.15 and 4.99 to 6.17 um), and only they reach the side edges, so instances abut in a row. The code pin sits on the bottom edge.
+
+A single wide finger has a lower threshold than six narrow ones, and at L = 0.3 um its off gate leaked 388 nA from vref at fast against 142 nA. The gates are therefore 0.17 um long, where the leakage falls to 128 nA and Ron at slow is 192 ohm (see the design failures). The code input carries the drain of an off nMOS (0.34 um² of N+ Activ), which the kit's antenna deck counts as a protection diode, because the macro's code lines to the top row run about 1.5 mm. The kit's `dantenna` was drawn first and dropped, because ngspice's transient stalls on its model and Magic's resistance extraction crashes on it. The extracted switch (`rc`) adds about 1.2 ohm to each side's Ron, and the layout test computes 1.03 and 1.04 ohm from the drawn wiring.
 
 ### Buffer
 
@@ -133,25 +154,27 @@ RB is four 1/93.75 um rhigh segments stacked at a 2 um pitch and joined at alter
 Two commands do all the set-up on a fresh machine. Each installs what it needs.
 
 ```
-make          # draws every leaf block, then the whole DAC at tt through its code walk: prints the rows it meets and the transfer
-make test     # pytest suite, the layout rule script on every drawn cell, signoff run on every configuration in signoff/, the pending list
+make          # draws every leaf block and the macro, then the whole DAC at tt through its code walk: prints the rows it meets and the transfer
+make test     # the macro's LEF, the pytest suite, the layout rule script on every drawn cell and the kit's antenna deck on the macro,
+              # signoff run on every configuration in signoff/ side by side, the pending list
 ```
 
-`make model` compiles the Verilog-A model `model/ginra.va` with OpenVAF into `build/model/ginra.osdi`. `make datasheet` runs the datasheet's records (`benches/datasheet.toml`) and draws its PNGs into `doc/`, and `make yield` writes the linearity yield record `doc/yield.md`. Both run outside CI. `make gds` draws the leaf blocks, `make plots` their PNGs, `make tables` writes the gm/ID tables, and `make crossings` runs the crossings record outside CI (`doc/crossings.md`). `make inner-loops` writes the buffer with its two regulator gates opened, for the reference deck `benches/inner_loops.sp`, which runs under ngspice by hand. `make clean` removes `build/`. CI (`.ci/run`) runs both commands on its clean checkout, `make` first. The tools are ngspice, OpenVAF, KLayout, Magic and netgen (through `signoff`), Python 3 with pytest, gdstk, matplotlib and the klayout module (installed by `make` and `make test` when missing) and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
+`make model` compiles the Verilog-A model `model/ginra.va` with OpenVAF into `build/model/ginra.osdi`. `make datasheet` runs the datasheet's records (`benches/datasheet.toml`) and draws its PNGs into `doc/`, and `make yield` writes the linearity yield record `doc/yield.md`. Both run outside CI. `make gds` draws the leaf blocks and the macro, `make lef` writes the macro's LEF, `make plots` the layout PNGs, `make tables` writes the gm/ID tables, and `make crossings` runs the crossings record outside CI (`doc/crossings.md`). `make inner-loops` writes the buffer with its two regulator gates opened, for the reference deck `benches/inner_loops.sp`, which runs under ngspice by hand. `make clean` removes `build/`. CI (`.ci/run`) runs both commands on its clean checkout, `make` first. The tools are ngspice, OpenVAF, KLayout, Magic and netgen (through `signoff`), Python 3 with pytest, gdstk, matplotlib and the klayout module (installed by `make` and `make test` when missing) and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
 
 ## Sign-off
 
-The project needs the command `signoff`, the sign-off tool installed on this machine. It judges five configurations, each including an exact copy of its locked limits.
+The project needs the command `signoff`, the sign-off tool installed on this machine. It judges six configurations, each including an exact copy of its locked limits.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/ginra.toml` | models | the whole DAC's rows with every leaf block extracted, and the model bench, a command bench (`python3 -m ginra.model`) that takes the model's parameters from block runs and one-hot steps of the unchanged netlist and compares the model with a transistor sweep and a transistor step at the same seed |
+| `signoff/ginra.toml` | models | the whole DAC's rows on the macro extracted as one cell (`c`), and the model bench, a command bench (`python3 -m ginra.model`) that takes the model's parameters from block runs and one-hot steps of signoff's own netlist of the macro and compares the model with a transistor sweep and a transistor step at the same seed |
+| `signoff/macro.toml` | analog | the macro alone: DRC, LVS against `cells/ginra.spice`, extraction with wire resistance and capacitance (`rc`), its LEF, and the row macro_function_tt |
 | `signoff/ladder.toml` | analog | the drawn ladder alone: DRC, LVS, extraction (`rc`), the row ladder_dnl and a row of our own that shows that mismatch still acts on the extracted units |
 | `signoff/bitswitch.toml` | analog | the drawn switch alone: DRC, LVS, extraction (`rc`) and the row switch_ron |
 | `signoff/bias.toml` | analog | the drawn bias alone: DRC, LVS, extraction (`c`) and the row bias_start, with the buffer's schematic as its load |
 | `signoff/buffer.toml` | analog | the drawn buffer alone: DRC, LVS, extraction (`c`), the row buffer_pm and a row of our own on its two inner loops, fed by the bias's schematic |
 
-The whole DAC takes the switch with capacitance alone (`c`), because the wiring inside a switch adds under 2 ohm to every leg alike and nine resistive networks would slow the linearity runs. signoff notes that the block benches hold kit devices that are in no layout: the ladder's output resistance and the bias in the buffer's bench, and the buffer in the bias's bench. Each configuration's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list holds no row of the five configurations. It names the parts that are not built yet: the drawn top cell, a flatter current over the corners and a power-down pin.
+The whole DAC takes the macro with capacitance alone. The vref rail (8.67 ohm drawn to the top row) lies in series with the reference's 100 ohm and carries at most 1.3 uA that depends on the code, which moves the output by about 11 uV (0.006 LSB), and the ground return moves it less. The macro's own configuration extracts it with `rc`, and its walk at tt reads the same error as the whole DAC's on `c`. signoff notes that the block benches hold kit devices that are in no layout: the ladder's output resistance and the bias in the buffer's bench, and the buffer in the bias's bench. Each configuration's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list holds no row of the six configurations. It names the parts that are not built yet: a flatter current over the corners and a power-down pin.
 
 ginra has no logic. The code pins are static, and the IP has no clock, register or reset, so no OpenROAD flow, Icarus reset test or logic fault applies.
 
