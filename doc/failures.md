@@ -106,7 +106,7 @@ The dantenna is now replaced by a 1/0.13 um nMOS held off (gate, source and bulk
 | kit's antenna deck (`run_drc.py --antenna_only`) with 1.5 mm of 0.2 um Metal2 on the code pin | | passes, and fails Ant.b with the nMOS's Activ removed |
 | `signoff run signoff/bitswitch.toml` with `rc` | pex fails | passes |
 
-In the kit's model the off nMOS leaks least at the minimum length. An op at fast (ff, 1.32 V, 70 C) with 1.32 V on its drain gives 1.08 nA at L = 0.13 um, 3.07 nA at 0.2 um and 7.68 nA at 0.5 um (W = 1 um). In the switch schematic code then draws 1.37 nA at fast, the rest being the inverters' gate leakage. The whole-DAC benches were not rerun on this switch here.
+In the kit's model the off nMOS leaks least at the minimum length. An op at fast (ff, 1.32 V, 70 C) with 1.32 V on its drain gives 1.08 nA at L = 0.13 um, 3.07 nA at 0.2 um and 7.68 nA at 0.5 um (W = 1 um). In the switch schematic code then draws 1.37 nA at fast, the rest being the inverters' gate leakage. The whole DAC's transient benches then ran to the end on this switch in the macro, at every corner of their rows (`signoff run signoff/ginra.toml`).
 
 ## One wide finger leaks more
 
@@ -173,3 +173,7 @@ While the switch carried the kit's dantenna on its code input, signoff's `rc` ex
 ## Code-line feedthrough broke the model's lag fit
 
 With the macro's real capacitance, the model bench stopped with "lad has not settled within 1 % of the step" (tt, both samples). The code lines coupled 9.4 fF from b3 onto lad and 11.7 fF from b1 onto b3 in the first drawing, so the first nanoseconds of each 5 ns code ramp kick lad by about 40 uV, before the bench judges the code changed at half the supply. The check of a settled hold and the lag's band search looked at those nanoseconds as part of the hold. Both now stop 10 ns before each edge. The lags then read 0.62 to 1.82 us, and model_agreement and model_settling read 0.043 LSB and 1.047 (extracted macro without the no-fill boxes, `signoff sim` of the model bench at tt). The lad shield (above) has since taken the b3 coupling down to 0.018 fF. The guard stays, and the model bench was not run without it on the shielded drawing.
+
+## Fewer switch fingers barely shortened the linearity run
+
+The plan expected one-finger switch gates to cut the whole DAC's runs by up to half, since the nine switches held 252 of the 370 extracted transistors. With one finger they hold 72 of 190, and the linearity run of two samples at tt (`signoff sim signoff/ginra.toml linearity --corner tt --samples 2 -j 1`, on the four extracted leaves) went from 41.7 to 37.3 s, about 11 %. The 248 operating points of the DC sweep are not bound by the switches' device count. The CI time is kept inside its budget by running the configurations side by side instead (see the README's run time).
