@@ -97,7 +97,10 @@ def describe(folder):
     else:
         mismatch = "no mismatch (nominal)"
 
-    # netlist of each block
+    # netlist: the macro as one cell, or each block
+    macro = re.search(r"^\* ginra, extracted by \w+\n\.subckt ginra\s", cells, re.MULTILINE)
+    if macro:
+        return Run(folder, corner, "extracted macro", mismatch, number(vref.group(1)))
     extracted, schematic = [], []
     for cell, word in CELLS.items():
         header = re.search(rf"^\* {cell}(, extracted by \w+)?\n\.subckt {cell}\s", cells, re.MULTILINE)

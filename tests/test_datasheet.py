@@ -174,6 +174,24 @@ def test_model_step_settles_in_either_order(tmp_path):
             assert marks[name].settled - marks[name].edge == pytest.approx(tau * math.log(2), rel=0.01)
 
 
+def test_describe_extracted_macro(tmp_path):
+    folder = run_folder(tmp_path / "tt")
+    (folder / "cells.spice").write_text("* The cells of bench test\n* ginra, extracted by Magic\n"
+                                        ".subckt ginra vdd vss out\nR1 vdd out 1\n.ends ginra\n")
+    run = datasheet.describe(folder)
+    assert run.kind == "extracted macro"
+    assert run.caption().endswith("\nExtracted macro")
+
+
+def test_describe_schematic_macro_without_its_blocks_fails(tmp_path):
+    # A schematic ginra holds its blocks by name, so each must be there too.
+    folder = run_folder(tmp_path / "tt")
+    (folder / "cells.spice").write_text("* The cells of bench test\n* ginra\n.subckt ginra vdd vss out\n"
+                                        "Xlad vdd out vss ladder\n.ends ginra\n")
+    with pytest.raises(MeasureError, match="no cell ladder"):
+        datasheet.describe(folder)
+
+
 def test_describe_missing_cell_fails(tmp_path):
     folder = run_folder(tmp_path / "tt")
     (folder / "cells.spice").write_text(cells(leave_out=("buffer",)))

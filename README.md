@@ -18,56 +18,57 @@ Every ratio comes from matched units. The ladder is 25 identical rhigh units (4.
 
 ## Results
 
-Every row figure below comes from `signoff run signoff/NAME.toml --release` on this commit's circuit, one run for each of the five configurations. The CI run (`.ci/run`, which calls `make test`) runs the same configurations with the same fixed seeds and gives the same figures. Each is the worst over the corner's runs, and the sampled rows are the worst of 40 fixed mismatch seeds. "All four extracted" means that every leaf block was simulated as Magic extracted it from its drawn layout, the ladder with wire resistance and capacitance (`rc`), the bit switches, buffer and bias with capacitance alone (`c`). The routing between the blocks is not drawn yet, and the top cell carries estimated loads for it. The model rows compare the Verilog-A model with the transistors (all four extracted) at two fixed samples at tt.
+Every row figure below comes from `signoff run signoff/NAME.toml --release` on this commit's circuit, one run for each of the six configurations, and each of the six ended in SIGNOFF PASS. The CI run (`.ci/run`, which calls `make test`) runs the same configurations with the same fixed seeds and gives the same figures. Each is the worst over the corner's runs, and the sampled rows are the worst of 40 fixed mismatch seeds. "Macro extracted (c)" means that the whole DAC was simulated as Magic extracted the drawn macro as one flat cell, with the capacitance of every wire and no wire resistance. "(rc)" adds the wire resistance. The model rows compare the Verilog-A model with the transistors of the extracted macro at two fixed samples at tt.
 
 | row | netlist | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| DNL, codes 8 to 255 | all four extracted | at most 0.5 | 0.167 | 0.161 | 0.170 | LSB |
-| DNL, stretch | all four extracted | at most 0.25 | 0.167 | 0.161 | 0.170 | LSB |
-| INL, endpoint line of codes 8 and 255 | all four extracted | at most 1 | 0.140 | 0.141 | 0.146 | LSB |
-| offset, out minus lad at codes 8, 128, 255 | all four extracted | at most 10 | 2.57 | 2.64 | 3.45 | mV |
-| settling, code 127 to 128 | all four extracted | at most 20 | 7.28 | 10.40 | 4.38 | us |
-| phase margin, codes 8, 128, 255 | all four extracted | at least 55 | 87.4 | 89.6 | 77.8 | deg |
-| start-up, 20 us supply ramp | all four extracted | at most 100 | 21.2 | 32.1 | 20.5 | us |
-| code walk from power-up | all four extracted | at most 5 | 0.098 | 0.129 | 0.212 | LSB |
-| settled supply plus reference current | all four extracted | at most 7 | 4.61 | | | uA |
-| model against transistors, codes 8 to 255 | model against all four extracted | at most 0.25 | 0.043 | | | LSB |
-| ladder alone, DNL at lad (ladder_dnl) | extracted ladder alone (`rc`) | at most 0.5 | 0.190 | 0.192 | 0.186 | LSB |
-| switch alone, vref-side Ron at 0.5 V (switch_ron) | extracted switch alone (`rc`) | at most 380 | 93.4 | 223.3 | 68.6 | ohm |
-| bias alone, start-up from its held zero-current state (bias_start) | extracted bias alone (`c`), buffer schematic as load | at most 5 | 0.051 | 0.047 | 0.059 | us |
-| buffer alone in unity gain, phase margin (buffer_pm) | extracted buffer alone (`c`), bias schematic | at least 55 | 89.0 | 90.8 | 79.5 | deg |
+| DNL, codes 8 to 255 | macro extracted (c) | at most 0.5 | 0.204 | 0.210 | 0.199 | LSB |
+| DNL, stretch | macro extracted (c) | at most 0.25 | 0.204 | 0.210 | 0.199 | LSB |
+| INL, endpoint line of codes 8 and 255 | macro extracted (c) | at most 1 | 0.169 | 0.171 | 0.175 | LSB |
+| offset, out minus lad at codes 8, 128, 255 | macro extracted (c) | at most 10 | 2.56 | 2.62 | 3.08 | mV |
+| settling, code 127 to 128 | macro extracted (c) | at most 20 | 7.28 | 10.40 | 4.37 | us |
+| phase margin, codes 8, 128, 255 | macro extracted (c) | at least 55 | 87.4 | 89.6 | 77.7 | deg |
+| start-up, 20 us supply ramp | macro extracted (c) | at most 100 | 21.2 | 32.1 | 20.5 | us |
+| code walk from power-up | macro extracted (c) | at most 5 | 0.098 | 0.129 | 0.203 | LSB |
+| settled supply plus reference current | macro extracted (c) | at most 7 | 4.59 | | | uA |
+| model against transistors, codes 8 to 255 | model against the macro extracted (c) | at most 0.25 | 0.049 | | | LSB |
+| macro alone, code walk at tt (macro_function_tt) | macro extracted (rc) | at most 5 | 0.100 | | | LSB |
+| ladder alone, DNL at lad (ladder_dnl) | extracted ladder alone (rc) | at most 0.5 | 0.190 | 0.192 | 0.186 | LSB |
+| switch alone, vref-side Ron at 0.5 V (switch_ron) | extracted switch alone (rc) | at most 380 | 66.8 | 193.0 | 44.3 | ohm |
+| bias alone, start-up from its held zero-current state (bias_start) | extracted bias alone (c), buffer schematic as load | at most 5 | 0.051 | 0.047 | 0.059 | us |
+| buffer alone in unity gain, phase margin (buffer_pm) | extracted buffer alone (c), bias schematic | at least 55 | 89.0 | 90.8 | 79.5 | deg |
 
 Rows of our own:
 
 | row | netlist | bound | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| DNL held at the stretch bound (dnl_held) | all four extracted | at most 0.25 | 0.167 | 0.161 | 0.170 | LSB |
-| start-up from the held zero-current state (startup_dead) | all four extracted | at most 5 | 0.050 | 0.046 | 0.058 | us |
-| code-walk error (walk_error) | all four extracted | at most 0.25 | 0.098 | 0.129 | 0.212 | LSB |
-| buffer loop gain at codes 128 and 255 (loop_gain) | all four extracted | at least 60 | 79.1 | 78.0 | 75.3 | dB |
-| model's 127 to 128 settling over the transistors' (model_settling) | model against all four extracted | 0.7 to 1.4 | 1.044 | | | |
-| sigma of the ladder's DNL at code 128 (ladder_dnl128_sigma) | extracted ladder alone | at least 0.0364 | 0.086 | | | |
-| overshoot of cascode3 and cascode4 after a 1 mV step on ibias (inner_overshoot) | extracted buffer alone | at most 10 | 0.211 | 0.231 | 0.069 | % |
+| DNL held at the stretch bound (dnl_held) | macro extracted (c) | at most 0.25 | 0.204 | 0.210 | 0.199 | LSB |
+| start-up from the held zero-current state (startup_dead) | macro extracted (c) | at most 5 | 0.050 | 0.046 | 0.058 | us |
+| code-walk error (walk_error) | macro extracted (c) | at most 0.25 | 0.098 | 0.129 | 0.203 | LSB |
+| buffer loop gain at codes 128 and 255 (loop_gain) | macro extracted (c) | at least 60 | 79.1 | 78.0 | 75.3 | dB |
+| model's 127 to 128 settling over the transistors' (model_settling) | model against the macro extracted (c) | 0.7 to 1.4 | 1.054 | | | |
+| sigma of the ladder's DNL at code 128 (ladder_dnl128_sigma) | extracted ladder alone (rc) | at least 0.0364 | 0.086 | | | |
+| overshoot of cascode3 and cascode4 after a 1 mV step on ibias (inner_overshoot) | extracted buffer alone (c) | at most 10 | 0.211 | 0.231 | 0.069 | % |
 
-The bias_start figures are the worst of 40 samples at each corner. Every nominal figure of the whole DAC lies within 10 % of the one taken before the switch, buffer and bias were drawn. The largest moves are the phase margin at fast (79.4 to 77.8 deg) and the dead-state start-up, which rose from 0.046, 0.042 and 0.054 us to 0.050, 0.046 and 0.058 us with the extracted bias's wiring capacitance on n1 and n2. The sampled figures moved more (DNL 0.161, 0.167 and 0.159 LSB before), because Magic lists the devices in another order, so each seed draws a fresh set.
+The bias_start figures are the worst of 40 samples at each corner. Every nominal figure of the whole DAC lies within 10 % of the one taken on the four extracted leaf blocks with estimated routing (walk 0.212 to 0.203 LSB and phase margin 77.8 to 77.7 deg at fast, settling 10.40 us at slow, current 4.61 to 4.59 uA at tt). The drawn routing loads the nets more than the estimates that it replaces (each leg carries 34 to 51 fF in all against 4 fF estimated for its route, lad 50 fF against 8 fF), and still no nominal figure moved by 10 %. The sampled figures moved more (worst DNL 0.170 LSB before), because the flat macro lists its devices in another order, so each seed draws a fresh set of units. Without mismatch the DNL and INL at tt read 0.0190 and 0.0679 LSB on the macro against 0.0185 and 0.0675 LSB before. The macro alone with wire resistance (`rc`) walks within 0.100 LSB at tt against 0.098 LSB with capacitance alone.
 
-The stretch DNL row is printed and gates nothing, so the row dnl_held of our own holds the same bound as a gate. The model's two samples settle in 7.70 and 7.71 us against the transistors' 7.37 and 7.43 us (ratios 1.044 and 1.038).
+The stretch DNL row is printed and gates nothing, so the row dnl_held of our own holds the same bound as a gate. The model's two samples settle in 7.72 and 7.71 us against the transistors' 7.32 and 7.32 us (ratios 1.054 and 1.053).
 
 The datasheet `doc/datasheet.md` adds the figures that an ECG front end needs, from `make datasheet`: output noise in the ECG band, supply rejection at 50 Hz and 1 kHz, the glitch at the 127 to 128 step and the current against code. `make yield` takes the model's DNL and INL over 1000 seeds at tt and 200 at slow and fast with parameters from each seed's block runs (`doc/yield.md`).
 
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, passives wcs) and fast (ff, 1.32 V, 70 C, passives bcs), all with vref at 0.5 V. The crossings are recorded in `doc/crossings.md`.
 
-The walk at tt settles as follows (`make`, all four extracted, on this commit's circuit).
+The walk at tt settles as follows (`make`, macro extracted (c), on this commit's circuit).
 
 | code | ideal (mV) | out (mV) | error (LSB) | current (uA) |
 |---|---|---|---|---|
-| 8 | 15.625 | 15.816 | +0.098 | 3.777 |
-| 64 | 125.000 | 125.025 | +0.013 | 3.745 |
-| 85 | 166.016 | 166.001 | -0.008 | 4.608 |
-| 127 | 248.047 | 248.029 | -0.009 | 4.059 |
-| 128 | 250.000 | 249.985 | -0.008 | 3.659 |
-| 171 | 333.984 | 333.895 | -0.046 | 4.593 |
-| 255 | 498.047 | 498.000 | -0.024 | 3.716 |
+| 8 | 15.625 | 15.815 | +0.098 | 3.751 |
+| 64 | 125.000 | 125.027 | +0.014 | 3.719 |
+| 85 | 166.016 | 166.001 | -0.008 | 4.589 |
+| 127 | 248.047 | 248.027 | -0.010 | 4.047 |
+| 128 | 250.000 | 249.991 | -0.004 | 3.633 |
+| 171 | 333.984 | 333.899 | -0.044 | 4.576 |
+| 255 | 498.047 | 498.001 | -0.024 | 3.707 |
 
 ## Pins
 
@@ -180,15 +181,17 @@ ginra has no logic. The code pins are static, and the IP has no clock, register 
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug. A slip in a drawn block is planted in its schematic and its layout script alike, as a designer would make it, and the fault's `build` line redraws the layout, because signoff simulates the netlist extracted from the GDS. The figures come from the release runs above, with every leaf block extracted.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug. A slip in a drawn block is planted in its schematic and its layout script alike, as a designer would make it, and the fault's `build` line redraws the leaf and then the macro, because signoff simulates the netlist extracted from the macro's GDS. The figures come from the release runs above, on the macro extracted as one cell.
 
 | fault | configuration | slip | must fail | result |
 |---|---|---|---|---|
 | startup_never_released | ginra | the start-up sense device's gate tied to vss, so the start-up device never lets go | row startup | caught at tt, slow and fast (bias not alive) |
 | startup_gate_vss | ginra | the start-up device's gate tied to vss | row startup_dead | caught at tt (8.12 us against 5 us) and at slow (bias not alive after 60 us). At fast leakage starts the core in 0.63 us. The ramp row cannot see this slip (see the design failures) |
-| switch_nmos_gate_vss | ginra | the bit switch's nMOS to vref has its gate on vss, so every leg reaches vref through the pMOS alone (3.8 kohm at tt against 37 ohm to vss) | row model_agreement | caught at tt: 0.721 and 0.727 LSB at the two samples |
+| switch_nmos_gate_vss | ginra | the bit switch's nMOS to vref has its gate on vss, so every leg reaches vref through the pMOS alone (87 kohm at tt against 22 ohm to vss) | row model_agreement | caught at tt: the model bench prints no figure at either sample, because the output at code 8 reads 3.19 mV, more than 5 LSB from its code |
 | ladder_wrong_node | ladder | one leg unit joined to the wrong ladder node in the layout script | lvs | caught by LVS |
-| bitswitch_layout_gate_vdd | bitswitch | the vss-side pMOS gate bar drawn onto the n-well tie, in the layout script alone | lvs | caught by LVS |
+| bitswitch_layout_gate_vdd | bitswitch | the gate of the pMOS to vss joined to the vdd strap, in the layout script alone | lvs | caught by LVS |
+| macro_legs_exchanged | macro | the routes of leg2 and leg4 exchanged in `layout/ginra.py` alone, which crosses and shorts them on Metal3 | lvs | caught by LVS (61 nets against 62) |
+| macro_top_vss_missing | macro | the top row's vss rail left out of `layout/ginra.py`, which the substrate ties would hide from a simulation | the macro's layout test (a `[[fault]]` with `command`) | caught: `tests/test_layout_ginra.py` prints "does not reach the vss pin through metal" |
 
 ## Run time
 
