@@ -427,21 +427,15 @@ def draw(path, folder=None):
         macro.wire("metal3", middle - 0.25, track[0], column + CODE_WIDTH, track[1])
         macro.stack("metal3", "metal4", column, track[0], column + CODE_WIDTH, track[1])
 
-    for index, leg in enumerate(BOTTOM_ORDER):
-        track = (BOTTOM_CODE_FIRST + index * CODE_PITCH, BOTTOM_CODE_FIRST + index * CODE_PITCH + CODE_WIDTH)
-        net = CODE_OF[leg]
-        column = BOTTOM_CODE_COLUMNS[net]
-        code_jog(leg, track, column)
-        macro.wire("metal4", column, 0.0, column + CODE_WIDTH, track[1])
-        macro.pin("metal4", net, column, 0.0, column + CODE_WIDTH, 1.0)
-
-    for index, leg in enumerate(TOP_ORDER[1:]):
-        track = (top_codes + index * CODE_PITCH, top_codes + index * CODE_PITCH + CODE_WIDTH)
-        net = CODE_OF[leg]
-        column = TOP_CODE_COLUMNS[net]
-        code_jog(leg, track, column)
-        macro.wire("metal4", column, 0.0, column + CODE_WIDTH, track[1])
-        macro.pin("metal4", net, column, 0.0, column + CODE_WIDTH, 1.0)
+    for order, first, columns in ((BOTTOM_ORDER, BOTTOM_CODE_FIRST, BOTTOM_CODE_COLUMNS),
+                                  (TOP_ORDER[1:], top_codes, TOP_CODE_COLUMNS)):
+        for index, leg in enumerate(order):
+            track = (first + index * CODE_PITCH, first + index * CODE_PITCH + CODE_WIDTH)
+            net = CODE_OF[leg]
+            column = columns[net]
+            code_jog(leg, track, column)
+            macro.wire("metal4", column, 0.0, column + CODE_WIDTH, track[1])
+            macro.pin("metal4", net, column, 0.0, column + CODE_WIDTH, 1.0)
 
     # The terminating switch's code is held low by the tie ring above it.
     code = pin_of(macro.ports("bitswitch", rows["term"]), "code", "metal2")
