@@ -175,7 +175,7 @@ The project needs the command `signoff`, the sign-off tool installed on this mac
 | `signoff/bias.toml` | analog | the drawn bias alone: DRC, LVS, extraction (`c`) and the row bias_start, with the buffer's schematic as its load |
 | `signoff/buffer.toml` | analog | the drawn buffer alone: DRC, LVS, extraction (`c`), the row buffer_pm and a row of our own on its two inner loops, fed by the bias's schematic |
 
-The whole DAC takes the macro with capacitance alone. The vref rail (8.67 ohm drawn to the top row) lies in series with the reference's 100 ohm and carries at most 1.3 uA that depends on the code, which moves the output by about 11 uV (0.006 LSB), and the ground return moves it less. The macro's own configuration extracts it with `rc`, and its walk at tt reads the same error as the whole DAC's on `c`. signoff notes that the block benches hold kit devices that are in no layout: the ladder's output resistance and the bias in the buffer's bench, and the buffer in the bias's bench. Each configuration's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list holds no row of the six configurations. It names the parts that are not built yet: a flatter current over the corners and a power-down pin.
+The whole DAC takes the macro with capacitance alone. The vref rail (8.67 ohm drawn to the top row) lies in series with the reference's 100 ohm and carries at most 1.3 uA that depends on the code, which moves the output by about 11 uV (0.006 LSB), and the ground return moves it less. The macro's own configuration extracts it with `rc`, and its walk at tt reads 0.100 LSB of error against 0.098 LSB for the whole DAC on `c`. signoff notes that the block benches hold kit devices that are in no layout: the ladder's output resistance and the bias in the buffer's bench, and the buffer in the bias's bench. Each configuration's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list holds no row of the six configurations. It names the parts that are not built yet: a flatter current over the corners and a power-down pin.
 
 ginra has no logic. The code pins are static, and the IP has no clock, register or reset, so no OpenROAD flow, Icarus reset test or logic fault applies.
 
