@@ -429,5 +429,5 @@ from the reading, W5 from the measurements. No limit was eased.
 Not covered by any row: the ladder's own wiring capacitance under the no-fill layers, which Magic
 drops (3.5 to 21.6 fF on a leg, against the 0.31 pF that each unit puts at its end), and the kit's
 density rules on the macro, which signoff runs only on cells marked as finished tiles. The switch's
-wiring resistance enters Ron in ``signoff/bitswitch.toml`` (``rc``) and not in the whole DAC,
-where the macro is extracted with capacitance alone.
+wiring resistance enters Ron in ``signoff/bitswitch.toml`` and ``signoff/macro.toml`` (``rc``),
+and not in the whole DAC's rows, where the macro is extracted with capacitance alone.
