@@ -195,7 +195,16 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of the commit that recorded the release runs, with an empty HOME and no build/) took 28 min 23 s on 8 cores (29 min 38 s in an earlier run of the same circuit) and ended with every configuration in SIGNOFF PASS, with the same figures as the release runs above. It runs `make` (the four GDS files and the walk) before `make test`. Of the rest, the whole DAC's spec check took 882 s and its faults 452 s, the bias's spec check 101 s, and the ladder's, switch's and buffer's checks under a minute each. The whole DAC's checks take about three times as long as on the schematic blocks (235 and 177 s), because Magic extracts every finger of the switches' 30 um gates as a device of its own, so the nine switches hold 252 transistors instead of 72. KLU in the whole DAC's configuration took a third off the linearity sweep. The margin to the 30 minute aim is small, and a slower host will exceed it. `make crossings` took 7 min 34 s and `make datasheet` 6 min 32 s with eight jobs. `make yield` was not run on the drawn blocks.
+The CI run (`.ci/run` on a clean clone of the commit that recorded the release runs, with an empty HOME, no build/ and the shared folder beside it) took 11 min 34 s on 8 cores and ended with every configuration in SIGNOFF PASS, with the same figures as the release runs above. Its stages were:
+
+| stage | time |
+|---|---|
+| `make` (four leaf GDS files, the macro, the walk at tt) | 39 s |
+| `make test`, all of it | 653 s |
+| of which pytest (371 tests) | 34 s |
+| of which `signoff run`, the six configurations side by side | about 10 min, set by `ginra.toml` |
+
+Inside the side-by-side run, `ginra.toml` took 601 s (its spec check 438 s, its faults 162 s), `bias.toml` 342 s, `macro.toml` 218 s (its extraction with `rc` 134 s, its walk 206 s), `ladder.toml` 105 s, `buffer.toml` 36 s and `bitswitch.toml` 21 s. The whole DAC's configuration takes every core, each block configuration two, so the block configurations finish while the whole DAC's linearity runs, and each writes into its own folder outside the project, where the fault copies of the others do not reach. The earlier CI run of the four extracted leaf blocks, one configuration after another, took 28 min 23 s on this kind of host. One-finger switch gates took the linearity run of two samples at tt only from 41.7 to 37.3 s (see the design failures), so the gain comes mostly from running the configurations side by side. `make crossings` took 1 min 45 s and `make datasheet` 2 min 34 s with eight jobs (its last step, the plots, was rerun by hand after `ginra.datasheet` learned the macro's netlist). `make yield` was not run on the drawn blocks or the macro.
 
 ## Records
 
