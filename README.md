@@ -50,7 +50,7 @@ Rows of our own:
 | sigma of the ladder's DNL at code 128 (ladder_dnl128_sigma) | extracted ladder alone (rc) | at least 0.0364 | 0.086 | | | |
 | overshoot of cascode3 and cascode4 after a 1 mV step on ibias (inner_overshoot) | extracted buffer alone (c) | at most 10 | 0.211 | 0.231 | 0.069 | % |
 
-The bias_start figures are the worst of 40 samples at each corner. Every nominal figure of the whole DAC lies within 10 % of the one taken on the four extracted leaf blocks with estimated routing (walk 0.212 to 0.203 LSB and phase margin 77.8 to 77.7 deg at fast, settling 10.40 us at slow, current 4.61 to 4.59 uA at tt). The drawn routing loads the nets more than the estimates that it replaces (each leg carries 34 to 51 fF in all against 4 fF estimated for its route, lad 50 fF against 8 fF), and still no nominal figure moved by 10 %. The sampled figures moved more (worst DNL 0.170 LSB before), because the flat macro lists its devices in another order, so each seed draws a fresh set of units. Without mismatch the DNL and INL at tt read 0.0190 and 0.0679 LSB on the macro against 0.0185 and 0.0675 LSB before. The macro alone with wire resistance (`rc`) walks within 0.100 LSB at tt against 0.098 LSB with capacitance alone.
+The bias_start figures are the worst of 40 samples at each corner. Every nominal figure of the whole DAC lies within 10 % of the one taken on the four extracted leaf blocks with estimated routing (walk 0.212 to 0.203 LSB and phase margin 77.8 to 77.7 deg at fast, settling 10.40 us at slow, current 4.61 to 4.59 uA at tt). The drawn routing loads the nets more than the estimates that it replaces (each leg carries 34 to 51 fF in all against 4 fF estimated for its route, lad 50 fF against 8 fF), and still no nominal figure moved by 10 %. The sampled figures moved more (worst DNL 0.170 LSB before), because the flat macro lists its devices in another order, so each seed draws a fresh set of units. Without mismatch the DNL and INL at tt read 0.0191 and 0.0675 LSB on the macro (`signoff sim signoff/ginra.toml linearity --corner tt --samples 0`) against 0.0185 and 0.0675 LSB on the four extracted leaf blocks. The macro alone with wire resistance (`rc`) walks within 0.100 LSB at tt against 0.098 LSB with capacitance alone.
 
 The stretch DNL row is printed and gates nothing, so the row dnl_held of our own holds the same bound as a gate. The model's two samples settle in 7.72 and 7.71 us against the transistors' 7.32 and 7.32 us (ratios 1.054 and 1.053).
 
