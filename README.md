@@ -94,7 +94,7 @@ The outlines are the bounding boxes of the generated GDS, except the bias's area
 
 ## Layout
 
-`make gds` draws every leaf block and then the macro into `build/gds/` (no GDS is committed), and `make plots` draws the PNGs below from those files. The ladder is drawn with gdstk. The bit switch, buffer and bias place the kit's own PCells (`nmos`, `pmos`, `rhigh`, `cmim`, `via_stack` of the library SG13_dev) through the klayout module, with `layout/kit.py` loading the library and drawing ties, pins and labels, and each block's own script doing its placement and wiring. Every block has zero DRC errors in the kit's KLayout deck and matches its schematic in LVS in its own configuration. Each has a layout test (`tests/test_layout*.py`) that reads the GDS back and checks what LVS does not, such as resistor lengths, since the kit's LVS merges series resistors and does not compare resistor bodies.
+`make gds` draws every leaf block and then the macro into `build/gds/` (no GDS is committed), and `make plots` draws the PNGs below from those files. The ladder is drawn with gdstk. The bit switch, buffer and bias place the kit's own PCells (`nmos`, `pmos`, `rhigh`, `cmim`, `via_stack` of the library SG13_dev) through the klayout module, with `layout/kit.py` loading the library and drawing ties, pins and labels, and each block's own script doing its placement and wiring. Every block and the macro have zero DRC errors in the kit's KLayout deck and match their schematics in LVS, each in its own configuration. Each has a layout test (`tests/test_layout*.py`) that reads the GDS back and checks what LVS does not, such as resistor lengths, since the kit's LVS merges series resistors and does not compare resistor bodies.
 
 `python3 -m ginra.rules GDS` measures two of the kit's rules of our own on each drawn GDS and prints each figure: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the space beside wide lines on Metal1 to Metal5 and TopMetal2. `make rules` runs it on every drawn cell and then runs the kit's own antenna deck on the macro. CI runs that target, and a violation of either fails CI. The figures of this commit's layouts are:
 
