@@ -204,7 +204,7 @@ The CI run (`.ci/run` on a clean clone of the last commit before this record, wi
 | of which pytest (371 tests) | 31 s |
 | of which `signoff run`, the six configurations side by side | about 10 min, set by `ginra.toml` |
 
-Inside the side-by-side run, `ginra.toml` took 566 s (its spec check 403 s, its faults 163 s), `bias.toml` 320 s, `macro.toml` 201 s (its extraction with `rc` 129 s, its spec check, the walk, 191 s), `ladder.toml` 101 s, `buffer.toml` 36 s and `bitswitch.toml` 19 s. The whole DAC's configuration takes every core, each block configuration two, so the block configurations finish while the whole DAC's linearity runs, and each writes into its own folder outside the project, where the fault copies of the others do not reach. The earlier CI run of the four extracted leaf blocks, one configuration after another, took 28 min 23 s on this kind of host. One-finger switch gates took the linearity run of two samples at tt only from 41.7 to 37.3 s (see the design failures). How the rest of the gain divides between the side-by-side runs, the macro's netlist and the host was not measured. `make crossings` took 1 min 45 s and `make datasheet` 2 min 34 s with eight jobs (its last step, the plots, was rerun by hand after `ginra.datasheet` learned the macro's netlist). `make yield` was not run on the drawn blocks or the macro.
+Inside the side-by-side run, `ginra.toml` took 566 s (its spec check 403 s, its faults 163 s), `bias.toml` 320 s, `macro.toml` 201 s (its extraction with `rc` 129 s, its spec check, the walk, 191 s), `ladder.toml` 101 s, `buffer.toml` 36 s and `bitswitch.toml` 19 s. The whole DAC's configuration takes every core, each block configuration two, so the block configurations finish while the whole DAC's linearity runs, and each writes into its own folder outside the project, where the fault copies of the others do not reach. The earlier CI run of the four extracted leaf blocks, one configuration after another, took 28 min 23 s on this kind of host. One-finger switch gates took the linearity run of two samples at tt only from 41.7 to 37.3 s (see the design failures). How the rest of the gain divides between the side-by-side runs, the macro's netlist and the host was not measured. `make crossings` took 1 min 45 s and `make datasheet` 2 min 34 s with eight jobs (its first run stopped at the plots until `ginra.datasheet` learned the macro's netlist, and a second whole run then gave the same figures and plots). `make yield` was not run on the drawn blocks or the macro.
 
 ## Records
 
