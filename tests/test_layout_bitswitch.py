@@ -8,6 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from ginra.wiring import CUT, SHEET
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "bitswitch.py"
 NETLIST = ROOT / "cells" / "bitswitch.spice"
@@ -29,11 +31,10 @@ DBU = 0.001
 PIN = 2
 
 # WIRING RESISTANCE
-# From the kit's Magic extraction deck libs.tech/magic/ihp-sg13g2-extract.tech, the nominal variant's
-# "resist (allm1)/metal1 110", "resist (allm2)/metal2 88" (mohm a square) and "contact via1 9000" (mohm a cut).
-METAL1_SHEET = 0.110
-METAL2_SHEET = 0.088
-VIA1_CUT = 9.0
+# The kit's sheet and cut values, as ginra.wiring takes them from its Magic extraction deck.
+METAL1_SHEET = SHEET["metal1"]
+METAL2_SHEET = SHEET["metal2"]
+VIA1_CUT = CUT["via1"]
 WIRING_MAX = 2.0  # ohm that the wiring may add to either side's Ron
 SWITCH_WIDTH = 10.0  # a gate this wide or wider belongs to the transmission gates
 
