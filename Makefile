@@ -119,7 +119,7 @@ inner-loops: build/inner_loops/buffer_open.spice
 
 build/inner_loops/buffer_open.spice: cells/buffer.spice
 	mkdir -p $(dir $@)
-	sed -e 's/^\.subckt buffer inp inn out ibias vdd vss$$/.subckt buffer_open inp inn out ibias vdd vss gate3 d3 gate4 n4/' \
+	sed -e 's/^\.subckt buffer inp inn out ibias pd vdd vss$$/.subckt buffer_open inp inn out ibias pd vdd vss gate3 d3 gate4 n4/' \
 	  -e 's/^\.ends buffer$$/.ends buffer_open/' \
 	  -e 's/^XMR3 cascode3 d3 /XMR3 cascode3 gate3 /' -e 's/^XMR4 cascode4 n4 /XMR4 cascode4 gate4 /' $< > $@
 	grep -q '^XMR3 cascode3 gate3 ' $@ && grep -q '^XMR4 cascode4 gate4 ' $@ && grep -q '^\.subckt buffer_open' $@

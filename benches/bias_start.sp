@@ -6,13 +6,15 @@ ginra bias start-up from its zero-current state, supply settled, sinking from th
 
 * SUPPLY AND MID-SCALE INPUT
 Vdd vdd 0 {vdd}
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
 Vmid mid 0 {vref/2}
 
 * BIAS AND ITS LOAD
 * The buffer runs at unity gain into its 20 pF, and its diode feeds ibias through the ammeter.
-Xdut ibias vdd 0 bias
+Xdut ibias pd vdd 0 bias
 Vsink diode ibias 0
-Xload mid out out diode vdd 0 buffer
+Xload mid out out diode pd vdd 0 buffer
 Cload out 0 20p
 
 * SINK WINDOW

@@ -5,7 +5,9 @@ ginra buffer, regulated-cascode loops after a 1 mV step on ibias at the levels o
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xbias ibias vdd 0 bias
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Xbias ibias pd vdd 0 bias
 
 * INPUT LEVEL
 Vlevel inp 0 0
@@ -18,7 +20,7 @@ Vkick kick 0 dc 0 pulse(0 1m 1u 1n 1n 1 2)
 Ckick kick ibias 1n
 
 * BUFFER IN UNITY GAIN
-Xdut inp out out ibias vdd 0 buffer
+Xdut inp out out ibias pd vdd 0 buffer
 Cload out 0 20p
 
 .control

@@ -5,7 +5,9 @@ ginra buffer alone, loop gain into 20 pF at the levels of codes 8, 128 and 255
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Xbias ibias vdd 0 bias
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Xbias ibias pd vdd 0 bias
 
 * LADDER AS SEEN FROM LAD
 * One ladder unit is the ladder's output resistance and tracks the rhigh corner. Half of the
@@ -16,7 +18,7 @@ Clad inp 0 8p
 
 * BUFFER WITH THE LOOP OPENED AT FB
 * The injection source sits in front of a gate, so the voltage ratio alone gives the loop gain.
-Xdut inp fb out ibias vdd 0 buffer
+Xdut inp fb out ibias pd vdd 0 buffer
 Vinj fb out dc 0 ac 1
 Cload out 0 20p
 

@@ -8,14 +8,16 @@ ginra buffer schematic, loop gain of each regulated cascode, opened at its regul
 
 * SUPPLY, BIAS AND INPUT
 Vdd vdd 0 {vdd}
-Xbias ibias vdd 0 bias
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Xbias ibias pd vdd 0 bias
 Vlevel inp 0 0
 
 * BUFFER IN UNITY GAIN, BOTH REGULATOR GATES OPENED
 * The opened copy takes XMR3's and XMR4's gates from ports. Each injection source sits in front of
 * a gate, so the voltage ratio alone gives the loop gain, and at DC both loops stay closed.
 .include ../build/inner_loops/buffer_open.spice
-Xdut inp out out ibias vdd 0 gate3 d3 gate4 n4 buffer_open
+Xdut inp out out ibias pd vdd 0 gate3 d3 gate4 n4 buffer_open
 Vinj3 gate3 d3 dc 0 ac 0
 Vinj4 gate4 n4 dc 0 ac 0
 Cload out 0 20p

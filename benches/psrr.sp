@@ -36,8 +36,12 @@ Rb5 b5_drive b5 1k
 Rb6 b6_drive b6 1k
 Rb7 b7_drive b7 1k
 
+* POWER-DOWN HELD LOW
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+
 * DAC AND LOAD, FB JOINED TO OUT AT THE LOAD
-Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
+Xdut vdd 0 vref pd b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
 Cload out 0 20p
 
 .control

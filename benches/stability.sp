@@ -35,9 +35,13 @@ Rb5 b5_drive b5 1k
 Rb6 b6_drive b6 1k
 Rb7 b7_drive b7 1k
 
+* POWER-DOWN HELD LOW
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+
 * DAC WITH THE LOOP OPENED AT FB
 * The injection source sits in front of a gate, so the voltage ratio alone gives the loop gain.
-Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 fb out ginra
+Xdut vdd 0 vref pd b0 b1 b2 b3 b4 b5 b6 b7 fb out ginra
 Vinj fb out dc 0 ac 1
 Cload out 0 20p
 

@@ -5,6 +5,8 @@ ginra bit switch on-resistance and off-leakage
 * SUPPLY, REFERENCE AND CODE
 * The reference is held stiff, so its current is the switch's alone.
 Vdd vdd 0 {vdd}
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
 Vref vref 0 {vref}
 Vcode code_drive 0 0
 Rcode code_drive code 1k
@@ -12,7 +14,7 @@ Rcode code_drive code 1k
 * LEG
 * Ileg pushes 1 uA into the leg for the on-resistance, about the ladder's leg current, and is 0 for leakage.
 Ileg 0 leg 0
-Xsw code leg vref vdd 0 bitswitch
+Xsw code pd leg vref vdd 0 bitswitch
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt bias ibias vdd vss
+.subckt bias ibias pd vdd vss
 
 * PMOS MIRROR
 * 2/2 um units at 50 nA, the same unit as the buffer's current sources, two a branch.

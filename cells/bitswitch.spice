@@ -1,4 +1,4 @@
-.subckt bitswitch code leg vref vdd vss
+.subckt bitswitch code pd leg vref vdd vss
 
 * CODE BUFFER
 * The code line to a switch can run 1.5 mm and otherwise ends on gates alone. An nMOS held off protects

@@ -1,4 +1,4 @@
-.subckt buffer inp inn out ibias vdd vss
+.subckt buffer inp inn out ibias pd vdd vss
 
 * BIAS DIODE AND MIRRORS
 * Unit 2/2 um, VSG 0.34 V. It carries about 74 nA at tt rather than the bias core's 50 nA a unit,

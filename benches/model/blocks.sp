@@ -19,8 +19,12 @@ Rref vref_source vref 100
 Vindex index 0 0
 Bcode code 0 V = pwl(v(index), 0,0, 1,1, 2,2, 3,4, 4,8, 5,16, 6,32, 7,64, 8,128, 9,255)
 
+* POWER-DOWN HELD LOW
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+
 * DAC AND LOAD, FB JOINED TO OUT AT THE LOAD
-Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
+Xdut vdd 0 vref pd b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
 Cload out 0 20p
 
 .control

@@ -41,8 +41,12 @@ Rb5 d5 b5 1k
 Rb6 d6 b6 1k
 Rb7 d7 b7 1k
 
+* POWER-DOWN HELD LOW
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+
 * DAC AND LOAD, FB JOINED TO OUT AT THE LOAD
-Xdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
+Xdut vdd 0 vref pd b0 b1 b2 b3 b4 b5 b6 b7 out out ginra
 Cload out 0 20p
 
 .tran 10n {stop}
