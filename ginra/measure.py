@@ -422,3 +422,90 @@ def glitch(time, code, out, alive, vref):
     """
     marks = step_glitch(time, code, out, alive, vref)
     return {"glitch_mv": abs(marks.peak) * 1e3, "glitch_nvs": marks.area * 1e9}
+
+
+# POWER-DOWN
+
+PD_RUN = 50e-6  # power-down held this long before the figures
+PD_LEVEL_TIME = 1e-6
+
+
+def pd_edges(time, pd):
+    """Sample times at which the power-down flag changes, each with its new value."""
+    flags = []
+    for t, flag in zip(time, pd):
+        if abs(flag) > 1e-6 and abs(flag - 1) > 1e-6:
+            raise MeasureError(f"power-down flag {flag:g} at {t:.6g} s is neither 0 nor 1")
+        flags.append(round(flag))
+    if flags[0] != 0:
+        raise MeasureError("power-down flag must start at 0, the DAC running")
+    return [(time[i], flags[i]) for i in range(1, len(flags)) if flags[i] != flags[i - 1]]
+
+
+def running_before(time, code, out, alive, vref, edge):
+    """Fail unless the DAC runs at one integer code and within 5 LSB of it over the 1 us before edge."""
+    step = lsb(vref)
+    start = edge - MEAN_TIME
+    if start < time[0]:
+        raise MeasureError(f"power-down edge at {edge:.6g} s leaves no 1 us of running before it")
+    held = {as_code(c) for t, c in zip(time, code) if start <= t <= edge}
+    if len(held) != 1 or not isinstance(next(iter(held)), int):
+        raise MeasureError(f"code must be one integer before power-down, found {sorted(held)}")
+    level = held.pop()
+    check_alive(time, alive, start, edge)
+    before = window_mean(time, out, start, edge)
+    if abs(before - level * step) > RANGE_LSB * step:
+        raise CircuitFault(f"output {before:.6g} V before power-down is more than {RANGE_LSB} LSB from code {level}")
+    return level
+
+
+def power_down(time, code, pd, out, itotal, alive, vref):
+    """Supply plus reference current and output level 50 us after pd rises from a running DAC.
+
+    The current is the mean over the last 10 us of the 50 us, and the level the mean of |out| over its
+    last 1 us. The run must end exactly 50 us after the edge, so that the figure is the one named.
+    """
+    check_time(time)
+    edges = pd_edges(time, pd)
+    if [flag for _, flag in edges] != [1]:
+        raise MeasureError(f"power-down must rise once and stay high, found edges {edges}")
+    edge = edges[0][0]
+    running_before(time, code, out, alive, vref, edge)
+
+    end = edge + PD_RUN
+    if abs(time[-1] - end) > 0.01 * PD_RUN:
+        raise MeasureError(f"run ends {(time[-1] - edge) * 1e6:.6g} us after power-down, not 50 us")
+    current = window_mean(time, itotal, time[-1] - CURRENT_TIME, time[-1])
+    level = window_mean(time, [abs(v) for v in out], time[-1] - PD_LEVEL_TIME, time[-1])
+    return {"pd_current_ua": current * 1e6, "pd_level_mv": level * 1e3}
+
+
+def wakeup(time, code, pd, out, alive, vref):
+    """Time from pd falling until out stays within 0.5 LSB of the level that it settles to.
+
+    pd must rise once from a running DAC and fall once. The settled level is the mean of the last 1 us,
+    and no figure is given unless the bias is alive then and that level lies within 5 LSB of the code.
+    """
+    step = lsb(vref)
+    check_time(time)
+    edges = pd_edges(time, pd)
+    if [flag for _, flag in edges] != [1, 0]:
+        raise MeasureError(f"power-down must rise once and fall once, found edges {edges}")
+    (entry, _), (wake, _) = edges
+    level = running_before(time, code, out, alive, vref, entry)
+    held = {as_code(c) for t, c in zip(time, code) if t >= entry}
+    if held != {level}:
+        raise MeasureError(f"code must stay {level} through power-down and wake-up, found {sorted(held)}")
+
+    end = time[-1]
+    if end - wake < 2 * HOLD_TIME:
+        raise MeasureError("the run ends less than 4 us after pd falls")
+    check_alive(time, alive, end - MEAN_TIME, end)
+    final = window_mean(time, out, end - MEAN_TIME, end)
+    if abs(final - level * step) > RANGE_LSB * step:
+        raise CircuitFault(f"output {final:.6g} V after wake-up is more than {RANGE_LSB} LSB from code {level}")
+
+    settled = settle_instant(time, out, final, BAND_LSB * step, wake)
+    if settled > end - HOLD_TIME:
+        raise CircuitFault(f"output settles at {settled:.6g} s, within the last 2 us of the run")
+    return {"wakeup_us": (settled - wake) * 1e6}

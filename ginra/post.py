@@ -19,6 +19,8 @@ COLUMNS = {
     "deadstate": ("time", "code", "out", "rb", "rb_low", "rb_high"),
     "bias_start": ("time", "rb", "rb_low", "rb_high", "sink", "sink_low", "sink_high"),
     "ladder": ("code", "lad"),
+    "powerdown": ("time", "code", "pd", "out", "itotal", "alive"),
+    "wakeup": ("time", "code", "pd", "out", "alive"),
 }
 
 
@@ -76,6 +78,9 @@ def figures(bench, directory, vref):
         return measure.ladder(data["code"], data["lad"])
     if bench == "deadstate":
         return measure.dead_start(*(data[name] for name in COLUMNS[bench]), vref)
+    if bench in ("powerdown", "wakeup"):
+        compute = measure.power_down if bench == "powerdown" else measure.wakeup
+        return compute(*(data[name] for name in COLUMNS[bench]), vref)
     if bench == "bias_start":
         return measure.bias_start(*(data[name] for name in COLUMNS[bench]))
     return measure.startup(data["time"], data["vdd"], data["code"], data["out"], data["alive"], vref)

@@ -561,3 +561,152 @@ def test_bias_start_backwards_time_fails():
     with pytest.raises(MeasureError, match="backwards") as raised:
         measure.bias_start(**trace)
     assert not isinstance(raised.value, CircuitFault)
+
+
+# POWER-DOWN AND WAKE-UP
+
+FULL = 255 * LSB
+
+
+def pd_trace(out, itotal=None, wake=None, stop=90e-6, entry=40e-6, code=255, alive=None):
+    """Code held from t = 0, pd high from entry (until wake), out(t), itotal(t) and alive(t).
+
+    Every corner of the lines is a sample, so linear interpolation between samples is exact.
+    """
+    itotal = itotal or BrokenLine([(0.0, 4.6e-6)])
+    alive = alive or BrokenLine([(0.0, 1.0)])
+    marks = [entry] + ([wake] if wake else [])
+    marks += [t for line in (out, itotal, alive) for t, _ in line.points if 0 <= t <= stop]
+    time = grid(stop, marks, steps=(37e-9, 113e-9, 251e-9))
+    pd = [1.0 if t >= entry and (wake is None or t < wake) else 0.0 for t in time]
+    return {
+        "time": time,
+        "code": [float(code)] * len(time),
+        "pd": pd,
+        "out": [out(t) for t in time],
+        "itotal": [itotal(t) for t in time],
+        "alive": [alive(t) for t in time],
+    }
+
+
+def entry_out(level_mv):
+    """Out at code 255 until power-down, then down to level_mv within 2 us."""
+    return BrokenLine([(0.0, FULL), (40e-6, FULL), (42e-6, level_mv * 1e-3)])
+
+
+def wake_trace(out, **options):
+    """Power-down from 40 to 90 us and a run to 140 us, without the current column."""
+    trace = pd_trace(out, wake=90e-6, stop=140e-6, **options)
+    del trace["itotal"]
+    return trace
+
+
+def test_power_down_known_answer():
+    # the current falls through the last 10 us from 40 to 20 nA, a mean of 30 nA
+    itotal = BrokenLine([(0.0, 4.6e-6), (40e-6, 4.6e-6), (41e-6, 40e-9), (80e-6, 40e-9), (90e-6, 20e-9)])
+    result = measure.power_down(**pd_trace(entry_out(0.8), itotal), vref=VREF)
+    assert result["pd_current_ua"] == pytest.approx(0.030, rel=1e-6)
+    assert result["pd_level_mv"] == pytest.approx(0.8, rel=1e-6)
+
+
+def test_power_down_averages_the_last_10_us_only():
+    # 1 uA until 79 us is outside the window, 50 nA from 80 us is all of it
+    itotal = BrokenLine([(0.0, 4.6e-6), (40e-6, 4.6e-6), (41e-6, 1e-6), (79e-6, 1e-6), (80e-6, 50e-9)])
+    result = measure.power_down(**pd_trace(entry_out(0.1), itotal), vref=VREF)
+    assert result["pd_current_ua"] == pytest.approx(0.050, rel=1e-6)
+
+
+@pytest.mark.parametrize("level_mv", [1.5, -1.5])
+def test_power_down_level_of_either_sign(level_mv):
+    result = measure.power_down(**pd_trace(entry_out(level_mv)), vref=VREF)
+    assert result["pd_level_mv"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_power_down_from_a_dead_output_fails():
+    with pytest.raises(CircuitFault, match="before power-down"):
+        measure.power_down(**pd_trace(BrokenLine([(0.0, 0.0)])), vref=VREF)
+
+
+def test_power_down_from_a_dead_bias_fails():
+    trace = pd_trace(entry_out(0.1), alive=BrokenLine([(0.0, 0.0)]))
+    with pytest.raises(CircuitFault, match="not alive"):
+        measure.power_down(**trace, vref=VREF)
+
+
+def test_power_down_never_entered_fails():
+    trace = pd_trace(entry_out(0.1))
+    trace["pd"] = [0.0] * len(trace["time"])
+    with pytest.raises(MeasureError, match="rise once"):
+        measure.power_down(**trace, vref=VREF)
+
+
+def test_power_down_left_again_fails():
+    trace = pd_trace(entry_out(0.1), wake=80e-6)
+    with pytest.raises(MeasureError, match="rise once"):
+        measure.power_down(**trace, vref=VREF)
+
+
+def test_power_down_run_of_another_length_fails():
+    with pytest.raises(MeasureError, match="not 50 us"):
+        measure.power_down(**pd_trace(entry_out(0.1), stop=100e-6), vref=VREF)
+
+
+def test_power_down_garbled_flag_fails():
+    trace = pd_trace(entry_out(0.1))
+    trace["pd"][-5] = 0.5
+    with pytest.raises(MeasureError, match="neither 0 nor 1"):
+        measure.power_down(**trace, vref=VREF)
+
+
+@pytest.mark.parametrize("delay, rise", [(1e-6, 4e-6), (6e-6, 10e-6)])
+def test_wakeup_known_answer(delay, rise):
+    # out ramps from 0 to full scale, so it enters the last half LSB that much before the ramp's end
+    out = BrokenLine([(0.0, FULL), (40e-6, FULL), (42e-6, 0.0), (90e-6 + delay, 0.0), (90e-6 + delay + rise, FULL)])
+    result = measure.wakeup(**wake_trace(out), vref=VREF)
+    settled = delay + rise * (1 - 0.5 / 255)
+    assert result["wakeup_us"] == pytest.approx(settled * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 0.8), (0.8, 3.0)])
+def test_wakeup_counts_from_the_last_excursion(first, second):
+    # two overshoots of unequal size in either order, the later one sets the figure
+    out = BrokenLine([(0.0, FULL), (40e-6, FULL), (42e-6, 0.0), (91e-6, 0.0), (95e-6, FULL),
+                      (96e-6, FULL + first * LSB), (97e-6, FULL), (100e-6, FULL), (101e-6, FULL + second * LSB),
+                      (102e-6, FULL)])
+    settled = 101e-6 + 1e-6 * (second - 0.5) / second
+    result = measure.wakeup(**wake_trace(out), vref=VREF)
+    assert result["wakeup_us"] == pytest.approx((settled - 90e-6) * 1e6, rel=1e-6)
+
+
+def test_wakeup_dead_at_the_end_fails():
+    out = BrokenLine([(0.0, FULL), (40e-6, FULL), (42e-6, 0.0), (92e-6, 0.0), (95e-6, FULL)])
+    alive = BrokenLine([(0.0, 1.0), (120e-6, 1.0), (120.001e-6, 0.0)])
+    with pytest.raises(CircuitFault, match="not alive"):
+        measure.wakeup(**wake_trace(out, alive=alive), vref=VREF)
+
+
+def test_wakeup_stuck_in_power_down_fails():
+    out = BrokenLine([(0.0, FULL), (40e-6, FULL), (42e-6, 0.0)])
+    with pytest.raises(CircuitFault, match="after wake-up"):
+        measure.wakeup(**wake_trace(out), vref=VREF)
+
+
+def test_wakeup_too_late_fails():
+    out = BrokenLine([(0.0, FULL), (40e-6, FULL), (42e-6, 0.0), (130e-6, 0.0), (139e-6, FULL)])
+    with pytest.raises(CircuitFault, match="last 2 us"):
+        measure.wakeup(**wake_trace(out), vref=VREF)
+
+
+def test_wakeup_without_power_down_fails():
+    trace = wake_trace(BrokenLine([(0.0, FULL)]))
+    trace["pd"] = [0.0] * len(trace["time"])
+    with pytest.raises(MeasureError, match="rise once and fall once"):
+        measure.wakeup(**trace, vref=VREF)
+
+
+def test_wakeup_code_change_fails():
+    out = BrokenLine([(0.0, FULL), (40e-6, FULL), (42e-6, 0.0), (92e-6, 0.0), (95e-6, FULL)])
+    trace = wake_trace(out)
+    trace["code"] = [128.0 if t > 100e-6 else 255.0 for t in trace["time"]]
+    with pytest.raises(MeasureError, match="stay 255"):
+        measure.wakeup(**trace, vref=VREF)

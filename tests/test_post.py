@@ -121,6 +121,50 @@ def test_bias_start_time(tmp_path):
     assert result["sink_na"] == pytest.approx(145, rel=1e-6)
 
 
+PD_NAMES = ["time", "code", "pd", "out", "itotal", "alive"]
+WAKE_NAMES = ["time", "code", "pd", "out", "alive"]
+
+
+def pd_rows(wake=None, stop=90e-6, woken=None):
+    """Code 255 sampled every 20 ns, pd high from 40 us (until wake), out at 0.5 mV and 25 nA in power-down."""
+    rows = []
+    for i in range(round(stop / 2e-8) + 1):
+        t = i * 2e-8
+        down = t >= 40e-6 and (wake is None or t < wake)
+        if down:
+            out = 0.5e-3
+        elif wake is not None and t >= wake:
+            out = woken(t - wake)
+        else:
+            out = 255 * 0.5 / 256
+        rows.append((t, 255.0, 1.0 if down else 0.0, out, 25e-9 if down else 4.6e-6, 1.0))
+    return rows
+
+
+def wake_rows(woken):
+    return [row[:4] + row[5:] for row in pd_rows(wake=90e-6, stop=140e-6, woken=woken)]
+
+
+def test_powerdown_figures(tmp_path):
+    write_dat(tmp_path / "powerdown.dat", PD_NAMES, pd_rows())
+    result = figures(post("powerdown", tmp_path))
+    assert result["pd_current_ua"] == pytest.approx(0.025, rel=1e-6)
+    assert result["pd_level_mv"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_wakeup_time(tmp_path):
+    # out rises linearly from 0.5 mV to full scale over 10 us from the pd edge
+    full = 255 * 0.5 / 256
+
+    def woken(since):
+        return min(0.5e-3 + since / 10e-6 * (full - 0.5e-3), full)
+
+    write_dat(tmp_path / "wakeup.dat", WAKE_NAMES, wake_rows(woken))
+    result = figures(post("wakeup", tmp_path))
+    expected = 10 * (1 - 0.5 * 0.5 / 256 / (full - 0.5e-3))
+    assert result["wakeup_us"] == pytest.approx(expected, rel=1e-4)
+
+
 # DEAD CIRCUITS
 # The reason goes to stdout with no figure and the exit status is 0, so sign-off fails the row.
 
@@ -163,6 +207,11 @@ def test_bias_sink_out_of_window_gives_reason(tmp_path):
 def test_bias_hold_failed_gives_reason(tmp_path):
     write_dat(tmp_path / "bias_start.dat", BIAS_NAMES, bias_rows(lambda t: 0.053))
     assert_no_figure(post("bias_start", tmp_path), "not held")
+
+
+def test_stuck_in_power_down_gives_reason(tmp_path):
+    write_dat(tmp_path / "wakeup.dat", WAKE_NAMES, wake_rows(lambda since: 0.5e-3))
+    assert_no_figure(post("wakeup", tmp_path), "after wake-up")
 
 
 def test_truncated_file_fails(tmp_path):
@@ -215,6 +264,8 @@ def test_missing_file_fails(tmp_path):
 RUN_FILES = {
     "deadstate": (DEAD_NAMES, lambda: dead_rows(lambda t: 0.053 if t > 1e-6 else 0.0), "rb", 3, "5.3e-0.2", 5),
     "bias_start": (BIAS_NAMES, lambda: bias_rows(lambda t: 0.053 if t > 1e-7 else 0.0), "sink", 4, "1.45e-0.7", 6),
+    "powerdown": (PD_NAMES, pd_rows, "itotal", 4, "2.5e-0.8", 5),
+    "wakeup": (WAKE_NAMES, lambda: wake_rows(lambda since: 255 * 0.5 / 256), "out", 3, "4.9e-0.1", 4),
 }
 
 
