@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module ginra(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out);
-    inout vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out;
-    electrical vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out;
+module ginra(vdd, vss, vref, pd, b0, b1, b2, b3, b4, b5, b6, b7, out);
+    inout vdd, vss, vref, pd, b0, b1, b2, b3, b4, b5, b6, b7, out;
+    electrical vdd, vss, vref, pd, b0, b1, b2, b3, b4, b5, b6, b7, out;
     electrical settled;
     electrical lag0, lag1, lag2, lag3, lag4, lag5, lag6, lag7;
 
@@ -38,18 +38,20 @@ module ginra(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out);
     parameter real offset255 = 0.0;
     parameter real bandwidth = 148e3 from (0:inf);      // closed-loop, Hz, the loop's unity gain at code 128, tt
     parameter real supply_current = 4.6e-6 from [0:inf);
+    parameter real pd_current = 30e-9 from [0:inf);     // vdd current in power-down, A
 
     // CODE PINS
     // A bit is a tanh step at half the supply, so the model stays continuous.
     parameter real threshold_width = 10e-3 from (0:inf);
 
-    real scale, d0, d1, d2, d3, d4, d5, d6, d7;
+    real scale, down, d0, d1, d2, d3, d4, d5, d6, d7;
     real lad, x8, x128, x255, offset, tau;
 
     analog begin
         scale = V(vref, vss)/vref_cal;
 
-        // BITS
+        // POWER-DOWN AND BITS
+        down = 0.5*(1 + tanh((V(pd, vss) - 0.5*V(vdd, vss))/threshold_width));
         d0 = 0.5*(1 + tanh((V(b0, vss) - 0.5*V(vdd, vss))/threshold_width));
         d1 = 0.5*(1 + tanh((V(b1, vss) - 0.5*V(vdd, vss))/threshold_width));
         d2 = 0.5*(1 + tanh((V(b2, vss) - 0.5*V(vdd, vss))/threshold_width));
@@ -91,12 +93,13 @@ module ginra(vdd, vss, vref, b0, b1, b2, b3, b4, b5, b6, b7, out);
                + offset255*(lad - x8)*(lad - x128)/((x255 - x8)*(x255 - x128));
 
         // ONE POLE
+        // In power-down the output falls to vss through the same pole.
         tau = 1/(`M_TWO_PI*bandwidth);
-        I(settled) <+ V(settled) - (lad + offset);
+        I(settled) <+ V(settled) - (1 - down)*(lad + offset);
         I(settled) <+ ddt(tau*V(settled));
         V(out, vss) <+ V(settled);
 
         // SUPPLY
-        I(vdd, vss) <+ supply_current;
+        I(vdd, vss) <+ (1 - down)*supply_current + down*pd_current;
     end
 endmodule

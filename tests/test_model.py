@@ -50,25 +50,46 @@ def osdi():
     return path
 
 
-def model_op(folder, osdi, code, parameters=PARAMETERS, vdd=1.2):
-    """Output of the compiled model at one code, from one operating point."""
+def model_point(folder, osdi, code, parameters=PARAMETERS, vdd=1.2, pd=0.0):
+    """Output and supply current of the compiled model at one code, from one operating point."""
     pins = "\n".join(f"Vb{bit} b{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(8))
     deck = folder / f"op{code}.sp"
     deck.write_text(
         "ginra model operating point\n"
         f"{model.model_card(parameters, vdd, VREF)}"
-        "Vdd vdd 0 {vdd}\nVref vref 0 {vref}\n"
+        f"Vdd vdd 0 {{vdd}}\nVref vref 0 {{vref}}\nVpd pd 0 {pd}\n"
         f"{pins}\n"
-        "Ndut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out dac\n"
+        "Ndut vdd 0 vref pd b0 b1 b2 b3 b4 b5 b6 b7 out dac\n"
         ".control\n"
         f"pre_osdi {osdi}\n"
         "op\n"
         "echo \"out = $&v(out)\"\n"
+        "echo \"supply = $&i(vdd)\"\n"
         ".endc\n.end\n")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    lines = [line for line in run.stdout.splitlines() if line.startswith("out = ")]
-    assert run.returncode == 0 and len(lines) == 1, run.stdout + run.stderr
-    return float(lines[0].split(" = ")[1])
+    values = {}
+    for line in run.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("out", "supply") and value:
+            values[name] = float(value)
+    assert run.returncode == 0 and len(values) == 2, run.stdout + run.stderr
+    return values["out"], -values["supply"]
+
+
+def model_op(folder, osdi, code, parameters=PARAMETERS, vdd=1.2):
+    """Output of the compiled model at one code, from one operating point."""
+    return model_point(folder, osdi, code, parameters, vdd)[0]
+
+
+def test_model_power_down(tmp_path, osdi):
+    # pd high takes out to vss and the supply to the power-down current, pd low leaves both as they were
+    on = dict(PARAMETERS, supply_current=4.5e-6, pd_current=40e-9)
+    out, supply = model_point(tmp_path, osdi, 255, on, pd=1.2)
+    assert abs(out) < 1e-6
+    assert supply == pytest.approx(40e-9, rel=1e-3)
+    out, supply = model_point(tmp_path, osdi, 255, on, pd=0.0)
+    assert abs(out - expected(255)) < 1e-6
+    assert supply == pytest.approx(4.5e-6, rel=1e-3)
 
 
 @pytest.mark.parametrize("code", [8, 37, 128, 170, 255])
@@ -98,8 +119,8 @@ def test_model_follows_reference(tmp_path, osdi):
     card = model.model_card(PARAMETERS, 1.2, VREF).replace(".param vref=0.5\n", ".param vref=0.25\n")
     deck = tmp_path / "half.sp"
     pins = "\n".join(f"Vb{bit} b{bit} 0 {1.2 if 37 >> bit & 1 else 0}" for bit in range(8))
-    deck.write_text("ginra model at half the reference\n" + card + "Vdd vdd 0 1.2\nVref vref 0 {vref}\n" + pins
-                    + "\nNdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out dac\n.control\n"
+    deck.write_text("ginra model at half the reference\n" + card + "Vdd vdd 0 1.2\nVref vref 0 {vref}\nVpd pd 0 0\n" + pins
+                    + "\nNdut vdd 0 vref pd b0 b1 b2 b3 b4 b5 b6 b7 out dac\n.control\n"
                     + f"pre_osdi {osdi}\nop\necho \"out = $&v(out)\"\n.endc\n.end\n")
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     lines = [line for line in run.stdout.splitlines() if line.startswith("out = ")]
@@ -354,9 +375,9 @@ def model_transient(folder, osdi, parameters, pins, stop):
     deck.write_text(
         "ginra model transient\n"
         f"{model.model_card(parameters, 1.2, VREF)}"
-        "Vdd vdd 0 {vdd}\nVref vref 0 {vref}\n"
+        "Vdd vdd 0 {vdd}\nVref vref 0 {vref}\nVpd pd 0 0\n"
         + "\n".join(f"Vb{bit} b{bit} 0 {source}" for bit, source in enumerate(pins))
-        + "\nNdut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out dac\n"
+        + "\nNdut vdd 0 vref pd b0 b1 b2 b3 b4 b5 b6 b7 out dac\n"
         ".control\n"
         f"pre_osdi {osdi}\n"
         f"tran 1n {stop} 0 5n\n"

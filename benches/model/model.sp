@@ -12,8 +12,12 @@ Rref vref_source vref 100
 
 Vcode code 0 8
 
+* POWER-DOWN HELD LOW
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+
 * DAC AND LOAD
-Ndut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out dac
+Ndut vdd 0 vref pd b0 b1 b2 b3 b4 b5 b6 b7 out dac
 Cload out 0 20p
 
 .control

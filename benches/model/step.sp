@@ -19,8 +19,12 @@ Rb5 low_drive b5 1k
 Rb6 low_drive b6 1k
 Rb7 high_drive b7 1k
 
+* POWER-DOWN HELD LOW
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+
 * DAC AND LOAD
-Ndut vdd 0 vref b0 b1 b2 b3 b4 b5 b6 b7 out dac
+Ndut vdd 0 vref pd b0 b1 b2 b3 b4 b5 b6 b7 out dac
 Cload out 0 20p
 
 .control
