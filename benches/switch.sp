@@ -2,10 +2,11 @@ ginra bit switch on-resistance and off-leakage
 
 .include ../cells/bitswitch.spice
 
-* SUPPLY, REFERENCE AND CODE
-* The reference is held stiff, so its current is the switch's alone.
+* SUPPLY, REFERENCE, CODE AND PD
+* The reference is held stiff, so its current is the switch's alone. pd stays low through the
+* operating points and rises at 1 us in the transient.
 Vdd vdd 0 {vdd}
-Vpd pd_drive 0 0
+Vpd pd_drive 0 PWL(0 0 1u 0 1.005u {vdd})
 Rpd pd_drive pd 1k
 Vref vref 0 {vref}
 Vcode code_drive 0 0
@@ -45,9 +46,24 @@ op
 let ron = (v(leg) - op3.v(leg))/1u
 set ron_vref = $&ron
 
+* POWER-DOWN
+* With code high and the leg unloaded, pd rises at 1 us, and the currents are averaged over the last
+* 10 us of 21 us. The vdd current holds the gate current of the vss-side nMOS, which is held on.
+alter ileg dc = 0
+tran 10n 21u
+meas tran pd_vref avg i(vref) from=11u to=21u
+meas tran pd_vdd avg i(vdd) from=11u to=21u
+meas tran pd_leg find v(leg) at=21u
+let pd_vref_na = -pd_vref*1e9
+let pd_vdd_na = -pd_vdd*1e9
+let pd_leg_mv = pd_leg*1e3
+
 echo "ron_vss_ohm = $ron_vss"
 echo "ron_vref_ohm = $ron_vref"
 echo "leak_low_na = $leak_low"
 echo "leak_high_na = $leak_high"
+echo "pd_vref_na = $&pd_vref_na"
+echo "pd_vdd_na = $&pd_vdd_na"
+echo "pd_leg_mv = $&pd_leg_mv"
 .endc
 .end
