@@ -8,11 +8,12 @@ from kit import Block  # noqa: E402
 TOP = "bitswitch"
 
 # DEVICES, AS IN THE SCHEMATIC
-SWITCH_L = 0.17
+SWITCH_L = 0.13
 SWITCH = {"w": "30u", "l": f"{SWITCH_L}u", "ng": "1"}
 INVERTER_N = {"w": "1u", "l": "0.13u", "ng": "1"}
 INVERTER_P = {"w": "2u", "l": "0.13u", "ng": "1"}
-PROTECTION = {"w": "1u", "l": "0.13u", "ng": "1"}  # off nMOS on code, 0.34 um² of drain against the deck's 0.16 um²
+STACK_N = {"w": "2u", "l": "0.13u", "ng": "1"}  # series nMOS of the NAND
+PROTECTION = {"w": "1u", "l": "0.13u", "ng": "1"}  # off nMOS on code and on pd, 0.34 um² of drain against the deck's 0.16 um²
 
 # Every MOS lies on its side, so W runs along x and the source and drain strips along the device.
 # Heights of the PCell shapes above the bottom edge of its Activ (um), with 0.34 um of Activ each side
@@ -24,6 +25,7 @@ INVERTER_GATE = (0.34, 0.47)
 STRIP_LOW = (0.07, 0.23)  # the strip on the bottom edge
 STRIP_HIGH = {"switch": (SWITCH_ACTIV - 0.23, SWITCH_ACTIV - 0.07), "inverter": (0.58, 0.74)}
 SHARED = SWITCH_ACTIV - 0.30  # the upper device of a pair starts here, so its lower strip is the lower device's upper one
+STACK_SHARED = INVERTER_ACTIV - 0.30
 
 # CUTS AND WIRES (um)
 CONT = 0.16
@@ -31,8 +33,8 @@ VIA = 0.19
 VIA_PITCH = 0.41
 COVER = 0.05  # Metal1 past a strip's contacts
 GATE_RUN = 0.30  # poly and pad width of a gate head
-# The head column keeps Gat.b from the end caps of the other device in its pair, which stand 0.18 um
-# past the Activ and, at L = 0.17 um, within 0.1 um of the head's pad in y.
+# A head column stands 0.36 um past the Activ, so it keeps Gat.b from the end caps of the other
+# device in its pair, which stand 0.18 um past the Activ.
 GATE_OFFSET = (0.36, 0.66)  # gate head column beyond the Activ's end
 WIRE = 0.30
 SPACE = 0.22  # M1.e, beside a wide line
@@ -43,10 +45,22 @@ ACTIV_LEFT = 1.0
 ACTIV_RIGHT = ACTIV_LEFT + 30.0
 CODEB_COLUMN = ACTIV_LEFT - sum(GATE_OFFSET) / 2  # left gate column
 CODEP_COLUMN = ACTIV_RIGHT + sum(GATE_OFFSET) / 2  # right gate column
-INVERTER_X = (4.0, 7.0)  # Activ left edges of the first and second inverter
-PROTECTION_X = 2.0  # Activ left edge of the off nMOS on code
-WELL_BAND = (3.55, 9.31)  # n-well of the inverter pMOS, in x
-SUBSTRATE_TIE = (8.7, 30.5)
+
+# The logic runs left to right: the NAND's code pMOS, the series nMOS outside the wells, the NAND's
+# pdb pMOS, the pd inverter, the codep inverter and the pd protection.
+CODE_P_X = 1.5  # Activ left edges
+CODE_PROTECTION_X = 2.5
+CODE_COLUMN = (CODE_P_X + 2.0 + GATE_OFFSET[0], CODE_P_X + 2.0 + GATE_OFFSET[1])
+STACK_X = CODE_COLUMN[1] + 0.44
+PDB_COLUMN = (STACK_X + 2.0 + GATE_OFFSET[0], STACK_X + 2.0 + GATE_OFFSET[1])
+PDB_P_X = PDB_COLUMN[1] + 0.54
+PD_INVERTER_X = PDB_P_X + 3.0
+CODEP_INVERTER_X = PD_INVERTER_X + 3.0
+PD_PROTECTION_X = CODEP_INVERTER_X + 2.2
+WELLS = [(CODE_P_X - 0.45, CODE_P_X + 2.31), (PDB_P_X - 0.35, CODEP_INVERTER_X + 2.31)]  # n-wells in x
+WELL_TIES = [(CODE_P_X - 0.14, CODE_P_X + 2.0), (PDB_P_X - 0.04, PD_INVERTER_X - 0.75),
+             (PD_INVERTER_X - 0.05, CODEP_INVERTER_X + 2.0)]  # clear of the pd inverter's gate column
+SUBSTRATE_TIE = (PD_PROTECTION_X + 1.7, 30.5)
 VSS_STRAPS = (2.0, 29.2)
 VDD_STRAP = 30.3
 LEG_STRAPS = [3.0 + 2.5 * index for index in range(11)]
@@ -54,15 +68,19 @@ LEG_STRAP = 0.7
 LEG_PIN_X = (1.3, 29.8)
 
 # ROWS (y, um)
-VDD_RAIL = (0.0, 1.33)
-WELL_TIE = (0.31, 0.67)
-INVERTER_P_Y = 1.05
-INVERTER_N_Y = 2.48
-WELL_BAND_TOP = 2.17
-INPUT_Y = 1.93  # inverter input pads, codeb and codep lines on Metal1
-CODEB_Y = 2.50  # codeb line on Metal2
-VSS_RAIL_LOW = 3.01
-SWITCH_Y = 3.87  # n-switch to vss
+PD_RAIL = (0.0, 0.30)
+WELL_TIE = (PD_RAIL[1] + SPACE, PD_RAIL[1] + SPACE + 0.36)
+INVERTER_P_Y = WELL_TIE[1] + 0.38
+VDD_RAIL = (WELL_TIE[0], INVERTER_P_Y + STRIP_LOW[1] + COVER)
+WELL_BOTTOM = WELL_TIE[0] - 0.31
+INVERTER_N_Y = INVERTER_P_Y + 1.43
+STACK_Y = INVERTER_N_Y - STACK_SHARED  # lower nMOS of the NAND, its drain on codeb
+WELL_BAND_TOP = INVERTER_P_Y + INVERTER_ACTIV + 0.31
+INPUT_Y = INVERTER_P_Y + 0.88  # codep inverter's input pad and the codep line on Metal1
+CODEB_Y = INVERTER_P_Y + sum(STRIP_HIGH["inverter"]) / 2  # codeb on the pMOS drain strips
+GATE_PAD_Y = CODEB_Y + 0.13 + 0.18 + WIRE / 2  # code and pdb pads, clear of the codeb line
+VSS_RAIL_LOW = INVERTER_N_Y + 0.53
+SWITCH_Y = VSS_RAIL_LOW + 0.86  # n-switch to vss
 VSS_RAIL = (VSS_RAIL_LOW, SWITCH_Y + STRIP_LOW[1] + COVER)
 PROTECTION_GATE_Y = VSS_RAIL_LOW + 0.24  # gate contact of the off nMOS, under the vss rail
 NMOS_VREF_Y = SWITCH_Y + SHARED
@@ -81,7 +99,7 @@ PMOS_VSS_PAD = VSS_TOP[0] - SPACE - WIRE / 2
 HEIGHT = TOP_TIE[1] + 0.31
 LEG_PIN = (sum(VSS_TOP) / 2 + 0.15 + 0.28, HEIGHT)  # clear of the vss straps' tops
 
-RAILS = {"vdd": VDD_RAIL, "vss": VSS_RAIL, "vref": VREF_RAIL}
+RAILS = {"pd": PD_RAIL, "vdd": VDD_RAIL, "vss": VSS_RAIL, "vref": VREF_RAIL}
 
 
 def via1(block, x, y, count=1):
@@ -121,21 +139,34 @@ def switch_gate(block, y, side, pad_y):
     pad(block, "metal1", centre, pad_y)
 
 
-def inverter(block, x):
+def head(block, x, y, side, column, low, high):
+    """Poly from a logic device's end cap at x along its finger at y to a column spanning low to high."""
+    finger = (y + INVERTER_GATE[0], y + INVERTER_GATE[1])
+    if side == "left":
+        block.box("gatpoly", column[0], finger[0], x - 0.18, finger[1])
+    else:
+        block.box("gatpoly", x + 0.18, finger[0], column[1], finger[1])
+    block.box("gatpoly", column[0], min(low, finger[0]), column[1], max(high, finger[1]))
+
+
+def gate_contact(block, x, y):
+    cont(block, x, y)
+    pad(block, "gatpoly", x, y)
+    pad(block, "metal1", x, y)
+
+
+def inverter(block, x, input_y):
     """pMOS above the vdd rail and nMOS below the vss rail, gates joined on poly at the left end."""
     lying(block, "pmos", x, INVERTER_P_Y, INVERTER_P)
     lying(block, "nmos", x, INVERTER_N_Y, INVERTER_N)
 
     # gate
     column = (x - 0.55, x - 0.25)
-    p_finger = (INVERTER_P_Y + INVERTER_GATE[0], INVERTER_P_Y + INVERTER_GATE[1])
-    n_finger = (INVERTER_N_Y + INVERTER_GATE[0], INVERTER_N_Y + INVERTER_GATE[1])
-    block.box("gatpoly", column[0], p_finger[0], x - 0.18, p_finger[1])
-    block.box("gatpoly", column[0], n_finger[0], x - 0.18, n_finger[1])
-    block.box("gatpoly", column[0], p_finger[0], column[1], n_finger[1])
+    n_finger = INVERTER_N_Y + INVERTER_GATE[1]
+    head(block, x, INVERTER_P_Y, "left", column, input_y - WIRE / 2, n_finger)
+    head(block, x, INVERTER_N_Y, "left", column, input_y - WIRE / 2, n_finger)
     centre = sum(column) / 2
-    cont(block, centre, INPUT_Y)
-    pad(block, "metal1", centre, INPUT_Y)
+    gate_contact(block, centre, input_y)
 
     # output, the two drains joined
     p_drain = INVERTER_P_Y + STRIP_HIGH["inverter"][0] - COVER
@@ -144,12 +175,26 @@ def inverter(block, x):
     return centre, x + 0.5
 
 
+def protection(block, x, net_y=None):
+    """An nMOS in the inverter nMOS row, held off with its gate and source on the vss rail.
+
+    The antenna deck counts its drain strip as the protected net's diode. Returns the drain's x and y.
+    """
+    lying(block, "nmos", x, INVERTER_N_Y, PROTECTION)
+    column = (x - 0.55, x - 0.25)
+    head(block, x, INVERTER_N_Y, "left", column, PROTECTION_GATE_Y, PROTECTION_GATE_Y + WIRE / 2)
+    gate_contact(block, sum(column) / 2, PROTECTION_GATE_Y)
+    return x + float(PROTECTION["w"].rstrip("u")), INVERTER_N_Y + sum(STRIP_LOW) / 2
+
+
 def draw(path):
     block = Block(TOP)
 
     # WELLS AND TIES
-    block.box("nwell", WELL_BAND[0], 0.0, WELL_BAND[1], WELL_BAND_TOP)
-    block.tie(WELL_BAND[0] + 0.31, WELL_TIE[0], WELL_BAND[1] - 0.31, WELL_TIE[1], well=True)
+    for left, right in WELLS:
+        block.box("nwell", left, WELL_BOTTOM, right, WELL_BAND_TOP)
+    for left, right in WELL_TIES:
+        block.tie(left, WELL_TIE[0], right, WELL_TIE[1], well=True)
     block.tie(SUBSTRATE_TIE[0], VSS_RAIL[0], SUBSTRATE_TIE[1], VSS_RAIL[0] + 0.36)
     block.box("nwell", ACTIV_LEFT - 0.31, TOP_WELL, ACTIV_RIGHT + 0.31, HEIGHT)
     block.tie(ACTIV_LEFT, TOP_TIE[0], ACTIV_RIGHT, TOP_TIE[1], well=True)
@@ -158,35 +203,60 @@ def draw(path):
     for net, (low, high) in RAILS.items():
         block.pin("metal1", net, 0.0, low, WIDTH, high)
 
-    # CODE INPUT AND INVERTERS
-    code_pad, codeb = inverter(block, INVERTER_X[0])
-    codeb_pad, codep = inverter(block, INVERTER_X[1])
-    via1(block, code_pad, INPUT_Y)
-    block.box("metal2", code_pad - WIRE / 2, 0.0, code_pad + WIRE / 2, INPUT_Y + WIRE / 2)
-    block.pin("metal2", "code", code_pad - WIRE / 2, 0.0, code_pad + WIRE / 2, 0.5)
+    # NAND OF CODE AND PDB
+    # The two pMOS lie in their own wells either side of the series nMOS, so each joins its nMOS on
+    # poly, code at the stack's left end and pdb at its right end.
+    lying(block, "pmos", CODE_P_X, INVERTER_P_Y, INVERTER_P)
+    lying(block, "pmos", PDB_P_X, INVERTER_P_Y, INVERTER_P)
+    lying(block, "nmos", STACK_X, STACK_Y, STACK_N)
+    lying(block, "nmos", STACK_X, INVERTER_N_Y, STACK_N)
+    stack_right = STACK_X + float(STACK_N["w"].rstrip("u"))
+    head(block, CODE_P_X + 2.0, INVERTER_P_Y, "right", CODE_COLUMN, GATE_PAD_Y, GATE_PAD_Y)
+    head(block, STACK_X, STACK_Y, "left", CODE_COLUMN, GATE_PAD_Y, GATE_PAD_Y)
+    head(block, PDB_P_X, INVERTER_P_Y, "left", PDB_COLUMN, GATE_PAD_Y, GATE_PAD_Y)
+    head(block, stack_right, INVERTER_N_Y, "right", PDB_COLUMN, GATE_PAD_Y, GATE_PAD_Y)
+    code_pad = sum(CODE_COLUMN) / 2
+    pdb_pad = sum(PDB_COLUMN) / 2
+    gate_contact(block, code_pad, GATE_PAD_Y)
+    gate_contact(block, pdb_pad, GATE_PAD_Y)
 
-    # ANTENNA PROTECTION
-    # An nMOS in the inverter nMOS row, held off with its gate and source on the vss rail. Its drain strip
-    # joins the code pad on Metal1, and the antenna deck counts that drain as the code net's diode.
-    protection_right = PROTECTION_X + float(PROTECTION["w"].rstrip("u"))
-    lying(block, "nmos", PROTECTION_X, INVERTER_N_Y, PROTECTION)
-    column = (PROTECTION_X - 0.55, PROTECTION_X - 0.25)
-    finger = (INVERTER_N_Y + INVERTER_GATE[0], INVERTER_N_Y + INVERTER_GATE[1])
-    block.box("gatpoly", column[0], finger[0], PROTECTION_X - 0.18, finger[1])
-    block.box("gatpoly", column[0], finger[0], column[1], PROTECTION_GATE_Y + WIRE / 2)
-    cont(block, sum(column) / 2, PROTECTION_GATE_Y)
-    pad(block, "metal1", sum(column) / 2, PROTECTION_GATE_Y)
-    drain = INVERTER_N_Y + STRIP_LOW[1] + COVER
-    block.box("metal1", protection_right - WIRE, INPUT_Y - WIRE / 2, protection_right, drain)
-    block.box("metal1", protection_right - WIRE, INPUT_Y - WIRE / 2, code_pad, INPUT_Y + WIRE / 2)
+    # codeb on the two pMOS drains and the lower nMOS's drain
+    drain_strip = (INVERTER_P_Y + STRIP_HIGH["inverter"][0] - COVER, INVERTER_P_Y + STRIP_HIGH["inverter"][1] + COVER)
+    block.box("metal1", CODE_P_X, drain_strip[0], PDB_P_X + 2.0, drain_strip[1])
+    block.box("metal1", STACK_X + 0.1, drain_strip[0], stack_right - 0.1, STACK_Y + STRIP_LOW[1] + COVER)
 
-    # The two inverter pMOS implants stand closer than pSD.b allows, so one implant covers both.
-    block.box("psd", INVERTER_X[0] - 0.3, INVERTER_P_Y - 0.18, INVERTER_X[1] + 2.3, INVERTER_P_Y + INVERTER_ACTIV + 0.18)
+    # CODE INPUT
+    via1(block, code_pad, GATE_PAD_Y)
+    block.box("metal2", CODE_COLUMN[0], 0.0, CODE_COLUMN[1], GATE_PAD_Y + WIRE / 2)
+    block.pin("metal2", "code", CODE_COLUMN[0], 0.0, CODE_COLUMN[1], 0.5)
+    drain_x, drain_y = protection(block, CODE_PROTECTION_X)
+    block.box("metal1", drain_x - WIRE, GATE_PAD_Y - WIRE / 2, drain_x, drain_y)
+    block.box("metal1", drain_x - WIRE, GATE_PAD_Y - WIRE / 2, CODE_COLUMN[1], GATE_PAD_Y + WIRE / 2)
 
-    # codeb to the second inverter on Metal1 and to its column on Metal2
-    block.box("metal1", codeb, INPUT_Y - WIRE / 2, codeb_pad, INPUT_Y + WIRE / 2)
-    via1(block, codeb, CODEB_Y)
-    block.box("metal2", CODEB_COLUMN - WIRE / 2, CODEB_Y - WIRE / 2, codeb + WIRE / 2, CODEB_Y + WIRE / 2)
+    # PD INPUT AND ITS INVERTER
+    # The pd inverter's gate column runs down to the pd rail and takes pd there on a contact.
+    pd_pad, pdb = inverter(block, PD_INVERTER_X, sum(PD_RAIL) / 2)
+    block.box("metal1", pdb_pad - WIRE / 2, GATE_PAD_Y - WIRE / 2, pdb + 0.4, GATE_PAD_Y + WIRE / 2)
+    block.label("metal1", "pdb", (pdb_pad + pd_pad) / 2, GATE_PAD_Y)
+    drain_x, drain_y = protection(block, PD_PROTECTION_X)
+    pad(block, "metal1", drain_x - 0.5, drain_y)
+    via1(block, drain_x - 0.5, drain_y)
+    via1(block, drain_x - 0.5, sum(PD_RAIL) / 2)
+    block.box("metal2", drain_x - 0.65, PD_RAIL[0] + 0.05, drain_x - 0.35, drain_y + WIRE / 2)
+
+    # CODEP INVERTER
+    codeb_pad, codep = inverter(block, CODEP_INVERTER_X, INPUT_Y)
+    via1(block, PDB_P_X + 1.0, CODEB_Y)
+    via1(block, codeb_pad, INPUT_Y)
+    block.box("metal2", PDB_P_X + 0.85, CODEB_Y - WIRE / 2, codeb_pad + WIRE / 2, CODEB_Y + WIRE / 2)
+    block.box("metal2", codeb_pad - WIRE / 2, CODEB_Y - WIRE / 2, codeb_pad + WIRE / 2, INPUT_Y + WIRE / 2)
+
+    # Every pMOS implant in the right well stands closer than pSD.b allows to the next, so one implant covers them.
+    block.box("psd", PDB_P_X - 0.3, INVERTER_P_Y - 0.18, CODEP_INVERTER_X + 2.3, INVERTER_P_Y + INVERTER_ACTIV + 0.18)
+
+    # codeb to its column on Metal2
+    via1(block, CODE_P_X + 0.5, CODEB_Y)
+    block.box("metal2", CODEB_COLUMN - WIRE / 2, CODEB_Y - WIRE / 2, CODE_P_X + 0.65, CODEB_Y + WIRE / 2)
 
     # codep to its column on Metal1
     block.box("metal1", codep, INPUT_Y - WIRE / 2, CODEP_COLUMN + WIRE / 2, INPUT_Y + WIRE / 2)

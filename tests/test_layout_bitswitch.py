@@ -14,8 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "bitswitch.py"
 NETLIST = ROOT / "cells" / "bitswitch.spice"
 
-PORTS = ["code", "leg", "vref", "vdd", "vss"]
-INNER = ["codeb", "codep"]
+PORTS = ["code", "pd", "leg", "vref", "vdd", "vss"]
+INNER = ["codeb", "codep", "pdb"]
+INPUTS = {"code": "metal2", "pd": "metal1"}  # each input and the metal of its label
 METALS = {"metal1": 8, "metal2": 10}
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -62,13 +63,13 @@ def netlist_fingers():
     return found
 
 
-def netlist_protection(text=None):
-    """(name, w, l) of each nMOS in the schematic with its drain on code and gate, source and bulk on vss."""
+def netlist_protection(net, text=None):
+    """(name, w, l) of each nMOS in the schematic with its drain on net and gate, source and bulk on vss."""
     found = []
     for line in (NETLIST.read_text() if text is None else text).splitlines():
         words = line.split()
         if line.startswith("XM") and len(words) > 5 and words[5] == "sg13_lv_nmos" \
-                and words[1] == "code" and words[2:5] == ["vss", "vss", "vss"]:
+                and words[1] == net and words[2:5] == ["vss", "vss", "vss"]:
             params = dict(re.findall(r"(\w+)=([\w.]+)", line))
             found.append((words[0], um(params["w"]), um(params["l"])))
     return found
@@ -89,13 +90,14 @@ def drawn_fingers(cell):
     return found
 
 
-def metal_net(cell, point):
-    """Metal1, Via1 and Metal2 joined to the Metal2 under point, as Metal1 pieces and Metal2 pieces."""
+def metal_net(cell, point, metal="metal2"):
+    """Metal1, Via1 and Metal2 joined to the metal under point, as Metal1 pieces and Metal2 pieces."""
     metal1 = region(cell, METALS["metal1"]).merged()
     metal2 = region(cell, METALS["metal2"]).merged()
     vias = region(cell, *VIA1)
-    on_metal2 = metal2.interacting(db.Region(db.Box(point, point).enlarged(1, 1)))
-    on_metal1 = db.Region()
+    start = db.Region(db.Box(point, point).enlarged(1, 1))
+    on_metal2 = metal2.interacting(start) if metal == "metal2" else db.Region()
+    on_metal1 = metal1.interacting(start) if metal == "metal1" else db.Region()
     while True:
         cuts = vias.interacting(on_metal2) + vias.interacting(on_metal1)
         grown1 = metal1.interacting(cuts)
@@ -231,18 +233,19 @@ def wiring(cell):
     return found
 
 
-def code_diodes(cell):
-    """N+ Activ off gate poly and outside NWell with a contact on the code net's Metal1, as a Region.
+def input_diodes(cell, net):
+    """N+ Activ off gate poly and outside NWell with a contact on an input net's Metal1, as a Region.
 
     The kit's antenna deck counts such Activ as a protection diode of the net once it exceeds Ant.g.
     """
-    points = [point for metal, point in labels(cell).get("code", []) if metal == "metal2"]
+    metal = INPUTS[net]
+    points = [point for found, point in labels(cell).get(net, []) if found == metal]
     if not points:
-        raise ValueError("code has no label on metal2")
-    code_metal1, _ = metal_net(cell, points[0])
+        raise ValueError(f"{net} has no label on {metal}")
+    net_metal1, _ = metal_net(cell, points[0], metal)
     n_plus = region(cell, *ACTIV) - region(cell, *GATPOLY) - region(cell, *PSD) - region(cell, *NWELL)
-    code_cuts = region(cell, *CONT).inside(code_metal1)
-    return n_plus.merged().interacting(code_cuts)
+    net_cuts = region(cell, *CONT).inside(net_metal1)
+    return n_plus.merged().interacting(net_cuts)
 
 
 # FIXTURES
@@ -298,7 +301,7 @@ def test_rails_cross_at_promised_heights(top, script):
         assert (rail - metal1).is_empty(), f"{net} rail is not whole"
         assert any(rail.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count()
                    for _, point in found[net]), f"{net} label is off its rail"
-        edge_heights.append((low, high))
+        edge_heights.append((round(low, 3), round(high, 3)))
 
     # only the rails reach the side edges
     for x in (0.0, script.WIDTH - 0.01):
@@ -310,19 +313,21 @@ def test_rails_cross_at_promised_heights(top, script):
 
 def test_devices_and_fingers_match_netlist(top):
     expected = netlist_fingers()
-    assert sum(expected.values()) == 9
+    assert sum(expected.values()) == 14
     assert drawn_fingers(top) == expected
 
 
 def test_netlist_reader_counts_fingers():
-    assert netlist_fingers()[(30.0, 0.17)] == 4
+    assert netlist_fingers()[(30.0, 0.13)] == 4
+    assert netlist_fingers()[(2.0, 0.13)] == 6
 
 
-def test_code_is_protected(top):
-    ((name, width, length),) = netlist_protection()
+@pytest.mark.parametrize("net", INPUTS)
+def test_input_is_protected(top, net):
+    ((name, width, length),) = netlist_protection(net)
     assert (width, length) == (1.0, 0.13)
-    diodes = code_diodes(top)
-    assert diodes.count() == 1, "the code net needs exactly the protection nMOS's drain"
+    diodes = input_diodes(top, net)
+    assert diodes.count() == 1, f"the {net} net needs exactly the protection nMOS's drain"
     area = diodes.area() * DBU * DBU
     assert area > ANT_G
     # the PCell's drain strip is 0.34 um deep, so one drain and not the source as well
@@ -336,34 +341,38 @@ def test_code_is_protected(top):
 
 def test_protection_reader_needs_every_terminal():
     line = "XMantenna code vss vss vss sg13_lv_nmos w=1u l=0.13u"
-    assert netlist_protection(line) == [("XMantenna", 1.0, 0.13)]
-    assert netlist_protection(line.replace("code vss", "code code")) == []
-    assert netlist_protection(line.replace("vss vss vss", "vss vss vdd")) == []
-    assert netlist_protection(line.replace("nmos", "pmos")) == []
-    assert netlist_protection("XDcode vss code dantenna w=0.48u l=0.48u") == []
+    assert netlist_protection("code", line) == [("XMantenna", 1.0, 0.13)]
+    assert netlist_protection("pd", line) == []
+    assert netlist_protection("code", line.replace("code vss", "code code")) == []
+    assert netlist_protection("code", line.replace("vss vss vss", "vss vss vdd")) == []
+    assert netlist_protection("code", line.replace("nmos", "pmos")) == []
+    assert netlist_protection("code", "XDcode vss code dantenna w=0.48u l=0.48u") == []
 
 
-def test_code_diodes_sees_a_missing_drain(layout):
+@pytest.mark.parametrize("net", INPUTS)
+def test_input_diodes_sees_a_missing_drain(layout, net):
     copy = layout.dup()
     cell = copy.top_cells()[0]
-    drains = code_diodes(cell)
+    drains = input_diodes(cell, net)
     assert not drains.is_empty()
     index = copy.find_layer(*ACTIV)
     for shape in list(cell.shapes(index).each()):
         if not (db.Region(shape.polygon) & drains).is_empty():
             cell.shapes(index).erase(shape)
-    assert code_diodes(cell).is_empty()
+    assert input_diodes(cell, net).is_empty()
+    assert not input_diodes(cell, "code" if net == "pd" else "pd").is_empty()
 
 
-def test_code_diodes_needs_the_code_label(layout):
+@pytest.mark.parametrize("net", INPUTS)
+def test_input_diodes_needs_the_label(layout, net):
     copy = layout.dup()
     cell = copy.top_cells()[0]
-    index = copy.find_layer(METALS["metal2"], TEXT)
+    index = copy.find_layer(METALS[INPUTS[net]], TEXT)
     for shape in list(cell.shapes(index).each()):
-        if shape.text.string == "code":
+        if shape.text.string == net:
             cell.shapes(index).erase(shape)
     with pytest.raises(ValueError):
-        code_diodes(cell)
+        input_diodes(cell, net)
 
 
 def test_line_resistance_known_answers():
@@ -424,10 +433,13 @@ def test_wiring_keeps_the_worse_device(layout):
         cell = copy.top_cells()[0]
         index = copy.find_layer(*VIA1)
         cuts = [shape.bbox() for shape in cell.shapes(index).each()]
-        first = min(cut.center().x for cut in cuts if abs(cut.center().y * DBU - drain) < 0.01)
+        # the gate column's via on the left can stand at the drain's height as well
+        left = min(xs[0] for (_, y), xs in rows.items() if y == drain)
+        plate = [cut for cut in cuts if abs(cut.center().y * DBU - drain) < 0.01 and cut.center().x * DBU > left]
+        first = min(cut.center().x for cut in plate)
         cell.shapes(index).clear()
         for cut in cuts:
-            if abs(cut.center().y * DBU - drain) > 0.01 or cut.center().x < first + 1000:
+            if cut not in plate or cut.center().x < first + 1000:
                 cell.shapes(index).insert(cut)
         thinned = wiring(cell)
         assert thinned["vref"] > healthy["vref"] + 1.0
