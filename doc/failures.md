@@ -177,3 +177,15 @@ With the macro's real capacitance, the model bench stopped with "lad has not set
 ## Fewer switch fingers barely shortened the linearity run
 
 The plan expected one-finger switch gates to cut the whole DAC's runs by up to half, since the nine switches held 252 of the 370 extracted transistors. With one finger they hold 72 of 190, and the linearity run of two samples at tt (`signoff sim signoff/ginra.toml linearity --corner tt --samples 2 -j 1`, on the four extracted leaves) went from 41.7 to 37.3 s, about 11 %. The 248 operating points of the DC sweep are not bound by the switches' device count. The CI time is kept inside its budget by running the configurations side by side instead (see the README's run time).
+
+## Off-gate leakage against a flat current
+
+At L = 0.17 um each switch leaked 128 nA from vref at fast through its off gates, about 1.15 uA for the nine switches, and the whole DAC could not reach a flat current over the corners. The four transmission-gate devices now use L = 0.13 um, the end of the length sweep above. On the cell extracted with `rc` (`signoff sim signoff/bitswitch.toml switch --corner tt,slow,fast`) the vref-side Ron is 72.2, 298.9 and 40.4 ohm at tt, slow and fast, against switch_ron's 380 ohm at slow, and the leakage from vref with pd and code low is 55.0 nA at fast.
+
+## Via on the pd protection's drain strip
+
+The first drawing of the pd input dropped a Via1 straight onto the drain strip of the pd protection nMOS. The strip's Metal1 is too narrow for the Via1 endcap enclosure, so KLayout's DRC flagged V1.c1. A 0.3 um Metal1 pad now sits under that via.
+
+## Thinned drain plate cut loose in the layout test
+
+The layout test removes all but one strap's Via1 cuts from a drain plate to show that the wiring figure follows the worse device. At L = 0.13 um the codeb column's via on the left stands at 4.73 um, within 10 nm of the lower plate's cuts at 4.74 um, so the test took it for the plate's first cut and removed every plate cut, and the wiring figure found no drain on the leg. The test now counts only the cuts over the plate's row of contacts.
