@@ -175,7 +175,7 @@ def inverter(block, x, input_y):
     return centre, x + 0.5
 
 
-def protection(block, x, net_y=None):
+def protection(block, x):
     """An nMOS in the inverter nMOS row, held off with its gate and source on the vss rail.
 
     The antenna deck counts its drain strip as the protected net's diode. Returns the drain's x and y.
