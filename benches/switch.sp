@@ -21,7 +21,7 @@ Xsw code pd leg vref vdd 0 bitswitch
 set num_threads=1
 
 * Each on-resistance is the leg voltage at 1 uA less that at 0 A, over 1 uA. The off gate leaks
-* about 0.14 uA from the leg at fast, and a single point at 1 uA would read about 14 % low there.
+* about 55 nA from the leg at fast, and a single point at 1 uA would read about 5 % low there.
 * Every op starts a new plot (op1 to op4 in order), so the idle leg voltage is read from its own plot
 * at full precision. A variable would keep six digits, 1 uV or 1 ohm at 1 uA.
 
