@@ -19,12 +19,18 @@ XMD1 vss vss vss vss sg13_lv_nmos w=4u l=4u        ; dummies at both ends of the
 XMD2 vss vss vss vss sg13_lv_nmos w=4u l=4u
 
 * RB
-* The drop n UT ln(4) measured 53 mV at tt, so 100 nA needs 530 kohm. Width 1 um is shared with the buffer's Rz.
-* Four equal straight segments, as drawn, so that their heads are simulated too.
-XRB1 rb rb1 vss rhigh w=1u l=93.75u b=0
-XRB2 rb1 rb2 vss rhigh w=1u l=93.75u b=0
-XRB3 rb2 rb3 vss rhigh w=1u l=93.75u b=0
-XRB4 rb3 vss vss rhigh w=1u l=93.75u b=0
+* rppd, whose sheet rises 0.9 to 1.1 over the corners and whose TC1 is +170 ppm/K, so the core
+* current moves less than on rhigh. The model takes the width as w + 12 nm, so eight 0.5/136.3 um
+* segments give the 555 kohm that the four rhigh segments gave at tt. Width 0.5 um is shared with
+* the buffer's Rz, and the segments are drawn straight so that their heads are simulated too.
+XRB1 rb rb1 vss rppd w=0.5u l=136.3u b=0
+XRB2 rb1 rb2 vss rppd w=0.5u l=136.3u b=0
+XRB3 rb2 rb3 vss rppd w=0.5u l=136.3u b=0
+XRB4 rb3 rb4 vss rppd w=0.5u l=136.3u b=0
+XRB5 rb4 rb5 vss rppd w=0.5u l=136.3u b=0
+XRB6 rb5 rb6 vss rppd w=0.5u l=136.3u b=0
+XRB7 rb6 rb7 vss rppd w=0.5u l=136.3u b=0
+XRB8 rb7 vss vss rppd w=0.5u l=136.3u b=0
 
 * OUTPUT SINK
 * One NMOS unit pulls ibias out of the buffer's PMOS diode.
@@ -34,8 +40,18 @@ XMN3 ibias n1 vss vss sg13_lv_nmos w=4u l=4u
 * Two 0.15/100 um PMOS in series leak 28 nA into node s at tt (19 at ss, 35 at ff). While the
 * core is off, s is high and MS3 pulls the mirror gate down. Once n1 rises, MS2 holds s near vss.
 * The dead state has no DC solution, so an operating point finds the running state too.
-XMS1a s1 vss vdd vdd sg13_lv_pmos w=0.15u l=100u
+XMS1a s1 pd vdd vdd sg13_lv_pmos w=0.15u l=100u     ; gate on pd, so power-down cuts the leak from vdd
 XMS1b s vss s1 vdd sg13_lv_pmos w=0.15u l=100u
 XMS2 s n1 vss vss sg13_lv_nmos w=4u l=4u
 XMS3 n2 s vss vss sg13_lv_nmos w=0.5u l=2u          ; long, so its leakage at VGS = 0 stays in pA
+
+* POWER-DOWN
+* Every clamp is off in normal operation with its gate at its own rail. At 1 um length each leaks
+* pA into the core at fast.
+XMIP run pd vdd vdd sg13_lv_pmos w=0.5u l=1u
+XMIN run pd vss vss sg13_lv_nmos w=0.5u l=1u
+XMC1 n1 pd vss vss sg13_lv_nmos w=0.5u l=1u         ; core stops with n1 at vss
+XMC2 n2 run vdd vdd sg13_lv_pmos w=0.5u l=1u        ; and n2 at vdd
+XMC3 s pd vss vss sg13_lv_nmos w=0.5u l=1u          ; start-up held off
+XMC4 ibias run vdd vdd sg13_lv_pmos w=0.5u l=1u     ; every buffer current source off
 .ends bias

@@ -35,14 +35,6 @@ XMPO23 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
 XMPO24 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
 XMPO25 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
 XMPO26 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
-XMPO27 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
-XMPO28 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
-XMPO29 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
-XMPO30 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
-XMPO31 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
-XMPO32 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
-XMPO33 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
-XMPO34 out ibias vdd vdd sg13_lv_pmos w=2u l=2u
 
 * INPUT PAIR
 * 4/10.5 um (42 um2, about 0.34 mV of VT sigma) at 110 nA: gm/ID 17.6 at tt, 12.8 at fast.
@@ -89,19 +81,34 @@ XMR4 cascode4 n4 vss vss sg13_lv_nmos w=7u l=4u
 * Its VGS is the first stage's drain level, 0.26 V at tt, 0.18 V at fast (code 255) and 0.38 V at
 * code 8 in the ss crossings, where the device is in triode. Wider leaves XM4C under 0.1 V at
 * fast, narrower leaves the pair too little VSD at code 8 in the slow corners.
-XM6 out out1 vss vss sg13_lv_nmos w=12u l=0.26u ng=3
+XM6 out out1 vss vss sg13_lv_nmos w=9.18u l=0.26u ng=3
 
 * COMPENSATION
-* Cc about 2 pF. Rz of 241 kohm has the bias resistor's width, so it tracks 1/gm2. It sits above
-* (1 + CL/Cc)/gm2 (157 kohm at tt), and the phase margin stays above 75 deg.
-* Rz is six straight 28.3 um segments in series, as drawn. The five extra pairs of heads add 0.8 kohm
-* and the 0.2 um less of body takes 0.3 kohm off.
-XRZ1 out1 rz1 vss rhigh w=1u l=28.3u b=0
-XRZ2 rz1 rz2 vss rhigh w=1u l=28.3u b=0
-XRZ3 rz2 rz3 vss rhigh w=1u l=28.3u b=0
-XRZ4 rz3 rz4 vss rhigh w=1u l=28.3u b=0
-XRZ5 rz4 rz5 vss rhigh w=1u l=28.3u b=0
-XRZ6 rz5 nz vss rhigh w=1u l=28.3u b=0
+* Cc about 2 pF. Rz is rppd of the bias resistor's width, so it tracks 1/gm2.
+XRZ1 out1 rz1 vss rppd w=0.5u l=32.17u b=0
+XRZ2 rz1 rz2 vss rppd w=0.5u l=32.17u b=0
+XRZ3 rz2 rz3 vss rppd w=0.5u l=32.17u b=0
+XRZ4 rz3 rz4 vss rppd w=0.5u l=32.17u b=0
+XRZ5 rz4 rz5 vss rppd w=0.5u l=32.17u b=0
+XRZ6 rz5 rz6 vss rppd w=0.5u l=32.17u b=0
+XRZ7 rz6 rz7 vss rppd w=0.5u l=32.17u b=0
+XRZ8 rz7 rz8 vss rppd w=0.5u l=32.17u b=0
+XRZ9 rz8 rz9 vss rppd w=0.5u l=32.17u b=0
+XRZ10 rz9 rz10 vss rppd w=0.5u l=32.17u b=0
+XRZ11 rz10 rz11 vss rppd w=0.5u l=32.17u b=0
+XRZ12 rz11 rz12 vss rppd w=0.5u l=32.17u b=0
+XRZ13 rz12 rz13 vss rppd w=0.5u l=32.17u b=0
+XRZ14 rz13 rz14 vss rppd w=0.5u l=32.17u b=0
+XRZ15 rz14 rz15 vss rppd w=0.5u l=32.17u b=0
+XRZ16 rz15 rz16 vss rppd w=0.5u l=32.17u b=0
+XRZ17 rz16 rz17 vss rppd w=0.5u l=32.17u b=0
+XRZ18 rz17 rz18 vss rppd w=0.5u l=32.17u b=0
+XRZ19 rz18 rz19 vss rppd w=0.5u l=32.17u b=0
+XRZ20 rz19 nz vss rppd w=0.5u l=32.17u b=0
 XCC nz out cap_cmim w=36.5u l=36.5u
+
+* POWER-DOWN
+* Holds out at vss on its load while the bias pulls ibias to vdd.
+XMDO out pd vss vss sg13_lv_nmos w=1u l=0.5u
 
 .ends buffer

@@ -22,22 +22,31 @@ NMOS_ROW = [
     ("MN3", 4, 4, "ibias", "n1", "vss"),
     ("MS2", 4, 4, "s", "n1", "vss"),
     ("MS3", 0.5, 2, "n2", "s", "vss"),
+    ("MIN", 0.5, 1, "run", "pd", "vss"),
+    ("MC1", 0.5, 1, "n1", "pd", "vss"),
+    ("MC3", 0.5, 1, "s", "pd", "vss"),
 ]
 
 # PMOS mirror, interdigitated, every gate on the n2 bar above the row: (name, left, right).
 PMOS_ROW = [("MP1a", "vdd", "n1"), ("MP2a", "vdd", "n2"), ("MP2b", "n2", "vdd"), ("MP1b", "n1", "vdd")]
 PMOS_W, PMOS_L = 2, 2
 
+# Power-down PMOS right of the mirror, gates contacted below the row: (name, left, gate, right).
+CLAMP_ROW = [("MIP", "vdd", "pd", "run"), ("MC2", "vdd", "run", "n2"), ("MC4", "vdd", "run", "ibias")]
+CLAMP_W, CLAMP_L = 0.5, 1
+CLAMP_X = 88.0
+
 # Start-up leak, two long PMOS one above the other with their gates on vss.
 LEAK_W, LEAK_L = 0.15, 100
 
-# RB, equal straight segments from rb down to vss, joined at alternate ends.
-SEGMENTS = 4
-SEGMENT_LENGTH = 93.75
-SEGMENT_WIDTH = 1
+# RB, equal straight rppd segments from rb down to vss, joined at alternate ends.
+SEGMENTS = 8
+SEGMENT_LENGTH = 136.3
+SEGMENT_WIDTH = 0.5
+HEAD = (0.13, 0.43)  # Metal1 head beyond each end of the body
 
 # FLOORPLAN (um)
-WIDTH = 107.6
+WIDTH = 143.6
 RING = 1.0  # substrate tie ring
 ROW_X = 5.0
 NMOS_PITCH = 6.2
@@ -45,19 +54,22 @@ PMOS_X = 70.0
 PMOS_PITCH = 4.0
 RB_X = 3.5
 RB_Y = 2.6
-RB_PITCH = 2.0
+RB_PITCH = 0.8  # implant and blocking layers of neighbours overlap, so they merge
 N1_BAR = (11.0, 11.6)
 NMOS_Y = 12.4
-TRACKS = {"vss": 18.2, "ibias": 19.2, "rb": 20.2, "s": 21.2, "n2": 22.2, "n1": 23.2, "vdd": 24.2}
+# pd shares its height with rb, whose track ends well left of the first pd tap.
+TRACKS = {"vss": 18.2, "ibias": 19.2, "rb": 20.2, "pd": 20.2, "s": 21.2, "n2": 22.2, "n1": 23.2, "vdd": 24.2,
+          "run": 25.2}
 PMOS_Y = 25.6
 N2_BAR = (28.4, 29.0)
 LEAK_X = 3.0
 LEAK_Y = (30.2, 31.9)  # lower (MS1b) and upper (MS1a)
 NTAP = (33.2, 34.2)
-NWELL = (2.5, 25.0, 105.3, 34.6)
+NWELL = (2.5, 25.0, WIDTH - 2.3, 34.6)
 HEIGHT = 36.8
-VDD_COLUMN = 104.6
-S_COLUMN = 105.6
+VDD_COLUMN = WIDTH - 3.0
+S_COLUMN = WIDTH - 2.0
+PD_COLUMN = 96.0  # Metal3 from the pd track up to MS1a's gate
 RB_COLUMN = 2.15
 
 # WIRES (um)
@@ -121,7 +133,7 @@ def nmos_row(cell, taps):
             cell.box("metal1", net, centre - STUB / 2, NMOS_Y, centre + STUB / 2, top)
             cell.stub(net, centre, NMOS_Y + width / 2, TRACKS[net])
             taps.setdefault(net, []).append(centre)
-            if net == "n1":
+            if net == "n1" and gate == "n1":
                 cell.box("metal1", net, centre - STUB / 2, N1_BAR[1] - 0.1, centre + STUB / 2, NMOS_Y + 0.2)
 
         # gate
@@ -172,8 +184,27 @@ def pmos_row(cell, taps):
     cell.block.label("metal1", "n2", (left + right) / 2, sum(N2_BAR) / 2)
 
 
-def leak(cell):
-    """MS1a (vdd to s1) above MS1b (s1 to s), joined at their left ends, gates on vss."""
+def clamp_row(cell, taps):
+    """The power-down PMOS, each gate brought out below its activ and down to its track."""
+    extent = CLAMP_L + 0.68
+    for place, (name, left, gate, right) in enumerate(CLAMP_ROW):
+        x = CLAMP_X + place * PMOS_PITCH
+        cell.block.device("pmos", x, PMOS_Y, w=f"{CLAMP_W}u", l=f"{CLAMP_L}u", ng=1)
+        cell.block.name(name, x + extent / 2, PMOS_Y + CLAMP_W / 2)
+        for net, centre in ((left, x + STRIP), (right, x + extent - STRIP)):
+            cell.box("metal1", net, centre - STUB / 2, PMOS_Y, centre + STUB / 2, PMOS_Y + CLAMP_W)
+            cell.stub(net, centre, PMOS_Y + CLAMP_W / 2, TRACKS[net])
+            taps.setdefault(net, []).append(centre)
+        gate_left, gate_right = x + 0.34, x + 0.34 + CLAMP_L
+        middle = (gate_left + gate_right) / 2
+        cell.box("gatpoly", gate, gate_left, PMOS_Y - GATE_REACH, gate_right, PMOS_Y)
+        cell.contact(gate, middle, PMOS_Y - GATE_REACH + 0.25)
+        cell.stub(gate, middle, PMOS_Y - GATE_REACH + 0.25, TRACKS[gate])
+        taps.setdefault(gate, []).append(middle)
+
+
+def leak(cell, taps):
+    """MS1a (vdd to s1) above MS1b (s1 to s), joined at their left ends, MS1a's gate on pd, MS1b's on vss."""
     lower, upper = LEAK_Y
     extent = LEAK_L + 0.74
     for name, y in (("MS1b", lower), ("MS1a", upper)):
@@ -188,12 +219,23 @@ def leak(cell):
     cell.via("s", S_COLUMN, lower + 0.15)
     cell.box("metal2", "s", S_COLUMN - TRACK / 2, TRACKS["s"], S_COLUMN + TRACK / 2, lower + 0.15)
 
-    # gates joined between the two and run right to the ring on vss
+    # MS1b's gate through a tab between the two, right to the ring on vss
     tab = LEAK_X + extent - 4.0
-    middle = (lower + 0.3 + upper) / 2
-    cell.box("gatpoly", "vss", tab - 0.3, lower + 0.3, tab + 0.3, upper)
+    middle = lower + 0.85
+    cell.box("gatpoly", "vss", tab - 0.3, lower + 0.3, tab + 0.3, middle + 0.27)
     cell.contact("vss", tab, middle)
     cell.box("metal1", "vss", tab - PAD / 2, middle - 0.2, WIDTH - RING / 2, middle + 0.2)
+
+    # MS1a's gate through a tab above it, on Metal3 down to the pd track
+    contact = upper + 0.8
+    cell.box("gatpoly", "pd", PD_COLUMN - 0.3, upper + 0.1, PD_COLUMN + 0.3, contact + 0.27)
+    cell.contact("pd", PD_COLUMN, contact)
+    cell.block.stack("metal1", "metal3", PD_COLUMN, contact)
+    cell.box("metal2", "pd", PD_COLUMN - 0.2, contact - 0.2, PD_COLUMN + 0.2, contact + 0.2)
+    cell.block.box("metal3", PD_COLUMN - 0.2, TRACKS["pd"] - 0.2, PD_COLUMN + 0.2, contact + 0.2)
+    cell.block.stack("metal2", "metal3", PD_COLUMN, TRACKS["pd"])
+    cell.drawn.append(("metal2", "pd", PD_COLUMN - 0.2, TRACKS["pd"] - 0.2, PD_COLUMN + 0.2, TRACKS["pd"] + 0.2))
+    taps.setdefault("pd", []).append(PD_COLUMN)
 
 
 def resistor(cell):
@@ -201,10 +243,11 @@ def resistor(cell):
     heads = []
     for k in range(SEGMENTS):
         y = RB_Y + k * RB_PITCH
-        cell.block.device("rhigh", RB_X + SEGMENT_LENGTH, y, rotation=90,
+        cell.block.device("rppd", RB_X + SEGMENT_LENGTH, y, rotation=90,
                           w=f"{SEGMENT_WIDTH}u", l=f"{SEGMENT_LENGTH}u", b=0)
         cell.block.name(f"RB{k + 1}", RB_X + SEGMENT_LENGTH / 2, y + SEGMENT_WIDTH / 2)
-        heads.append(((RB_X - 0.41, RB_X - 0.15), (RB_X + SEGMENT_LENGTH + 0.15, RB_X + SEGMENT_LENGTH + 0.41), y))
+        heads.append(((RB_X - HEAD[1], RB_X - HEAD[0]),
+                      (RB_X + SEGMENT_LENGTH + HEAD[0], RB_X + SEGMENT_LENGTH + HEAD[1]), y))
 
     # alternate joins, right then left
     for k in range(SEGMENTS - 1):
@@ -213,10 +256,10 @@ def resistor(cell):
 
     # ends
     (x0, x1), _, y = heads[0]
-    cell.box("metal1", "vss", 0, y + 0.2, x1, y + SEGMENT_WIDTH - 0.2)
+    cell.box("metal1", "vss", 0, y + 0.02, x1, y + SEGMENT_WIDTH - 0.02)
     (x0, x1), _, y = heads[-1]
-    cell.box("metal1", "rb", RB_COLUMN - STUB / 2, y + 0.2, x1, y + SEGMENT_WIDTH - 0.2)
-    cell.stub("rb", RB_COLUMN, y + 0.2, TRACKS["rb"])
+    cell.box("metal1", "rb", RB_COLUMN - STUB / 2, y + 0.02, x1, y + SEGMENT_WIDTH - 0.02)
+    cell.stub("rb", RB_COLUMN, y + 0.02, TRACKS["rb"])
 
 
 def draw(path):
@@ -239,12 +282,13 @@ def draw(path):
     resistor(cell)
     nmos_row(cell, taps)
     pmos_row(cell, taps)
-    leak(cell)
+    clamp_row(cell, taps)
+    leak(cell, taps)
 
     # TRACKS
     # vss runs ring to ring, ibias to the right edge for its pin, rb, vdd and s to their columns.
-    reach = {"vss": [RING / 2, WIDTH - RING / 2], "ibias": [WIDTH - RING - 0.6], "rb": [RB_COLUMN],
-             "s": [S_COLUMN], "vdd": [VDD_COLUMN]}
+    reach = {"vss": [RING / 2, WIDTH - RING / 2], "ibias": [WIDTH - RING - 0.6], "pd": [WIDTH - RING - 0.6],
+             "rb": [RB_COLUMN], "s": [S_COLUMN], "vdd": [VDD_COLUMN]}
     for net, y in TRACKS.items():
         xs = taps[net] + reach.get(net, [])
         cell.box("metal2", net, min(xs) - PAD / 2, y - TRACK / 2, max(xs) + PAD / 2, y + TRACK / 2)
@@ -258,6 +302,8 @@ def draw(path):
     cell.block.pin("metal1", "vdd", WIDTH / 2 - 1, NTAP[0] + 0.1, WIDTH / 2 + 1, NTAP[1] - 0.1)
     y = TRACKS["ibias"]
     cell.block.pin("metal2", "ibias", WIDTH - RING - 2.6, y - TRACK / 2, WIDTH - RING - 0.6, y + TRACK / 2)
+    y = TRACKS["pd"]
+    cell.block.pin("metal2", "pd", WIDTH - RING - 2.6, y - TRACK / 2, WIDTH - RING - 0.6, y + TRACK / 2)
     cell.block.label("metal2", "rb", RB_COLUMN + 3, TRACKS["rb"])
     cell.block.label("metal2", "s", S_COLUMN - 3, TRACKS["s"])
 

@@ -10,7 +10,7 @@ SCHEMATIC = (ROOT / "cells" / "bias.spice").read_text()
 POLYRES = (128, 0)
 NAME = (63, 0)
 LABEL_METAL = {(8, 25): (8, 0), (10, 25): (10, 0)}
-NETS = ["ibias", "vdd", "vss", "n1", "n2", "rb", "s"]
+NETS = ["ibias", "pd", "vdd", "vss", "n1", "n2", "rb", "s"]
 MAX_AREA = 10000  # um2
 TOLERANCE = 1e-3  # um
 CELL = "bias"
@@ -34,7 +34,7 @@ def row(top, prefix):
 # RB
 
 def test_every_rb_segment_has_the_schematic_size(top):
-    wanted = re.findall(r"^XRB\S* .* rhigh w=(\S+) l=(\S+) b=0$", SCHEMATIC, re.M)
+    wanted = re.findall(r"^XRB\S* .* rppd w=(\S+) l=(\S+) b=0$", SCHEMATIC, re.M)
     assert len(wanted) >= 2 and len(set(wanted)) == 1
     width, length = map(um, wanted[0])
 
