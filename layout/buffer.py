@@ -6,7 +6,7 @@ from kit import Block  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "buffer"
-PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
+PORTS = ["inp", "inn", "out", "ibias", "pd", "vdd", "vss"]
 INNER = ["cascode3", "cascode4", "out1", "tail", "d3c"]
 
 # Every net but nz, which stays in the bottom band, rises on its own Metal3 trunk at the right edge.
@@ -21,15 +21,19 @@ PAIR_W, PAIR_L = 2.0, 10.5
 MIRROR_W, MIRROR_L = 1.0, 20.0
 CASCODE_W, CASCODE_L = 4.0, 3.0
 REGULATOR_W, REGULATOR_L = 7.0, 4.0
-OUTPUT_W, OUTPUT_L, OUTPUT_FINGERS = 12.0, 0.26, 3
+OUTPUT_W, OUTPUT_L, OUTPUT_FINGERS = 9.18, 0.26, 3
+CLAMP_W, CLAMP_L = 1.0, 0.5
+CLAMP_X, CLAMP_Y = 100.0, 8.0  # out clamp, in the free corner right of Rz
 UNIT_W, UNIT_L = 2.0, 2.0
 CC_SIDE = 36.5
-RZ_W, RZ_L, RZ_SEGMENTS = 1.0, 28.3, 6
+RZ_W, RZ_L, RZ_SEGMENTS = 0.5, 32.17, 20
+RZ_HEAD = (0.13, 0.43)  # Metal1 head beyond each end of the body
 
-# Current-source array: 17 output loads on each side, then a regulator source, and the diode and tail
-# units in the middle with a tail unit at the centre. Two dummies close each end.
-SOURCES = (["dummy"] * 2 + ["out"] * 17 + ["cascode3", "tail", "ibias", "tail", "ibias", "tail", "cascode4"]
-           + ["out"] * 17 + ["dummy"] * 2)
+# Current-source array: 13 output loads on each side, then a regulator source, and the diode and tail
+# units in the middle with a tail unit at the centre. Six dummies close each end, so the row keeps the
+# width that it had with 34 loads and the trunks and pins stay where the macro expects them.
+SOURCES = (["dummy"] * 6 + ["out"] * 13 + ["cascode3", "tail", "ibias", "tail", "ibias", "tail", "cascode4"]
+           + ["out"] * 13 + ["dummy"] * 6)
 
 # PITCHES AND CLEARANCES (um)
 UNIT_PITCH = 3.0
@@ -42,7 +46,7 @@ FIRST_GATE_TRACK = 1.3
 TIE = 1.0
 TIE_GAP = 1.2  # outer track to tie
 WELL_GAP = 3.0  # NMOS tie to the NWell edge
-RZ_PITCH = 2.4
+RZ_PITCH = 0.8  # implant and blocking layers of neighbours overlap, so they merge
 
 
 class Buffer:
@@ -120,6 +124,9 @@ class Buffer:
                 x1 = trunk_x[net]
                 self.block.stack("metal2", "metal3", x1, y)
                 spans.setdefault(net, []).append(y)
+            elif net == "pd":
+                x1 = trunk_x[TRUNKS[-1]]
+                self.block.pin("metal2", net, x1 - 1.0, y - TRACK / 2, x1 + TRACK, y + TRACK / 2)
             self.block.box("metal2", x0 - TRACK, y - TRACK / 2, x1 + TRACK, y + TRACK / 2)
         for net, ys in spans.items():
             x, low, high = trunk_x[net], min(ys), max(ys)
@@ -171,16 +178,23 @@ def draw(path):
     rz_y = cap_y + 1.0
     for k in range(RZ_SEGMENTS):
         x = rz_x + RZ_PITCH * k
-        block.device("rhigh", x, rz_y, w=f"{RZ_W}u", l=f"{RZ_L}u", b=0)
+        block.device("rppd", x, rz_y, w=f"{RZ_W}u", l=f"{RZ_L}u", b=0)
         block.name(f"XRZ{k + 1}", x + RZ_W / 2, rz_y + RZ_L / 2)
         if k < RZ_SEGMENTS - 1:
-            head = (rz_y + RZ_L + 0.15, rz_y + RZ_L + 0.41) if k % 2 == 0 else (rz_y - 0.41, rz_y - 0.15)
+            head = (rz_y + RZ_L + RZ_HEAD[0], rz_y + RZ_L + RZ_HEAD[1]) if k % 2 == 0 \
+                else (rz_y - RZ_HEAD[1], rz_y - RZ_HEAD[0])
             block.box("metal1", x + 0.02, head[0], x + RZ_PITCH + RZ_W - 0.02, head[1])
     for k, net in ((0, "out1"), (RZ_SEGMENTS - 1, "nz")):
         x = rz_x + RZ_PITCH * k + RZ_W / 2
-        buffer.stub(x, rz_y - 0.15, band[net])
+        buffer.stub(x, rz_y - RZ_HEAD[0], band[net])
         buffer.track(band[net], net, x)
     buffer.right = rz_x + RZ_PITCH * RZ_SEGMENTS
+
+    # OUT CLAMP
+    # Its source reaches the bottom tie's track and a tie of its own stands beside it.
+    buffer.transistor("XMDO", "nmos", CLAMP_X, CLAMP_Y, CLAMP_W, CLAMP_L, ["vss", "out"], "pd",
+                      {"vss": TIE / 2, "out": band["out"]}, {"pd": CLAMP_Y + CLAMP_W + FIRST_GATE_TRACK})
+    buffer.tie(CLAMP_X + 4.0, CLAMP_X + 7.0, CLAMP_Y, "vss")
 
     # NMOS ROW
     sd_nets = ["d3c", "vss", "out1", "d3", "cascode3", "out", "cascode4", "n4"]
