@@ -46,11 +46,12 @@ XMS2 s n1 vss vss sg13_lv_nmos w=4u l=4u
 XMS3 n2 s vss vss sg13_lv_nmos w=0.5u l=2u          ; long, so its leakage at VGS = 0 stays in pA
 
 * POWER-DOWN
-* Every clamp is off in normal operation with its gate at its own rail. At 1 um length each leaks
-* pA into the core at fast.
+* Every clamp is off in normal operation with its gate at its own rail. A thin-oxide clamp on n1
+* leaked 2.9 nA at fast, 2 % of MN1's current, and lowered every buffer current by as much, so that
+* one is a thick-oxide device, which leaks 0.3 pA there.
 XMIP run pd vdd vdd sg13_lv_pmos w=0.5u l=1u
 XMIN run pd vss vss sg13_lv_nmos w=0.5u l=1u
-XMC1 n1 pd vss vss sg13_lv_nmos w=0.5u l=1u         ; core stops with n1 at vss
+XMC1 n1 pd vss vss sg13_hv_nmos w=0.5u l=1u         ; core stops with n1 at vss
 XMC2 n2 run vdd vdd sg13_lv_pmos w=0.5u l=1u        ; and n2 at vdd
 XMC3 s pd vss vss sg13_lv_nmos w=0.5u l=1u          ; start-up held off
 XMC4 ibias run vdd vdd sg13_lv_pmos w=0.5u l=1u     ; every buffer current source off

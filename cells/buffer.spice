@@ -105,10 +105,10 @@ XRZ17 rz16 rz17 vss rppd w=0.5u l=32.17u b=0
 XRZ18 rz17 rz18 vss rppd w=0.5u l=32.17u b=0
 XRZ19 rz18 rz19 vss rppd w=0.5u l=32.17u b=0
 XRZ20 rz19 nz vss rppd w=0.5u l=32.17u b=0
-XCC nz out cap_cmim w=36.5u l=36.5u
+XCC nz out cap_cmim w=34u l=34u
 
 * POWER-DOWN
 * Holds out at vss on its load while the bias pulls ibias to vdd.
-XMDO out pd vss vss sg13_lv_nmos w=1u l=0.5u
+XMDO out pd vss vss sg13_lv_nmos w=0.5u l=2u       ; long, so it leaks pA at fast
 
 .ends buffer

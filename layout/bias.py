@@ -27,6 +27,8 @@ NMOS_ROW = [
     ("MC3", 0.5, 1, "s", "pd", "vss"),
 ]
 
+THICK_OXIDE = {"MC1"}
+
 # PMOS mirror, interdigitated, every gate on the n2 bar above the row: (name, left, right).
 PMOS_ROW = [("MP1a", "vdd", "n1"), ("MP2a", "vdd", "n2"), ("MP2b", "n2", "vdd"), ("MP1b", "n1", "vdd")]
 PMOS_W, PMOS_L = 2, 2
@@ -124,7 +126,8 @@ def nmos_row(cell, taps):
     for place, (name, width, length, left, gate, right) in enumerate(NMOS_ROW):
         x = ROW_X + place * NMOS_PITCH
         extent = length + 0.68
-        cell.block.device("nmos", x, NMOS_Y, w=f"{width}u", l=f"{length}u", ng=1)
+        kind = "nmosHV" if name in THICK_OXIDE else "nmos"
+        cell.block.device(kind, x, NMOS_Y, w=f"{width}u", l=f"{length}u", ng=1)
         cell.block.name(name, x + extent / 2, NMOS_Y + width / 2)
         top = NMOS_Y + width
 

@@ -22,10 +22,10 @@ MIRROR_W, MIRROR_L = 1.0, 20.0
 CASCODE_W, CASCODE_L = 4.0, 3.0
 REGULATOR_W, REGULATOR_L = 7.0, 4.0
 OUTPUT_W, OUTPUT_L, OUTPUT_FINGERS = 9.18, 0.26, 3
-CLAMP_W, CLAMP_L = 1.0, 0.5
+CLAMP_W, CLAMP_L = 0.5, 2.0
 CLAMP_X, CLAMP_Y = 100.0, 8.0  # out clamp, in the free corner right of Rz
 UNIT_W, UNIT_L = 2.0, 2.0
-CC_SIDE = 36.5
+CC_SIDE = 34.0
 RZ_W, RZ_L, RZ_SEGMENTS = 0.5, 32.17, 20
 RZ_HEAD = (0.13, 0.43)  # Metal1 head beyond each end of the body
 
