@@ -177,3 +177,36 @@ With the macro's real capacitance, the model bench stopped with "lad has not set
 ## Fewer switch fingers barely shortened the linearity run
 
 The plan expected one-finger switch gates to cut the whole DAC's runs by up to half, since the nine switches held 252 of the 370 extracted transistors. With one finger they hold 72 of 190, and the linearity run of two samples at tt (`signoff sim signoff/ginra.toml linearity --corner tt --samples 2 -j 1`, on the four extracted leaves) went from 41.7 to 37.3 s, about 11 %. The 248 operating points of the DC sweep are not bound by the switches' device count. The CI time is kept inside its budget by running the configurations side by side instead (see the README's run time).
+
+## RB on rppd sized from the wrong resistance
+
+The plan sized the rppd RB for 531 kohm, about 2040 squares. That figure is the rhigh RB worked out by hand with a width of w - 0.04 um, but the kit's rhigh model takes a further -0.04 um (its xw) inside the R3 model, so the four 1/93.75 um rhigh segments simulate at 555.0 kohm at tt and 27 C (an operating point of the resistor alone). An RB of 531 kohm would have raised the core current and every buffer current by 4.5 %. The rppd model likewise widens the body twice, by 6 nm each time, so RB is eight 0.5/136.3 um rppd segments, 2132 squares and 554.8 kohm at tt, and Rz is twenty 0.5/32.17 um segments.
+
+## rppd segments at 1 um pitch failed DRC
+
+The first rppd RB stood at a 1 um pitch. Each segment's pSD, EXTBlock and SalBlock then stood 0.1 to 0.14 um from its neighbour's, under pSD.b and EXTB.b (0.31 um) and Sal.b (0.42 um). At a 0.8 um pitch the three layers of neighbouring segments overlap and merge, the poly bodies keep 0.3 um between them, and the bias and buffer pass DRC.
+
+## Power-down clamp on n1 moved the running currents at fast
+
+The first n1 clamp was a thin-oxide 0.5/1 um nMOS. Off with 0.22 V across it at fast (ff, 1.32 V, 70 C), it leaked 2.3 to 2.9 nA, about 2 % of MN1's current, and MN3 mirrors MN1, so the buffer's output stage lost 2.1 % and the whole DAC's current 1.1 % at code 85 against the same circuit without clamps. A thin-oxide device's leakage there hardly depends on L (1.5 nA at 0.5/4 um) and two in series halve it only. The clamp is now the kit's thick-oxide sg13_hv_nmos, 0.5/1 um, which leaks 0.25 pA at fast, and the current at fast differs from the clampless circuit by 4 nA (7.234 against 7.238 uA). The other clamps sit on nodes that no mirror copies and change nothing measurable. The out clamp (0.5/2 um thin oxide) leaks 2.3 nA at fast at the code 255 level, which only moves part of the output stage's 2.95 uA from XM6 to the clamp, so it adds no supply current.
+
+## Slew at slow below 75 mV/us
+
+The plan expected a slew of about 79 mV/us at slow, but the tail's 128 nA into Cc, which is 2.20 pF at the wcs corner of cap_cmim, gave 57.9 mV/us on the landed buffer. With rppd the tail carries 154 nA at slow, still only 69.7 mV/us. Cc is now a 34 um cmim (1.74 pF at tt, 1.91 pF at slow), so the slew at slow is 80.4 mV/us. The figures come from an operating point of the bias and buffer schematics with an ammeter in the tail sources, and an AC run on the capacitor alone. The phase margin at fast fell from 82.9 to 78.4 deg on the schematic DAC and the settling at slow went from 9.91 to 9.11 us.
+
+## Current over the corners
+
+The bias core's current rose by 1.68 from tt to fast on rhigh, and every buffer current with it. With RB and Rz on rppd and the output stage cut from 34 to 26 units (XM6 from 12 to 9.18 um, so its current density stays), the current at fast fell from 9.60 to 7.24 uA and at tt from 4.59 to 4.00 uA. The split by branch comes from a deck of the whole DAC's schematic at code 85 with an ammeter on each branch's supply (a transient from power-up, the mean over 50 to 60 us). The before column is the landed schematic (67b7782), the after column this one with today's switch.
+
+| branch (uA) | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| output stage | 2.526 | 1.932 | 1.472 | 1.358 | 4.995 | 2.953 |
+| buffer diode, tail and regulators | 0.514 | 0.514 | 0.299 | 0.361 | 1.016 | 0.786 |
+| bias core | 0.193 | 0.193 | 0.122 | 0.149 | 0.361 | 0.275 |
+| start-up leak | 0.029 | 0.029 | 0.019 | 0.019 | 0.038 | 0.038 |
+| ladder | 1.277 | 1.277 | 0.961 | 0.961 | 1.881 | 1.881 |
+| off-gate leakage from vref | 0.038 | 0.038 | 0.001 | 0.001 | 1.143 | 1.143 |
+| switch inverters from vdd | 0.013 | 0.013 | 0.001 | 0.001 | 0.157 | 0.157 |
+| total | 4.589 | 3.995 | 2.875 | 2.850 | 9.591 | 7.234 |
+
+The row's own bench (`current`, schematic, no KLU) reads 4.590, 2.875 and 9.597 uA before and 3.996, 2.850 and 7.240 uA after. At fast the row still misses 7 uA with today's switch. A switch at L = 0.13 um saves about 0.66 uA of the off-gate leakage, which would bring it to about 6.6 uA.
