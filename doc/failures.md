@@ -188,7 +188,7 @@ The first rppd RB stood at a 1 um pitch. Each segment's pSD, EXTBlock and SalBlo
 
 ## Power-down clamp on n1 moved the running currents at fast
 
-The first n1 clamp was a thin-oxide 0.5/1 um nMOS. Off with 0.22 V across it at fast (ff, 1.32 V, 70 C), it leaked 2.3 to 2.9 nA, about 2 % of MN1's current, and MN3 mirrors MN1, so the buffer's output stage lost 2.1 % and the whole DAC's current 1.1 % at code 85 against the same circuit without clamps. A thin-oxide device's leakage there hardly depends on L (1.5 nA at 0.5/4 um) and two in series halve it only. The clamp is now the kit's thick-oxide sg13_hv_nmos, 0.5/1 um, which leaks 0.25 pA at fast, and the current at fast differs from the clampless circuit by 4 nA (7.234 against 7.238 uA). The other clamps sit on nodes that no mirror copies and change nothing measurable. The out clamp (0.5/2 um thin oxide) leaks 2.3 nA at fast at the code 255 level, which only moves part of the output stage's 2.95 uA from XM6 to the clamp, so it adds no supply current.
+The first n1 clamp was a thin-oxide 0.5/1 um nMOS. Off with 0.22 V across it at fast (ff, 1.32 V, 70 C), it leaked 2.3 to 2.9 nA, about 2 % of MN1's current, and MN3 mirrors MN1, so the buffer's output stage lost 2.1 % and the whole DAC's current 1.1 % at code 85 against the same circuit without clamps. A thin-oxide device's leakage there hardly depends on L (1.5 nA at 0.5/4 um) and two in series halve it only. The clamp is now the kit's thick-oxide sg13_hv_nmos, 0.5/1 um, which leaks 0.25 pA at fast. With it and the thin-oxide clamps on n2, s and ibias, the current at fast differs from the clampless circuit by 4 nA (7.234 against 7.238 uA) and at tt by 1 nA. The out clamp (0.5/2 um thin oxide) leaks 2.3 nA at fast at the code 255 level, which only moves part of the output stage's 2.95 uA from XM6 to the clamp, so it adds no supply current.
 
 ## Slew at slow below 75 mV/us
 
