@@ -26,6 +26,7 @@ CLAMP_W, CLAMP_L = 0.5, 2.0
 CLAMP_X, CLAMP_Y = 100.0, 8.0  # out clamp, in the free corner right of Rz
 UNIT_W, UNIT_L = 2.0, 2.0
 CC_SIDE = 34.0
+CC_BAND = 36.5  # height kept for Cc, so the rows above and every pin stay where the macro expects them
 RZ_W, RZ_L, RZ_SEGMENTS = 0.5, 32.17, 20
 RZ_HEAD = (0.13, 0.43)  # Metal1 head beyond each end of the body
 
@@ -199,7 +200,7 @@ def draw(path):
     # NMOS ROW
     sd_nets = ["d3c", "vss", "out1", "d3", "cascode3", "out", "cascode4", "n4"]
     gate_nets = ["out1", "cascode3", "d3c", "cascode4", "d3", "n4"]
-    tie_y = cap_y + CC_SIDE + 2.0
+    tie_y = cap_y + CC_BAND + 2.0
     row_y = buffer.tie(0.0, 125.0, tie_y, "vss") + TIE_GAP + FIRST_TRACK + TRACK_PITCH * (len(sd_nets) - 1) + 0.4
     below, above = buffer.row(row_y, sd_nets, gate_nets, REGULATOR_W)
     x = 0.5
