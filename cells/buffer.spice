@@ -3,7 +3,8 @@
 * BIAS DIODE AND MIRRORS
 * Unit 2/2 um, VSG 0.34 V. It carries about 74 nA at tt rather than the bias core's 50 nA a unit,
 * because the bias sink's drain sits 0.7 V above its diode's.
-* Ratios are whole units: 2 in the diode, 3 in the tail, 34 in the output load, 1 in each regulator.
+* Ratios are whole units: 2 in the diode, 3 in the tail, 26 in the output load, 1 in each regulator.
+* 26 output units rather than 34 keep the current at fast within 7 uA once the switch leaks less.
 XMPB1 ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u
 XMPB2 ibias ibias vdd vdd sg13_lv_pmos w=2u l=2u
 XMPT1 tail ibias vdd vdd sg13_lv_pmos w=2u l=2u
@@ -77,14 +78,17 @@ XMR3 cascode3 d3 vss vss sg13_lv_nmos w=7u l=4u
 XMR4 cascode4 n4 vss vss sg13_lv_nmos w=7u l=4u
 
 * OUTPUT STAGE
-* 12/0.26 um in three 4 um fingers at 2.5 uA: gm/ID 28 at tt, so gm2 is about 70 uS.
+* 9.18/0.26 um in three fingers at 1.93 uA, scaled with the 26 output units from 12 um at 34 so that
+* its current density and VGS stay: gm/ID 28 at tt, so gm2 is about 54 uS.
 * Its VGS is the first stage's drain level, 0.26 V at tt, 0.18 V at fast (code 255) and 0.38 V at
 * code 8 in the ss crossings, where the device is in triode. Wider leaves XM4C under 0.1 V at
 * fast, narrower leaves the pair too little VSD at code 8 in the slow corners.
 XM6 out out1 vss vss sg13_lv_nmos w=9.18u l=0.26u ng=3
 
 * COMPENSATION
-* Cc about 2 pF. Rz is rppd of the bias resistor's width, so it tracks 1/gm2.
+* Cc is 1.74 pF (1.91 at slow), so the tail slews at 80 mV/us at slow. Rz is rppd of the bias
+* resistor's width, so it tracks 1/gm2. Its 330 kohm is the former 252 kohm scaled by 34/26 with
+* gm2, above (1 + CL/Cc)/gm2 (about 230 kohm at tt).
 XRZ1 out1 rz1 vss rppd w=0.5u l=32.17u b=0
 XRZ2 rz1 rz2 vss rppd w=0.5u l=32.17u b=0
 XRZ3 rz2 rz3 vss rppd w=0.5u l=32.17u b=0
