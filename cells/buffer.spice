@@ -86,9 +86,11 @@ XMR4 cascode4 n4 vss vss sg13_lv_nmos w=7u l=4u
 XM6 out out1 vss vss sg13_lv_nmos w=9.18u l=0.26u ng=3
 
 * COMPENSATION
-* Cc is 1.74 pF (1.91 at slow), so the tail slews at 80 mV/us at slow. Rz is rppd of the bias
-* resistor's width, so it tracks 1/gm2. Its 330 kohm is the former 252 kohm scaled by 34/26 with
-* gm2, above (1 + CL/Cc)/gm2 (about 230 kohm at tt).
+* Cc is 1.22 pF (1.33 at slow). After a full-scale step out1 must climb back to XM6's VGS at
+* I_tail/Cc while the output keeps rising at the output stage's current over 20 pF, so a smaller Cc
+* cuts the overshoot that ends the wake-up at slow: 18.4 us with 28 um against 20.1 us with 34 um.
+* Rz is rppd of the bias resistor's width, so it tracks 1/gm2. It scales with (1 + CL/Cc) to about
+* 460 kohm in 28 segments of the former 32.17 um.
 XRZ1 out1 rz1 vss rppd w=0.5u l=32.17u b=0
 XRZ2 rz1 rz2 vss rppd w=0.5u l=32.17u b=0
 XRZ3 rz2 rz3 vss rppd w=0.5u l=32.17u b=0
@@ -108,8 +110,16 @@ XRZ16 rz15 rz16 vss rppd w=0.5u l=32.17u b=0
 XRZ17 rz16 rz17 vss rppd w=0.5u l=32.17u b=0
 XRZ18 rz17 rz18 vss rppd w=0.5u l=32.17u b=0
 XRZ19 rz18 rz19 vss rppd w=0.5u l=32.17u b=0
-XRZ20 rz19 nz vss rppd w=0.5u l=32.17u b=0
-XCC nz out cap_cmim w=34u l=34u
+XRZ20 rz19 rz20 vss rppd w=0.5u l=32.17u b=0
+XRZ21 rz20 rz21 vss rppd w=0.5u l=32.17u b=0
+XRZ22 rz21 rz22 vss rppd w=0.5u l=32.17u b=0
+XRZ23 rz22 rz23 vss rppd w=0.5u l=32.17u b=0
+XRZ24 rz23 rz24 vss rppd w=0.5u l=32.17u b=0
+XRZ25 rz24 rz25 vss rppd w=0.5u l=32.17u b=0
+XRZ26 rz25 rz26 vss rppd w=0.5u l=32.17u b=0
+XRZ27 rz26 rz27 vss rppd w=0.5u l=32.17u b=0
+XRZ28 rz27 nz vss rppd w=0.5u l=32.17u b=0
+XCC nz out cap_cmim w=28u l=28u
 
 * POWER-DOWN
 * Holds out at vss on its load while the bias pulls ibias to vdd.

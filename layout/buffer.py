@@ -25,9 +25,9 @@ OUTPUT_W, OUTPUT_L, OUTPUT_FINGERS = 9.18, 0.26, 3
 CLAMP_W, CLAMP_L = 0.5, 2.0
 CLAMP_X, CLAMP_Y = 100.0, 8.0  # out clamp, in the free corner right of Rz
 UNIT_W, UNIT_L = 2.0, 2.0
-CC_SIDE = 34.0
+CC_SIDE = 28.0
 CC_BAND = 36.5  # height kept for Cc, so the rows above and every pin stay where the macro expects them
-RZ_W, RZ_L, RZ_SEGMENTS = 0.5, 32.17, 20
+RZ_W, RZ_L, RZ_SEGMENTS = 0.5, 32.17, 28
 RZ_HEAD = (0.13, 0.43)  # Metal1 head beyond each end of the body
 
 # Current-source array: 13 output loads on each side, then a regulator source, and the diode and tail
