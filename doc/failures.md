@@ -222,3 +222,22 @@ The bias core's current rose by 1.68 from tt to fast on rhigh, and every buffer 
 | total | 4.589 | 3.995 | 2.875 | 2.850 | 9.591 | 7.234 |
 
 The row's own bench (`current`, schematic, no KLU) reads 4.590, 2.875 and 9.597 uA before and 3.996, 2.850 and 7.240 uA after. At fast the row still misses 7 uA with today's switch. A switch at L = 0.13 um saves about 0.66 uA of the off-gate leakage, which would bring it to about 6.6 uA.
+
+## Wake-up at slow over 20 us
+
+With the bias and buffer above and the L = 0.13 um switch, the whole DAC's schematic woke in 20.11 us at slow (14.0 us at tt, 8.8 us at fast), over the 20 us of the row wakeup. A probe of the slow run showed where the time went. The core comes alive 1.5 us after pd falls and ibias reaches its level 1 us later. The output then rises at 62 mV/us, which is the output stage's 1.36 uA into 20 pF and Cc, not the tail's slew. During that rise the first stage holds out1 near 75 mV and the regulator pulls cascode4 to vdd, and once out passes its level out1 has to climb back to XM6's VGS of 0.33 V at I_tail/Cc. The output keeps rising meanwhile and overshoots by 137 mV, and the last 6 us of the figure are its decay.
+
+Each variant below is the whole DAC's schematic at slow (`signoff sim` without KLU, wakeup and stability benches).
+
+| variant | wake-up at slow | phase margin at fast |
+|---|---|---|
+| 34 um Cc, 26 output units (the first cut) | 20.11 us | 78.4 deg |
+| start-up leak cut by a small series pMOS in place of XMS1a's gate | 20.12 us | |
+| 28 output units | 19.42 us | 79.8 deg |
+| four tail units | 19.08 us | 76.2 deg |
+| 30 um Cc, Rz as it was | 18.25 us | 69.3 deg |
+| 32 um Cc, Rz scaled with (1 + CL/Cc) | 19.55 us | 76.6 deg |
+| 30 um Cc, Rz scaled | 18.96 us | 74.1 deg |
+| 28 um Cc, Rz scaled | 18.39 us | 71.3 deg |
+
+A smaller s clamp (0.15/0.13 um) left the bias dead after the supply ramp at slow and was dropped. The buffer now takes the 28 um Cc with Rz in 28 segments, which keeps every pin and the outline. The tail stays at three units, because a fourth would change the current-source array and add 0.11 uA at fast.
