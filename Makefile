@@ -46,17 +46,24 @@ build/gds/%.gds: layout/%.py layout/kit.py | packages
 	$(PYTHON) layout/$*.py $@
 
 # Magic obstructs each layer over the box of its own shapes, and the macro's no-fill frame carries every
-# routing layer to the outline. Magic exits 0 on most errors, so the target checks what it wrote, and the
-# obstructions must cover each routing layer over the whole outline above the pins.
+# routing layer to the outline. Magic exits 0 on most errors, so the target checks what it wrote: the
+# obstructions must cover each routing layer over the whole outline above the pins, and every pin must
+# carry its direction and use. OpenROAD then routes the macro's signal pins in a small top cell, and
+# ginra.wiring judges that run from its log and reports, so a crash or a silent run fails too.
 lef: build/lef/ginra.lef
 
-build/lef/ginra.lef: build/gds/ginra.gds
+build/lef/ginra.lef: build/gds/ginra.gds layout/lef_route.tcl ginra/wiring.py
 	mkdir -p $(dir $@)
 	rm -f $@
-	printf 'gds readonly true\ngds read %s\nload ginra\nlef write %s -hide -pinonly\nquit -noprompt\n' $< $@ > build/lef/ginra.tcl
-	magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc build/lef/ginra.tcl > build/lef/ginra.log 2>&1
+	$(PYTHON) -m ginra.wiring magic $< $@ > build/lef/ginra.tcl
+	magic -dnull -noconsole -rcfile $(KIT_TECH)/magic/ihp-sg13g2.magicrc build/lef/ginra.tcl < /dev/null \
+	  > build/lef/ginra.log 2>&1 || { cat build/lef/ginra.log; rm -f $@; exit 1; }
 	grep -q '^MACRO ginra' $@ && grep -q '^END ginra' $@
 	$(PYTHON) -m ginra.wiring lef $@ > build/lef/ginra.open || { cat build/lef/ginra.open; rm -f $@; exit 1; }
+	rm -rf build/lef/route && mkdir -p build/lef/route
+	status=0; MACRO_LEF=$@ ROUTE_DIR=build/lef/route openroad -no_init -threads 1 -exit layout/lef_route.tcl \
+	  < /dev/null > build/lef/route/openroad.log 2>&1 || status=$$?; \
+	$(PYTHON) -m ginra.wiring route build/lef/route --status $$status || { rm -f $@; exit 1; }
 
 # A violation exits 1 and a layout that can't be read exits 2, so either fails the target once
 # every drawn cell has been measured. The kit's antenna deck then runs on the macro, and its report

@@ -3,6 +3,7 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
 from pathlib import Path
+from typing import NamedTuple
 
 from ginra.measure import MeasureError
 
@@ -211,14 +212,33 @@ def antenna_violations(path):
     return found
 
 
-# LEF OBSTRUCTIONS
+# LEF OBSTRUCTIONS AND PINS
 
 LEF_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 PIN_BAND = 5.0  # um above the bottom edge, where the pins and their access gaps lie
 
+# Direction and use of each pin of the macro, set as Magic port properties before lef write.
+LEF_PINS = {
+    "vdd": ("INOUT", "POWER"), "vss": ("INOUT", "GROUND"),
+    "vref": ("INPUT", "ANALOG"), "fb": ("INPUT", "ANALOG"), "out": ("OUTPUT", "ANALOG"),
+    "pd": ("INPUT", "SIGNAL"), **{f"b{bit}": ("INPUT", "SIGNAL") for bit in range(8)},
+}
+SUPPLIES = [name for name, (_, use) in LEF_PINS.items() if use in ("POWER", "GROUND")]
+
+# Mirrored copies keep every rule and every matched group of the macro, and the pins stay on one edge.
+LEF_SYMMETRY = "X Y"
+
+
+class LefMacro(NamedTuple):
+    width: float
+    height: float
+    obstructions: dict  # layer: [(x0, y0, x1, y1)]
+    pins: dict  # name: {"DIRECTION": ..., "USE": ...}
+    symmetry: str
+
 
 def lef_macro(path, name):
-    """(width, height, {layer: [(x0, y0, x1, y1)]}) of one macro's SIZE and OBS rectangles in a LEF."""
+    """SIZE, SYMMETRY, each pin's DIRECTION and USE, and the OBS rectangles of one macro in a LEF."""
     if not Path(path).is_file():
         raise MeasureError(f"{path} does not exist, so no LEF was written")
     words = Path(path).read_text().replace(";", " ; ").split()
@@ -226,7 +246,8 @@ def lef_macro(path, name):
     if ["MACRO", name] not in pairs or ["END", name] not in pairs:
         raise MeasureError(f"{path} holds no complete macro {name}")
     start = pairs.index(["MACRO", name])
-    size, obstructions, layer, inside = None, {}, None, False
+    size, obstructions, pins, symmetry = None, {}, {}, ""
+    layer, inside, pin = None, False, None
     index = start
     try:
         while index < len(words):
@@ -235,6 +256,17 @@ def lef_macro(path, name):
                 break
             if word == "SIZE":
                 size = (float(words[index + 1]), float(words[index + 3]))
+            elif word == "SYMMETRY" and pin is None:
+                symmetry = " ".join(words[index + 1:words.index(";", index)])
+            elif word == "PIN" and not inside:
+                pin = words[index + 1]
+                pins[pin] = {}
+                index += 1
+            elif pin is not None and word == "END" and words[index + 1] == pin:
+                pin = None
+                index += 1
+            elif pin is not None and word in ("DIRECTION", "USE"):
+                pins[pin][word] = words[index + 1]
             elif word == "OBS":
                 inside = True
             elif inside and word == "END":
@@ -249,23 +281,137 @@ def lef_macro(path, name):
         raise MeasureError(f"cannot read the macro {name} in {path}") from None
     if size is None:
         raise MeasureError(f"the macro {name} in {path} has no SIZE")
-    return size[0], size[1], obstructions
+    return LefMacro(size[0], size[1], obstructions, pins, symmetry)
 
 
 def lef_open_area(path, name):
     """{routing layer: um2 of the outline above the pin band that no obstruction of that layer covers}"""
     if db is None:
         raise MeasureError("the klayout module is not installed")
-    width, height, obstructions = lef_macro(path, name)
+    macro = lef_macro(path, name)
     scale = 1000
     found = {}
     for layer in LEF_METALS:
         covered = db.Region()
-        for x0, y0, x1, y1 in obstructions.get(layer, []):
+        for x0, y0, x1, y1 in macro.obstructions.get(layer, []):
             covered.insert(db.Box(round(x0 * scale), round(y0 * scale), round(x1 * scale), round(y1 * scale)))
-        outline = db.Region(db.Box(0, round(PIN_BAND * scale), round(width * scale), round(height * scale)))
+        outline = db.Region(db.Box(0, round(PIN_BAND * scale), round(macro.width * scale),
+                                   round(macro.height * scale)))
         found[layer] = (outline - covered).area() / scale ** 2
     return found
+
+
+def lef_pin_errors(path, name, wanted=None):
+    """What differs from the wanted pins (default LEF_PINS) and symmetry in one macro of a LEF."""
+    wanted = LEF_PINS if wanted is None else wanted
+    macro = lef_macro(path, name)
+    errors = []
+    for pin, (direction, use) in wanted.items():
+        if pin not in macro.pins:
+            errors.append(f"pin {pin} is missing")
+            continue
+        found = (macro.pins[pin].get("DIRECTION"), macro.pins[pin].get("USE"))
+        if found != (direction, use):
+            errors.append(f"pin {pin} has DIRECTION {found[0]} and USE {found[1]}, not {direction} and {use}")
+    errors += [f"pin {pin} is not one of the macro's pins" for pin in macro.pins if pin not in wanted]
+    if macro.symmetry != LEF_SYMMETRY:
+        errors.append(f"SYMMETRY is '{macro.symmetry}', not '{LEF_SYMMETRY}'")
+    return errors
+
+
+def magic_lef_script(gds, lef, name="ginra"):
+    """Magic commands that read the GDS, set each pin's class and use, and write the LEF.
+
+    Magic's port command needs a box to act at all, and it only prints a message for a name that has
+    no port, so the script checks each name and stops with exit status 1.
+    """
+    lines = ["gds readonly true", f"gds read {gds}", f"load {name}", "box values 0 0 1 1", "select clear",
+             "proc pin_properties {name class use} {",
+             "    if {[port $name name] ne $name} {",
+             "        puts stderr \"no pin $name\"",
+             "        exit 1",
+             "    }",
+             "    port $name class $class",
+             "    port $name use $use",
+             "}"]
+    for pin, (direction, use) in LEF_PINS.items():
+        lines.append(f"pin_properties {pin} {direction.lower()} {use.lower()}")
+    lines += [f'property LEFsymmetry "{LEF_SYMMETRY}"', f"lef write {lef} -hide -pinonly", "quit -noprompt"]
+    return "\n".join(lines) + "\n"
+
+
+# ROUTING IN A CHIP FLOW
+# layout/lef_route.tcl places the macro in a top cell and routes its signal pins with OpenROAD. It
+# writes route.rpt as it goes, the detailed router writes drc.rpt, and the log is OpenROAD's output.
+
+ROUTE_WARNINGS = {  # known warnings that concern no design
+    "ODB-0220": "NOWIREEXTENSIONATPIN is obsolete",
+    "ORD-2011": "the macro has no liberty cell",
+    "GRT-0300": "no timing, so no critical nets",
+    "DRT-0349": "the technology LEF's LEF58_ENCLOSURE without a cut class",
+}
+
+
+def read_figures(path):
+    """{name: text} of the 'name = value' lines in a file."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name.strip()] = value.strip()
+    return found
+
+
+def route_findings(folder, status=0):
+    """(figures, problems) of one run of layout/lef_route.tcl in folder, given OpenROAD's exit status."""
+    folder = Path(folder)
+    log, report, markers = folder / "openroad.log", folder / "route.rpt", folder / "drc.rpt"
+    for path in (log, report):
+        if not path.is_file() or not path.read_text().strip():
+            raise MeasureError(f"{path} is missing or empty, so OpenROAD did not run")
+    text = log.read_text()
+    if "OpenROAD" not in text.splitlines()[0]:
+        raise MeasureError(f"{log} is not an OpenROAD log")
+    problems = []
+    if status != 0:
+        problems.append(f"OpenROAD exited with status {status}")
+    figures = read_figures(report)
+    if figures.get("route_check") != "done":
+        problems.append(f"{report} stops before its end, so the script did not finish")
+    for line in text.splitlines():
+        stripped = line.strip()
+        if "[ERROR" in stripped or stripped.startswith("Error"):
+            problems.append(stripped)
+        elif "[WARNING" in stripped:
+            code = stripped.split("[WARNING", 1)[1].split("]", 1)[0].strip()
+            if code not in ROUTE_WARNINGS:
+                problems.append(stripped)
+
+    counts = [line.rsplit("=", 1)[1].strip(" .") for line in text.splitlines() if "Number of violations =" in line]
+    if not counts:
+        problems.append("the detailed router reported no violation count")
+    elif int(counts[-1]) != 0:
+        problems.append(f"the detailed router ended with {counts[-1]} violations")
+    if not markers.is_file():
+        problems.append(f"{markers} is missing")
+        violations = None
+    else:
+        violations = markers.read_text().count("violation type:")
+        if violations:
+            problems.append(f"{markers} lists {violations} violations")
+
+    for supply in SUPPLIES:
+        use = LEF_PINS[supply][1]
+        if figures.get(f"use_{supply}") != use:
+            problems.append(f"{supply} reads as {figures.get(f'use_{supply}')} in OpenROAD, not {use}")
+    signals = [pin for pin in LEF_PINS if pin not in SUPPLIES]
+    unrouted = [pin for pin in signals if figures.get(f"routed_{pin}") != "1"]
+    if unrouted:
+        problems.append(f"unrouted nets: {' '.join(unrouted)}")
+    if figures.get("signal_nets") != str(len(signals)):
+        problems.append(f"OpenROAD found {figures.get('signal_nets')} signal nets, not {len(signals)}")
+    return {"route_signal_nets": len(signals), "route_routed_nets": len(signals) - len(unrouted),
+            "route_violations": violations}, problems
 
 
 def main(argv=None):
@@ -273,14 +419,26 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     antenna = commands.add_parser("antenna", help="count the violations in the kit's antenna report")
     antenna.add_argument("report")
-    lef = commands.add_parser("lef", help="the area of each routing layer that a macro's LEF leaves open")
+    lef = commands.add_parser("lef", help="the open area of each routing layer and the pins of a macro's LEF")
     lef.add_argument("lef")
     lef.add_argument("--macro", default="ginra")
+    magic = commands.add_parser("magic", help="print the Magic script that writes the macro's LEF")
+    magic.add_argument("gds")
+    magic.add_argument("lef")
+    route = commands.add_parser("route", help="judge a run of layout/lef_route.tcl")
+    route.add_argument("folder")
+    route.add_argument("--status", type=int, required=True, help="OpenROAD's exit status")
     args = parser.parse_args(argv)
 
+    if args.command == "magic":
+        print(magic_lef_script(args.gds, args.lef), end="")
+        return 0
     try:
         if args.command == "lef":
             areas = lef_open_area(args.lef, args.macro)
+            errors = lef_pin_errors(args.lef, args.macro)
+        elif args.command == "route":
+            figures, problems = route_findings(args.folder, args.status)
         else:
             violations = antenna_violations(args.report)
     except MeasureError as error:
@@ -291,7 +449,17 @@ def main(argv=None):
             print(f"open_um2_{layer} = {area:.3f}")
         opened = [layer for layer, area in areas.items() if area > 0.0]
         print(f"lef_open_layers = {len(opened)}")
-        return 1 if opened else 0
+        for error in errors:
+            print(f"error: {error}", file=sys.stderr)
+        print(f"lef_pin_errors = {len(errors)}")
+        return 1 if opened or errors else 0
+    if args.command == "route":
+        for name, value in figures.items():
+            print(f"{name} = {value}")
+        for problem in problems:
+            print(f"error: {problem}", file=sys.stderr)
+        print(f"route_problems = {len(problems)}")
+        return 1 if problems else 0
     for rule, count in sorted(violations.items()):
         print(f"{rule} = {count}")
     print(f"antenna_violations = {sum(violations.values())}")

@@ -28,22 +28,26 @@ RING = (0.3, 1.1)  # Activ and Metal1 from the outer edge, pSD reaches the edge
 FRAME = 0.3  # no-fill on every metal outside the ring
 
 # COLUMNS (x, um)
-WIDTH = 184.2
-RAILS = {"vdd": (1.6, 3.6), "vss": (5.6, 9.1), "vref": (11.1, 14.6)}  # TopMetal2, pins at the bottom
-STACK_RIGHT = 14.2  # via stacks under the rails stay left of the lad column
-LAD_COLUMN = (15.0, 15.8)
-LADDER_X = 16.2  # left end of the ladder's port stubs
-ROW_X = 16.6
-LEAF_X = 16.5  # bias and buffer outlines
-TOP_COLUMNS = {"term": (5.8, 7.4), "leg6": (7.9, 9.5), "leg4": (10.0, 11.6), "leg2": (12.1, 13.7),
-               "leg0": (14.2, 15.8)}
-BOTTOM_COLUMNS = {"leg3": (6.1, 7.7), "leg5": (8.2, 9.8), "leg7": (10.3, 11.9), "leg1": (12.4, 14.0)}
-FB_COLUMN = (165.0, 165.6)
-OUT_COLUMN = (166.2, 166.8)
-IBIAS_COLUMN = (167.4, 168.0)
-BOTTOM_CODE_COLUMNS = {"b7": 169.0, "b5": 170.0, "b3": 171.0, "b1": 172.0}
-TOP_CODE_COLUMNS = {"b6": 179.2, "b4": 180.0, "b2": 180.8, "b0": 181.6}
+# A chip's router reaches a TopMetal2 pin of the minimum width (2.0 um) at no access point, so the
+# supply and reference pins are 3.5 um wide and stand 2.5 um apart, above the minimum space.
+WIDTH = 186.7
+RAILS = {"vdd": (1.6, 5.1), "vss": (7.6, 11.1), "vref": (13.6, 17.1)}  # TopMetal2, pins at the bottom
+STACK_RIGHT = 16.7  # via stacks under the rails stay left of the lad column
+LAD_COLUMN = (17.5, 18.3)
+LADDER_X = 18.7  # left end of the ladder's port stubs
+ROW_X = 19.1
+LEAF_X = 19.0  # bias and buffer outlines
+TOP_COLUMNS = {"term": (8.3, 9.9), "leg6": (10.4, 12.0), "leg4": (12.5, 14.1), "leg2": (14.6, 16.2),
+               "leg0": (16.7, 18.3)}
+BOTTOM_COLUMNS = {"leg3": (8.6, 10.2), "leg5": (10.7, 12.3), "leg7": (12.8, 14.4), "leg1": (14.9, 16.5)}
+FB_COLUMN = (167.5, 168.1)
+OUT_COLUMN = (168.7, 169.3)
+IBIAS_COLUMN = (169.9, 170.5)
+BOTTOM_CODE_COLUMNS = {"b7": 171.5, "b5": 172.5, "b3": 173.5, "b1": 174.5}
+TOP_CODE_COLUMNS = {"b6": 181.7, "b4": 182.5, "b2": 183.3, "b0": 184.1}
+PD_COLUMN = 184.9
 CODE_WIDTH = 0.4
+SUPPLY_PIN = 3.0  # above the minimum width, so that a track passes through the pin
 
 # ROWS (y, um)
 BIAS_Y = 2.6
@@ -290,13 +294,19 @@ def draw(path, folder=None):
                                                 ("topmetal2", centre(RAILS[net]), (y0 + y1) / 2),
                                                 ("metal1", centre(RAILS[net]), (y0 + y1) / 2),
                                                 ("metal1", ROW_X, (y0 + y1) / 2)])
+    # Each pin also has a TopMetal1 shape under it, so that a chip's router can come in on TopMetal1's
+    # vertical tracks. With the TopMetal2 shape alone, FastRoute placed vref in the cell row above the
+    # edge and stopped on congestion at some offsets of the macro.
     for net, (x0, x1) in RAILS.items():
         macro.wire("topmetal2", x0, 0.0, x1, rail_top[net])
-        macro.pin("topmetal2", net, x0, 0.0, x1, 2.0)
+        macro.pin("topmetal2", net, x0, 0.0, x1, SUPPLY_PIN)
+        macro.stack("topmetal1", "topmetal2", x0, 0.0, x1, SUPPLY_PIN)
+        macro.pin("topmetal1", net, x0, 0.0, x1, SUPPLY_PIN)
 
     # ring, bias and ladder to vss
+    # The vss pin's own stack gives the TopVia2 above this one, so the two cuts don't overlap.
     vss_x = RAILS["vss"]
-    macro.stack("metal1", "topmetal2", vss_x[0], RING[0], vss_x[1], RING[0] + THICK_PAD)
+    macro.stack("metal1", "topmetal1", vss_x[0], RING[0], vss_x[1], RING[0] + THICK_PAD)
     bias_ring = bias_box.transformed(bias).bottom
     for x0, x1 in BIAS_BRIDGES:
         macro.wire("metal1", LEAF_X + x0, RING[0], LEAF_X + x1, bias_ring + 0.8)
@@ -436,6 +446,10 @@ def draw(path, folder=None):
             code_jog(leg, track, column)
             macro.wire("metal4", column, 0.0, column + CODE_WIDTH, track[1])
             macro.pin("metal4", net, column, 0.0, column + CODE_WIDTH, 1.0)
+
+    # POWER-DOWN PIN
+    # The leaves take no pd yet, so the pin stands on its own until its line is drawn.
+    macro.pin("metal4", "pd", PD_COLUMN, 0.0, PD_COLUMN + CODE_WIDTH, 1.0)
 
     # The terminating switch's code is held low by the tie ring above it.
     code = pin_of(macro.ports("bitswitch", rows["term"]), "code", "metal2")

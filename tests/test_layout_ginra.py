@@ -13,7 +13,10 @@ BUILT = ROOT / "build" / "gds" / "ginra.gds"
 SCRIPT = ROOT / "layout" / "ginra.py"
 
 LEAVES = {"ladder": 1, "bitswitch": 9, "buffer": 1, "bias": 1}
-PINS = ["vdd", "vss", "vref", "b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "fb", "out"]
+PINS = ["vdd", "vss", "vref", "pd", "b0", "b1", "b2", "b3", "b4", "b5", "b6", "b7", "fb", "out"]
+SUPPLY_PINS = ["vdd", "vss", "vref"]
+SUPPLY_WIDTH = 3.5  # um, at least
+SUPPLY_SPACE = 2.0  # um, TopMetal2's minimum, which the space must exceed
 RAIL_LEAVES = {"vss": 12, "vdd": 11, "vref": 9}  # labelled rails over the leaf instances
 RAIL_ROUTES = ["vref_top", "vref_bottom", "vss_top", "vss_bottom"]
 LEG_ROUTES = ["leg0", "leg1", "leg2", "leg3", "leg4", "leg5", "leg6", "leg7", "term"]
@@ -170,16 +173,41 @@ def test_area_within_budget(top):
     assert box.area() <= MAX_AREA
 
 
-def test_every_pin_on_the_bottom_edge_with_pin_shape_and_label(built, top):
-    found = {net: (metal, point) for net, metal, point in labels(built, top)}
-    for net in PINS:
-        assert net in found, f"pin {net} has no label in the top cell"
-        metal, point = found[net]
+def pin_shapes(built, top):
+    """{net: [(metal, DBox)]} of the pin shapes under the top cell's labels."""
+    found = {}
+    for net, metal, point in labels(built, top):
         layer = next(number for number, name in METAL_LAYERS.items() if name == metal)
-        pins = [piece.bbox().to_dtype(built.dbu) for piece in region(built, top, layer, PIN, False).each()
-                if piece.bbox().to_dtype(built.dbu).contains(point)]
-        assert pins, f"pin {net} has no pin shape under its label"
-        assert pins[0].bottom == pytest.approx(0.0), f"pin {net} is not on the bottom edge"
+        for piece in region(built, top, layer, PIN, False).each():
+            box = piece.bbox().to_dtype(built.dbu)
+            if box.contains(point):
+                found.setdefault(net, []).append((metal, box))
+    return found
+
+
+def test_every_pin_on_the_bottom_edge_with_pin_shape_and_label(built, top):
+    found = pin_shapes(built, top)
+    for net in PINS:
+        assert net in found, f"pin {net} has no label on a pin shape in the top cell"
+        for metal, box in found[net]:
+            assert box.bottom == pytest.approx(0.0), f"pin {net} on {metal} is not on the bottom edge"
+
+
+def test_supply_pins_wide_and_spaced_on_topmetal2(built, top, wiring):
+    found = pin_shapes(built, top)
+    boxes = []
+    for net in SUPPLY_PINS:
+        (box,) = [box for metal, box in found[net] if metal == "topmetal2"]
+        assert box.width() >= SUPPLY_WIDTH - 1e-6, f"the {net} pin is {box.width():.2f} um wide"
+        boxes.append(box)
+        for metal, other in found[net]:
+            centre = other.center()
+            assert wiring.connected((metal, centre.x, centre.y), ("topmetal2", box.center().x, box.center().y)), \
+                f"the {net} pin on {metal} does not reach its TopMetal2 pin through metal"
+    boxes.sort(key=lambda box: box.left)
+    for left, right in zip(boxes, boxes[1:]):
+        assert right.left - left.right > SUPPLY_SPACE + 1e-6, \
+            f"the supply pins stand {right.left - left.right:.2f} um apart"
 
 
 def test_probed_nets_are_labelled_in_the_top_cell_on_their_nets(built, top, wiring):
@@ -217,8 +245,8 @@ def test_no_fill_over_the_ladder_alone(built, top, layer):
 
 @pytest.mark.parametrize("net", RAIL_LEAVES)
 def test_leaf_rails_reach_their_pins_through_metal(built, top, wiring, net):
-    pins = [(metal, point) for name, metal, point in labels(built, top) if name == net]
-    assert len(pins) == 1, f"the top cell has {len(pins)} labels {net}"
+    pins = [(metal, point) for name, metal, point in labels(built, top) if name == net and metal == "topmetal2"]
+    assert len(pins) == 1, f"the top cell has {len(pins)} labels {net} on TopMetal2"
     pin_metal, pin_point = pins[0]
     checked, missing = 0, []
     for _, where, name, metal, point in leaf_labels(built, top):
@@ -247,7 +275,8 @@ def test_rail_resistance(wiring, drawn, built, top, name):
     _, macro = drawn
     net = name.split("_")[0]
     start = macro.paths.get(name, [("topmetal2", 0, 0)])[0]
-    (pin,) = [(metal, point.x, point.y) for label, metal, point in labels(built, top) if label == net]
+    (pin,) = [(metal, point.x, point.y) for label, metal, point in labels(built, top)
+              if label == net and metal == "topmetal2"]
     assert name not in macro.paths or wiring.connected(start, pin), f"{name} does not start on the {net} pin"
     check_route(wiring, macro, name, RAIL_LIMIT)
 
