@@ -177,3 +177,19 @@ With the macro's real capacitance, the model bench stopped with "lad has not set
 ## Fewer switch fingers barely shortened the linearity run
 
 The plan expected one-finger switch gates to cut the whole DAC's runs by up to half, since the nine switches held 252 of the 370 extracted transistors. With one finger they hold 72 of 190, and the linearity run of two samples at tt (`signoff sim signoff/ginra.toml linearity --corner tt --samples 2 -j 1`, on the four extracted leaves) went from 41.7 to 37.3 s, about 11 %. The 248 operating points of the DC sweep are not bound by the switches' device count. The CI time is kept inside its budget by running the configurations side by side instead (see the README's run time).
+
+## Macro LEF unfit for a chip flow
+
+The landed macro's LEF gave no pin a DIRECTION or USE, so OpenROAD read vdd and vss as signal nets, and the vdd pin was 2.0 um wide, TopMetal2's minimum, with the three supply pins at the minimum space of 2.0 um. The review's trial stopped on `DRT-0073 No access point` for vdd. In our own top cell (`layout/lef_route.tcl`) the same LEF did not reach DRT-0073, but it gave `DRT-0419` on the 2.0 um tall vref pin at a 20 um margin and FastRoute congestion at 20.8 um. The supply and reference pins are now 3.5 um wide and 3.0 um tall at 2.5 um spacing, every pin gets its class and use as a Magic port property before `lef write`, and `make lef` fails unless OpenROAD reads vdd and vss as power and ground from their USE and routes every signal pin cleanly.
+
+## FastRoute stopped on the vref pin at some placements
+
+With the vref pin on TopMetal2 alone, the global router put it in the cell row above the macro's edge, where the obstructions leave no capacity, and stopped with GRT-0116 at 3 of 10 vertical offsets of the macro (margins 20.0 to 27.2 um in steps of 0.8 um, 3.5 um tall pins). The pin can only be reached by a TopMetal2 stub against that layer's direction. Each supply and reference pin now has a TopMetal1 shape with a TopVia2 under its TopMetal2 shape, so the router comes in on TopMetal1's vertical tracks, and all 10 offsets routed with no congestion and no violation.
+
+## Magic gave one pin's properties to another
+
+`goto NAME` to a label that did not exist printed a message and left the previous pin selected, so the following `port class` and `port use` went to that pin (out came out as INPUT SIGNAL in a trial). With a TopMetal1 and a TopMetal2 label on one pin, `port class` after `goto` then refused to act, because two labels stood under the box. The script from `python3 -m ginra.wiring magic` now sets a box and calls `port NAME class` and `port NAME use` by name, exits with status 1 when `port NAME name` does not return the name, and `python3 -m ginra.wiring lef` checks every pin's DIRECTION and USE and the SYMMETRY in the written LEF.
+
+## Two TopVia2 cuts overlapped on the vss pin
+
+The vss pin's new TopMetal1 to TopMetal2 stack and the tie ring's stack to the vss rail each put a TopVia2 cut at the same place with a small offset, and the kit's deck reported TV2.a on the merged cut. The ring's stack now ends on TopMetal1 and the pin's stack provides the TopVia2.
