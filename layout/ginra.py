@@ -46,6 +46,8 @@ IBIAS_COLUMN = (169.9, 170.5)
 BOTTOM_CODE_COLUMNS = {"b7": 171.5, "b5": 172.5, "b3": 173.5, "b1": 174.5}
 TOP_CODE_COLUMNS = {"b6": 181.7, "b4": 182.5, "b2": 183.3, "b0": 184.1}
 PD_COLUMN = 184.9
+PD_PAD = (0.5, 1.3)  # via stack beyond each switch row's right end, from the end
+PD_TAP = 0.4  # Metal2 from the bias's and buffer's pd pins
 CODE_WIDTH = 0.4
 SUPPLY_PIN = 3.0  # above the minimum width, so that a track passes through the pin
 
@@ -78,7 +80,7 @@ BUFFER_OUT_STUB = 4.0
 BIAS_VDD_STRAP = (32.4, 33.7)
 BIAS_VDD_VIAS = (5.0, 15.0)
 BIAS_BRIDGES = [(10.0, 12.0), (60.0, 62.0), (95.0, 97.0)]  # Metal1 from the bias ring to the macro ring
-BIAS_IBIAS_PAD = (108.5, 109.5)
+BIAS_IBIAS_PAD = (0.6, 1.6)  # beyond the bias's right edge
 LADDER_VSS_STRAP = (660.0, 669.0)
 
 # Nets that benches probe or hold, labelled in the top cell. Flat extraction names the bias's
@@ -125,7 +127,7 @@ def drawn(layout, cell, metal):
 class Switch(NamedTuple):
     width: float
     height: float
-    rails: dict  # net: (y0, y1) on Metal1 across the whole width
+    rails: dict  # net: (y0, y1) on Metal1 across the whole width, pd included
     leg: db.DBox  # Metal2 pin on the top edge
     code: db.DBox  # Metal2 pin on the bottom edge
 
@@ -136,7 +138,7 @@ def switch_geometry(layout, cell):
         raise ValueError(f"bitswitch outline starts at {box.p1}, not at the origin")
     ports = leaf_ports(layout, cell)
     rails = {}
-    for net in ("vdd", "vss", "vref"):
+    for net in ("vdd", "vss", "vref", "pd"):
         (port,) = [port for port in ports[net] if port.metal == "metal1"]
         if port.box.left > 1e-6 or port.box.right < box.right - 1e-6:
             raise ValueError(f"bitswitch {net} rail does not cross the whole width")
@@ -281,7 +283,8 @@ def draw(path, folder=None):
     rail_rows = {"bottom": (bottom_row, False), "top": (top_row, True)}
     rail_top = {"vss": ladder.disp.y + LADDER_VSS_STRAP[1]}
     for label, (row_y, mirrored) in rail_rows.items():
-        for net, (low, high) in switch.rails.items():
+        for net in RAILS:
+            low, high = switch.rails[net]
             if mirrored:
                 low, high = switch.height - high, switch.height - low
             y0, y1 = row_y + low, row_y + high
@@ -414,7 +417,8 @@ def draw(path, folder=None):
 
     # IBIAS, FROM THE BIAS'S RIGHT EDGE TO THE BUFFER'S TRUNK
     source = pin_of(bias_ports, "ibias", "metal2")
-    pad = [bias.disp.x + x for x in BIAS_IBIAS_PAD]
+    bias_right = bias_box.transformed(bias).right
+    pad = [bias_right + x for x in BIAS_IBIAS_PAD]
     y = centre((source.bottom, source.top))
     macro.wire("metal2", source.right - 0.2, source.bottom, pad[1], source.top)
     macro.stack("metal2", "metal3", pad[0], y - 0.4, pad[1], y + 0.4)
@@ -447,9 +451,30 @@ def draw(path, folder=None):
             macro.wire("metal4", column, 0.0, column + CODE_WIDTH, track[1])
             macro.pin("metal4", net, column, 0.0, column + CODE_WIDTH, 1.0)
 
-    # POWER-DOWN PIN
-    # The leaves take no pd yet, so the pin stands on its own until its line is drawn.
-    macro.pin("metal4", "pd", PD_COLUMN, 0.0, PD_COLUMN + CODE_WIDTH, 1.0)
+    # POWER-DOWN LINE
+    # pd runs up the right edge on Metal4 like the code lines. It feeds each switch row's pd rail at
+    # the row's right end and the bias's and buffer's pins on their right edges.
+    pd_x = (PD_COLUMN, PD_COLUMN + CODE_WIDTH)
+    for ports in (bias_ports, buffer_ports):
+        pin = pin_of(ports, "pd", "metal2")
+        y = centre((pin.bottom, pin.top))
+        macro.wire("metal2", pin.right - 0.2, y - PD_TAP / 2, pd_x[1], y + PD_TAP / 2)
+        macro.stack("metal2", "metal4", pd_x[0], y - 0.4, pd_x[1], y + 0.4)
+    pd_top = 0.0
+    for order, (row_y, mirrored) in ((BOTTOM_ORDER, rail_rows["bottom"]), (TOP_ORDER, rail_rows["top"])):
+        low, high = switch.rails["pd"]
+        if mirrored:
+            low, high = switch.height - high, switch.height - low
+        y0, y1 = row_y + low, row_y + high
+        pad = (y0 - 0.3, y1 + 0.1) if mirrored else (y0 - 0.1, y1 + 0.3)  # grows away from the row's edge
+        end = ROW_X + len(order) * switch.width
+        macro.wire("metal1", end - 0.2, y0, end + PD_PAD[1], y1)
+        macro.stack("metal1", "metal3", end + PD_PAD[0], pad[0], end + PD_PAD[1], pad[1])
+        macro.wire("metal3", end + PD_PAD[0], pad[0], pd_x[1], pad[1])
+        macro.stack("metal3", "metal4", pd_x[0], pad[0], pd_x[1], pad[1])
+        pd_top = max(pd_top, pad[1])
+    macro.wire("metal4", pd_x[0], 0.0, pd_x[1], pd_top)
+    macro.pin("metal4", "pd", pd_x[0], 0.0, pd_x[1], 1.0)
 
     # The terminating switch's code is held low by the tie ring above it.
     code = pin_of(macro.ports("bitswitch", rows["term"]), "code", "metal2")

@@ -17,7 +17,8 @@ PINS = ["vdd", "vss", "vref", "pd", "b0", "b1", "b2", "b3", "b4", "b5", "b6", "b
 SUPPLY_PINS = ["vdd", "vss", "vref"]
 SUPPLY_WIDTH = 3.5  # um, at least
 SUPPLY_SPACE = 2.0  # um, TopMetal2's minimum, which the space must exceed
-RAIL_LEAVES = {"vss": 12, "vdd": 11, "vref": 9}  # labelled rails over the leaf instances
+RAIL_LEAVES = {"vss": 12, "vdd": 11, "vref": 9, "pd": 11}  # labelled rails and pins over the leaf instances
+PIN_METAL = {"vss": "topmetal2", "vdd": "topmetal2", "vref": "topmetal2", "pd": "metal4"}
 RAIL_ROUTES = ["vref_top", "vref_bottom", "vss_top", "vss_bottom"]
 LEG_ROUTES = ["leg0", "leg1", "leg2", "leg3", "leg4", "leg5", "leg6", "leg7", "term"]
 RAIL_LIMIT = 15.0  # ohm, from the pin to a switch row
@@ -245,8 +246,8 @@ def test_no_fill_over_the_ladder_alone(built, top, layer):
 
 @pytest.mark.parametrize("net", RAIL_LEAVES)
 def test_leaf_rails_reach_their_pins_through_metal(built, top, wiring, net):
-    pins = [(metal, point) for name, metal, point in labels(built, top) if name == net and metal == "topmetal2"]
-    assert len(pins) == 1, f"the top cell has {len(pins)} labels {net} on TopMetal2"
+    pins = [(metal, point) for name, metal, point in labels(built, top) if name == net and metal == PIN_METAL[net]]
+    assert len(pins) == 1, f"the top cell has {len(pins)} labels {net} on {PIN_METAL[net]}"
     pin_metal, pin_point = pins[0]
     checked, missing = 0, []
     for _, where, name, metal, point in leaf_labels(built, top):
