@@ -28,8 +28,8 @@ RING = (0.3, 1.1)  # Activ and Metal1 from the outer edge, pSD reaches the edge
 FRAME = 0.3  # no-fill on every metal outside the ring
 
 # COLUMNS (x, um)
-# A chip's router reaches a TopMetal2 pin of the minimum width (2.0 um) at no access point, so the
-# supply and reference pins are 3.5 um wide and stand 2.5 um apart, above the minimum space.
+# The supply and reference pins are 3.5 um wide and stand 2.5 um apart, well above TopMetal2's minimum
+# width and space (2.0 um), because a chip's router found no access point on a 2.0 um pin.
 WIDTH = 186.7
 RAILS = {"vdd": (1.6, 5.1), "vss": (7.6, 11.1), "vref": (13.6, 17.1)}  # TopMetal2, pins at the bottom
 STACK_RIGHT = 16.7  # via stacks under the rails stay left of the lad column
@@ -49,7 +49,7 @@ PD_COLUMN = 184.9
 PD_PAD = (0.5, 1.3)  # via stack beyond each switch row's right end, from the end
 PD_TAP = 0.4  # Metal2 from the bias's and buffer's pd pins
 CODE_WIDTH = 0.4
-SUPPLY_PIN = 3.0  # above the minimum width, so that a track passes through the pin
+SUPPLY_PIN = 3.0  # a pin at TopMetal2's minimum height draws DRT-0419 from the detailed router
 
 # ROWS (y, um)
 BIAS_Y = 2.6

@@ -1,5 +1,3 @@
-# Run as: MACRO_LEF=... ROUTE_DIR=... openroad -no_init -threads 1 -exit layout/lef_route.tcl
-
 set macro_name ginra
 set margin 20.0
 set lef $env(MACRO_LEF)
