@@ -28,22 +28,28 @@ RING = (0.3, 1.1)  # Activ and Metal1 from the outer edge, pSD reaches the edge
 FRAME = 0.3  # no-fill on every metal outside the ring
 
 # COLUMNS (x, um)
-WIDTH = 184.2
-RAILS = {"vdd": (1.6, 3.6), "vss": (5.6, 9.1), "vref": (11.1, 14.6)}  # TopMetal2, pins at the bottom
-STACK_RIGHT = 14.2  # via stacks under the rails stay left of the lad column
-LAD_COLUMN = (15.0, 15.8)
-LADDER_X = 16.2  # left end of the ladder's port stubs
-ROW_X = 16.6
-LEAF_X = 16.5  # bias and buffer outlines
-TOP_COLUMNS = {"term": (5.8, 7.4), "leg6": (7.9, 9.5), "leg4": (10.0, 11.6), "leg2": (12.1, 13.7),
-               "leg0": (14.2, 15.8)}
-BOTTOM_COLUMNS = {"leg3": (6.1, 7.7), "leg5": (8.2, 9.8), "leg7": (10.3, 11.9), "leg1": (12.4, 14.0)}
-FB_COLUMN = (165.0, 165.6)
-OUT_COLUMN = (166.2, 166.8)
-IBIAS_COLUMN = (167.4, 168.0)
-BOTTOM_CODE_COLUMNS = {"b7": 169.0, "b5": 170.0, "b3": 171.0, "b1": 172.0}
-TOP_CODE_COLUMNS = {"b6": 179.2, "b4": 180.0, "b2": 180.8, "b0": 181.6}
+# The supply and reference pins are 3.5 um wide and stand 2.5 um apart, well above TopMetal2's minimum
+# width and space (2.0 um), because a chip's router found no access point on a 2.0 um pin.
+WIDTH = 186.7
+RAILS = {"vdd": (1.6, 5.1), "vss": (7.6, 11.1), "vref": (13.6, 17.1)}  # TopMetal2, pins at the bottom
+STACK_RIGHT = 16.7  # via stacks under the rails stay left of the lad column
+LAD_COLUMN = (17.5, 18.3)
+LADDER_X = 18.7  # left end of the ladder's port stubs
+ROW_X = 19.1
+LEAF_X = 19.0  # bias and buffer outlines
+TOP_COLUMNS = {"term": (8.3, 9.9), "leg6": (10.4, 12.0), "leg4": (12.5, 14.1), "leg2": (14.6, 16.2),
+               "leg0": (16.7, 18.3)}
+BOTTOM_COLUMNS = {"leg3": (8.6, 10.2), "leg5": (10.7, 12.3), "leg7": (12.8, 14.4), "leg1": (14.9, 16.5)}
+FB_COLUMN = (167.5, 168.1)
+OUT_COLUMN = (168.7, 169.3)
+IBIAS_COLUMN = (169.9, 170.5)
+BOTTOM_CODE_COLUMNS = {"b7": 171.5, "b5": 172.5, "b3": 173.5, "b1": 174.5}
+TOP_CODE_COLUMNS = {"b6": 181.7, "b4": 182.5, "b2": 183.3, "b0": 184.1}
+PD_COLUMN = 184.9
+PD_PAD = (0.5, 1.3)  # via stack beyond each switch row's right end, from the end
+PD_TAP = 0.4  # Metal2 from the bias's and buffer's pd pins
 CODE_WIDTH = 0.4
+SUPPLY_PIN = 3.0  # a pin at TopMetal2's minimum height draws DRT-0419 from the detailed router
 
 # ROWS (y, um)
 BIAS_Y = 2.6
@@ -74,7 +80,7 @@ BUFFER_OUT_STUB = 4.0
 BIAS_VDD_STRAP = (32.4, 33.7)
 BIAS_VDD_VIAS = (5.0, 15.0)
 BIAS_BRIDGES = [(10.0, 12.0), (60.0, 62.0), (95.0, 97.0)]  # Metal1 from the bias ring to the macro ring
-BIAS_IBIAS_PAD = (108.5, 109.5)
+BIAS_IBIAS_PAD = (0.6, 1.6)  # beyond the bias's right edge
 LADDER_VSS_STRAP = (660.0, 669.0)
 
 # Nets that benches probe or hold, labelled in the top cell. Flat extraction names the bias's
@@ -121,7 +127,7 @@ def drawn(layout, cell, metal):
 class Switch(NamedTuple):
     width: float
     height: float
-    rails: dict  # net: (y0, y1) on Metal1 across the whole width
+    rails: dict  # net: (y0, y1) on Metal1 across the whole width, pd included
     leg: db.DBox  # Metal2 pin on the top edge
     code: db.DBox  # Metal2 pin on the bottom edge
 
@@ -132,7 +138,7 @@ def switch_geometry(layout, cell):
         raise ValueError(f"bitswitch outline starts at {box.p1}, not at the origin")
     ports = leaf_ports(layout, cell)
     rails = {}
-    for net in ("vdd", "vss", "vref"):
+    for net in ("vdd", "vss", "vref", "pd"):
         (port,) = [port for port in ports[net] if port.metal == "metal1"]
         if port.box.left > 1e-6 or port.box.right < box.right - 1e-6:
             raise ValueError(f"bitswitch {net} rail does not cross the whole width")
@@ -277,7 +283,8 @@ def draw(path, folder=None):
     rail_rows = {"bottom": (bottom_row, False), "top": (top_row, True)}
     rail_top = {"vss": ladder.disp.y + LADDER_VSS_STRAP[1]}
     for label, (row_y, mirrored) in rail_rows.items():
-        for net, (low, high) in switch.rails.items():
+        for net in RAILS:
+            low, high = switch.rails[net]
             if mirrored:
                 low, high = switch.height - high, switch.height - low
             y0, y1 = row_y + low, row_y + high
@@ -290,13 +297,19 @@ def draw(path, folder=None):
                                                 ("topmetal2", centre(RAILS[net]), (y0 + y1) / 2),
                                                 ("metal1", centre(RAILS[net]), (y0 + y1) / 2),
                                                 ("metal1", ROW_X, (y0 + y1) / 2)])
+    # Each pin also has a TopMetal1 shape under it, so that a chip's router can come in on TopMetal1's
+    # vertical tracks. With the TopMetal2 shape alone, FastRoute placed vref in the cell row above the
+    # edge and stopped on congestion at some offsets of the macro.
     for net, (x0, x1) in RAILS.items():
         macro.wire("topmetal2", x0, 0.0, x1, rail_top[net])
-        macro.pin("topmetal2", net, x0, 0.0, x1, 2.0)
+        macro.pin("topmetal2", net, x0, 0.0, x1, SUPPLY_PIN)
+        macro.stack("topmetal1", "topmetal2", x0, 0.0, x1, SUPPLY_PIN)
+        macro.pin("topmetal1", net, x0, 0.0, x1, SUPPLY_PIN)
 
     # ring, bias and ladder to vss
+    # The vss pin's own stack gives the TopVia2 above this one, so the two cuts don't overlap.
     vss_x = RAILS["vss"]
-    macro.stack("metal1", "topmetal2", vss_x[0], RING[0], vss_x[1], RING[0] + THICK_PAD)
+    macro.stack("metal1", "topmetal1", vss_x[0], RING[0], vss_x[1], RING[0] + THICK_PAD)
     bias_ring = bias_box.transformed(bias).bottom
     for x0, x1 in BIAS_BRIDGES:
         macro.wire("metal1", LEAF_X + x0, RING[0], LEAF_X + x1, bias_ring + 0.8)
@@ -404,7 +417,8 @@ def draw(path, folder=None):
 
     # IBIAS, FROM THE BIAS'S RIGHT EDGE TO THE BUFFER'S TRUNK
     source = pin_of(bias_ports, "ibias", "metal2")
-    pad = [bias.disp.x + x for x in BIAS_IBIAS_PAD]
+    bias_right = bias_box.transformed(bias).right
+    pad = [bias_right + x for x in BIAS_IBIAS_PAD]
     y = centre((source.bottom, source.top))
     macro.wire("metal2", source.right - 0.2, source.bottom, pad[1], source.top)
     macro.stack("metal2", "metal3", pad[0], y - 0.4, pad[1], y + 0.4)
@@ -436,6 +450,31 @@ def draw(path, folder=None):
             code_jog(leg, track, column)
             macro.wire("metal4", column, 0.0, column + CODE_WIDTH, track[1])
             macro.pin("metal4", net, column, 0.0, column + CODE_WIDTH, 1.0)
+
+    # POWER-DOWN LINE
+    # pd runs up the right edge on Metal4 like the code lines. It feeds each switch row's pd rail at
+    # the row's right end and the bias's and buffer's pins on their right edges.
+    pd_x = (PD_COLUMN, PD_COLUMN + CODE_WIDTH)
+    for ports in (bias_ports, buffer_ports):
+        pin = pin_of(ports, "pd", "metal2")
+        y = centre((pin.bottom, pin.top))
+        macro.wire("metal2", pin.right - 0.2, y - PD_TAP / 2, pd_x[1], y + PD_TAP / 2)
+        macro.stack("metal2", "metal4", pd_x[0], y - 0.4, pd_x[1], y + 0.4)
+    pd_top = 0.0
+    for order, (row_y, mirrored) in ((BOTTOM_ORDER, rail_rows["bottom"]), (TOP_ORDER, rail_rows["top"])):
+        low, high = switch.rails["pd"]
+        if mirrored:
+            low, high = switch.height - high, switch.height - low
+        y0, y1 = row_y + low, row_y + high
+        pad = (y0 - 0.3, y1 + 0.1) if mirrored else (y0 - 0.1, y1 + 0.3)  # grows away from the row's edge
+        end = ROW_X + len(order) * switch.width
+        macro.wire("metal1", end - 0.2, y0, end + PD_PAD[1], y1)
+        macro.stack("metal1", "metal3", end + PD_PAD[0], pad[0], end + PD_PAD[1], pad[1])
+        macro.wire("metal3", end + PD_PAD[0], pad[0], pd_x[1], pad[1])
+        macro.stack("metal3", "metal4", pd_x[0], pad[0], pd_x[1], pad[1])
+        pd_top = max(pd_top, pad[1])
+    macro.wire("metal4", pd_x[0], 0.0, pd_x[1], pd_top)
+    macro.pin("metal4", "pd", pd_x[0], 0.0, pd_x[1], 1.0)
 
     # The terminating switch's code is held low by the tie ring above it.
     code = pin_of(macro.ports("bitswitch", rows["term"]), "code", "metal2")
