@@ -44,6 +44,10 @@ XMS1a s1 pd vdd vdd sg13_lv_pmos w=0.15u l=100u     ; gate on pd, so power-down 
 XMS1b s vss s1 vdd sg13_lv_pmos w=0.15u l=100u
 XMS2 s n1 vss vss sg13_lv_nmos w=4u l=4u
 XMS3 n2 s vss vss sg13_lv_nmos w=0.5u l=2u          ; long, so its leakage at VGS = 0 stays in pA
+* While s is high MS4 pulls ibias down beside the sink, so the buffer's sources wake with the core.
+* It takes the wake-up at slow from 18.4 to 17.7 us on the schematic, and its leakage at fast adds
+* about 60 nA to the whole DAC's current through the buffer's mirrors.
+XMS4 ibias s vss vss sg13_lv_nmos w=0.5u l=2u
 
 * POWER-DOWN
 * Every clamp is off in normal operation with its gate at its own rail. A thin-oxide clamp on n1

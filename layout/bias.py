@@ -25,6 +25,7 @@ NMOS_ROW = [
     ("MIN", 0.5, 1, "run", "pd", "vss"),
     ("MC1", 0.5, 1, "n1", "pd", "vss"),
     ("MC3", 0.5, 1, "s", "pd", "vss"),
+    ("MS4", 0.5, 2, "ibias", "s", "vss"),
 ]
 
 THICK_OXIDE = {"MC1"}
