@@ -257,3 +257,5 @@ Each variant below is the whole DAC's schematic at slow (`signoff sim` without K
 | 28 um Cc, Rz scaled | 18.39 us | 71.3 deg |
 
 A smaller s clamp (0.15/0.13 um) left the bias dead after the supply ramp at slow and was dropped. The buffer now takes the 28 um Cc with Rz in 28 segments, which keeps every pin and the outline. The tail stays at three units, because a fourth would change the current-source array and add 0.11 uA at fast.
+
+The macro extracted with capacitance then woke in 19.55 us at slow, 1.2 us slower than its schematic, which left 2 % of margin. The bias's start-up now also pulls ibias down through MS4 (0.5/2 um, gate on s) while s is high, beside the sink, so the buffer's sources come on with the core instead of 1 us after it. On the schematic that gave 17.74 us at slow, and on the macro 18.72 us (`signoff sim signoff/ginra.toml wakeup --corner slow`). MS4 leaks a few nA into ibias at fast with s near vss, which the buffer's mirrors turn into 64 nA more current there (6.652 against 6.588 uA on the macro). A 0.5/6 um MS4 leaked half as much but gave back the gain (18.32 us on the schematic), so it stays at 2 um.
