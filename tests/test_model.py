@@ -285,7 +285,7 @@ LEAVES = ("ladder", "bitswitch", "buffer", "bias")
 
 def inlined_bias():
     """The bias's devices as lines of ginra, its inner nets and devices named as signoff flattens them."""
-    ports = {"ibias": "ibias", "vdd": "vdd", "vss": "vss"}
+    ports = {"ibias": "ibias", "pd": "pd", "vdd": "vdd", "vss": "vss"}
     lines = []
     for line in (ROOT / "cells" / "bias.spice").read_text().splitlines():
         words = line.split(";")[0].split()
