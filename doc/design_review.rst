@@ -431,3 +431,80 @@ drops (3.5 to 21.6 fF on a leg, against the 0.31 pF that each unit puts at its e
 density rules on the macro, which signoff runs only on cells marked as finished tiles. The switch's
 wiring resistance enters Ron in ``signoff/bitswitch.toml`` and ``signoff/macro.toml`` (``rc``),
 and not in the whole DAC's rows, where the macro is extracted with capacitance alone.
+
+Sixth review: power-down and a flat current
+-------------------------------------------
+
+The landed macro was measured on a clean clone, and its LEF was tried in OpenROAD with the kit's
+technology LEF. The sixth-stage plan, which adds a power-down pin, flattens the current over the
+corners and makes the LEF usable by a chip flow, was then read against the landed cells and checked
+by arithmetic on the kit's resistor and MOS parameters. X1 to X6 come from the reading, X7 from the
+OpenROAD trial. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - RB and Rz on rppd were expected to leave about 7.5 uA at fast. The output stage rises by 2.0
+       from tt to fast, more than the core, because the mirrors' and the sink's VDS grow at 1.32 V,
+       so the total stays near 8.0 uA.
+     - serious
+     - The switch's gates move to L = 0.13 um (55 nA of leakage a leg at fast instead of 128) and
+       the output stage goes from 34 to 26 units with XM6 scaled from 12 to 9.18 um, so its
+       current density stays.
+     - Row ``current_corners`` at tt, slow and fast on the macro, and ``switch_ron`` on the switch
+       alone.
+   * - X2
+     - Fewer output units at the same XM6 lower its VGS by about 12 mV at 70 C and starve XM4C
+       at fast, and at slow the smaller output stage lengthens settling and wake-up.
+     - serious
+     - XM6 scales with its units. The wake-up at slow was then 20.1 us on the schematic, over its
+       row. Cc went from 36.5 to 28 um with Rz scaled to 28 segments, and the start-up also pulls
+       ibias down while it acts (see the design failures).
+     - Rows ``loop_gain``, ``walk_error``, ``settling`` and ``wakeup``.
+   * - X3
+     - A series gate between the vref pin and the rail has no cell, and inside the switch it would
+       take Ron at slow over switch_ron's bound.
+     - moderate
+     - No series gate is used. With the 0.13 um switch the whole DAC draws 0.76 uA in power-down at
+       fast (0.50 uA of it from vref through the nine off gates) and 0.034 uA at tt, inside both
+       power-down rows, so the gate would add Ron for no row.
+     - Rows ``pd_current_tt`` and ``pd_current``. The rails test keeps following metal from the
+       vref pin to each switch row.
+   * - X4
+     - The wake-up at slow was estimated at 17 us against a 20 us row, and a cut of the output
+       stage or tail slows it further.
+     - moderate
+     - Measured on the schematic the output rose at 62 mV/us, set by the output stage's current
+       into 20 pF rather than by the tail's slew, and then overshot while out1 recovered. The
+       smaller Cc and the ibias kick bring the macro to about 18.7 us at slow.
+     - Row ``wakeup`` at slow.
+   * - X5
+     - An RB sized for 531 kohm (about 2040 squares) would raise every current.
+     - note
+     - RB is sized for the 555 kohm that the rhigh RB simulated at tt (the kit's rhigh model
+       narrows the width twice), eight 0.5/136.3 um rppd segments, 554.8 kohm.
+     - Row ``current_corners`` at tt, against the landed 4.59 uA.
+   * - X6
+     - A start-up held off by clamping node s alone lets the leak devices feed the clamp for the
+       whole power-down, and the account left out the gate current of the devices held on.
+     - note
+     - MS1a's gate moves to pd, so power-down cuts the leak from vdd, and s is also held low. Every
+       power-down figure comes from a transient that includes gate current. The fault
+       ``startup_ungated_in_pd`` leaves both out.
+     - Rows ``pd_current_tt`` and ``pd_current``, and the fault at tt, slow and fast.
+   * - X7
+     - The LEF gave no pin a direction or use, and the 2.0 um vdd pin at TopMetal2's minimum
+       width and space was hard for a router to reach.
+     - serious
+     - Every pin gets its class and use as Magic port properties from one pin table, vdd, vss and
+       vref are 3.5 um wide and 2.5 um apart with TopMetal1 under them, and ``make lef`` routes
+       the placed macro in OpenROAD with the kit's technology LEF and fails on any access error,
+       violation, unrouted net, or a supply pin that does not read as power or ground.
+     - ``make lef`` in CI, through ``make test``.
