@@ -13,13 +13,15 @@ XMn1 pdb pd vss vss sg13_lv_nmos w=1u l=0.13u          ; drives two small gates
 XMp1 pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * CODE AND NOT PD
-* A NAND of code and pdb gives codeb, so pd high holds codeb at vdd and codep at vss, and the leg
-* goes to vss whatever the code. The series nMOS are twice the inverter's width, so the stack pulls
-* codeb down as fast as the old 1 um inverter did.
-XMn2 codeb code mid vss sg13_lv_nmos w=2u l=0.13u
-XMn3 mid pdb vss vss sg13_lv_nmos w=2u l=0.13u
-XMp2 codeb code vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMp3 codeb pdb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* A pass gate carries code to codeg and an nMOS holds codeg at vss in power-down, so the leg goes to
+* vss whatever the code. No device is stacked, so each point of the whole DAC's linearity sweep
+* converges in Newton as with a plain inverter chain, where a NAND of code and pdb sent every point
+* to gmin stepping.
+XMnt codeg pdb code vss sg13_lv_nmos w=1u l=0.13u       ; pass gate, loaded by the codeb inverter alone
+XMpt codeg pd code vdd sg13_lv_pmos w=1u l=0.13u        ; lifts codeg the last VT to vdd
+XMnh codeg pd vss vss sg13_lv_nmos w=1u l=0.13u         ; holds codeg, and so the leg, at vss in power-down
+XMn2 codeb codeg vss vss sg13_lv_nmos w=1u l=0.13u
+XMp2 codeb codeg vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMn4 codep codeb vss vss sg13_lv_nmos w=1u l=0.13u      ; drives 100 fF of gates in a few ns
 XMp4 codep codeb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
