@@ -12,7 +12,7 @@ SWITCH_L = 0.13
 SWITCH = {"w": "30u", "l": f"{SWITCH_L}u", "ng": "1"}
 INVERTER_N = {"w": "1u", "l": "0.13u", "ng": "1"}
 INVERTER_P = {"w": "2u", "l": "0.13u", "ng": "1"}
-STACK_N = {"w": "2u", "l": "0.13u", "ng": "1"}  # series nMOS of the NAND
+PASS = {"w": "1u", "l": "0.13u", "ng": "1"}  # pass gate and codeg hold
 PROTECTION = {"w": "1u", "l": "0.13u", "ng": "1"}  # off nMOS on code and on pd, 0.34 um² of drain against the deck's 0.16 um²
 
 # Every MOS lies on its side, so W runs along x and the source and drain strips along the device.
@@ -46,20 +46,21 @@ ACTIV_RIGHT = ACTIV_LEFT + 30.0
 CODEB_COLUMN = ACTIV_LEFT - sum(GATE_OFFSET) / 2  # left gate column
 CODEP_COLUMN = ACTIV_RIGHT + sum(GATE_OFFSET) / 2  # right gate column
 
-# The logic runs left to right: the NAND's code pMOS, the series nMOS outside the wells, the NAND's
-# pdb pMOS, the pd inverter, the codep inverter and the pd protection.
-CODE_P_X = 1.5  # Activ left edges
-CODE_PROTECTION_X = 2.5
-CODE_COLUMN = (CODE_P_X + 2.0 + GATE_OFFSET[0], CODE_P_X + 2.0 + GATE_OFFSET[1])
-STACK_X = CODE_COLUMN[1] + 0.44
-PDB_COLUMN = (STACK_X + 2.0 + GATE_OFFSET[0], STACK_X + 2.0 + GATE_OFFSET[1])
-PDB_P_X = PDB_COLUMN[1] + 0.54
-PD_INVERTER_X = PDB_P_X + 3.0
-CODEP_INVERTER_X = PD_INVERTER_X + 3.0
+# The logic runs left to right: the code protection, the pd inverter, the pass nMOS under the codeg
+# hold, the pass pMOS, the codeb and codep inverters and the pd protection.
+CODE_PIN = (3.86, 4.16)
+CODE_PROTECTION_X = 1.5  # Activ left edges
+PD_INVERTER_X = 3.45
+STACK_X = PD_INVERTER_X + 2.0 + 0.65  # NW.d past the pd inverter's well
+PASS_P_X = STACK_X + 1.0 + 0.65
+CODEB_INVERTER_X = 10.2
+CODEP_INVERTER_X = 13.2
 PD_PROTECTION_X = CODEP_INVERTER_X + 2.2
-WELLS = [(CODE_P_X - 0.45, CODE_P_X + 2.31), (PDB_P_X - 0.35, CODEP_INVERTER_X + 2.31)]  # n-wells in x
-WELL_TIES = [(CODE_P_X - 0.14, CODE_P_X + 2.0), (PDB_P_X - 0.04, PD_INVERTER_X - 0.75),
-             (PD_INVERTER_X - 0.05, CODEP_INVERTER_X + 2.0)]  # clear of the pd inverter's gate column
+CODE_RISERS = (2.0, STACK_X - 0.2)  # code on Metal2 over the vdd rail, up to Metal1 at these x
+HOLD_COLUMN = (PASS_P_X + 1.0 + GATE_OFFSET[0], PASS_P_X + 1.0 + GATE_OFFSET[1])  # pd to the pass pMOS
+PDB_PAD_X = STACK_X - 0.5
+WELLS = [(PD_INVERTER_X - 0.31, PD_INVERTER_X + 2.31), (PASS_P_X - 0.31, CODEP_INVERTER_X + 2.31)]  # n-wells in x
+WELL_TIES = [(PD_INVERTER_X, PD_INVERTER_X + 2.0), (PASS_P_X, CODEP_INVERTER_X + 2.0)]
 SUBSTRATE_TIE = (PD_PROTECTION_X + 1.7, 30.5)
 VSS_STRAPS = (2.0, 29.2)
 VDD_STRAP = 30.3
@@ -74,14 +75,18 @@ INVERTER_P_Y = WELL_TIE[1] + 0.38
 VDD_RAIL = (WELL_TIE[0], INVERTER_P_Y + STRIP_LOW[1] + COVER)
 WELL_BOTTOM = WELL_TIE[0] - 0.31
 INVERTER_N_Y = INVERTER_P_Y + 1.43
-STACK_Y = INVERTER_N_Y - STACK_SHARED  # lower nMOS of the NAND, its drain on codeb
+STACK_Y = INVERTER_N_Y - STACK_SHARED  # pass nMOS, below the hold and sharing codeg with it
 WELL_BAND_TOP = INVERTER_P_Y + INVERTER_ACTIV + 0.31
 INPUT_Y = INVERTER_P_Y + 0.88  # codep inverter's input pad and the codep line on Metal1
-CODEB_Y = INVERTER_P_Y + sum(STRIP_HIGH["inverter"]) / 2  # codeb on the pMOS drain strips
-GATE_PAD_Y = CODEB_Y + 0.13 + 0.18 + WIRE / 2  # code and pdb pads, clear of the codeb line
+RAISED_P_Y = VDD_RAIL[1] + SPACE  # pass pMOS, both strips clear of the vdd rail
+RAISED_WELL_TOP = RAISED_P_Y + INVERTER_ACTIV + 0.31
+CODE_Y = RAISED_P_Y + sum(STRIP_LOW) / 2  # code on Metal1, on the pass pMOS's lower strip
+PDB_PAD_Y = STACK_Y + sum(INVERTER_GATE) / 2
+LOGIC_Y = INVERTER_N_Y + sum(STRIP_LOW) / 2  # codeg line and the inverters' input pads
 VSS_RAIL_LOW = INVERTER_N_Y + 0.53
 SWITCH_Y = VSS_RAIL_LOW + 0.86  # n-switch to vss
 VSS_RAIL = (VSS_RAIL_LOW, SWITCH_Y + STRIP_LOW[1] + COVER)
+CODEB_LINE = VSS_RAIL_LOW + 0.03  # codeb on Metal2 from its inverter to the left column and the codep inverter
 PROTECTION_GATE_Y = VSS_RAIL_LOW + 0.24  # gate contact of the off nMOS, under the vss rail
 NMOS_VREF_Y = SWITCH_Y + SHARED
 PMOS_VREF_Y = NMOS_VREF_Y + SWITCH_ACTIV + 0.62  # NW.c and NW.d
@@ -193,6 +198,7 @@ def draw(path):
     # WELLS AND TIES
     for left, right in WELLS:
         block.box("nwell", left, WELL_BOTTOM, right, WELL_BAND_TOP)
+    block.box("nwell", PASS_P_X - 0.31, WELL_BOTTOM, PASS_P_X + 1.31, RAISED_WELL_TOP)
     for left, right in WELL_TIES:
         block.tie(left, WELL_TIE[0], right, WELL_TIE[1], well=True)
     block.tie(SUBSTRATE_TIE[0], VSS_RAIL[0], SUBSTRATE_TIE[1], VSS_RAIL[0] + 0.36)
@@ -203,60 +209,68 @@ def draw(path):
     for net, (low, high) in RAILS.items():
         block.pin("metal1", net, 0.0, low, WIDTH, high)
 
-    # NAND OF CODE AND PDB
-    # The two pMOS lie in their own wells either side of the series nMOS, so each joins its nMOS on
-    # poly, code at the stack's left end and pdb at its right end.
-    lying(block, "pmos", CODE_P_X, INVERTER_P_Y, INVERTER_P)
-    lying(block, "pmos", PDB_P_X, INVERTER_P_Y, INVERTER_P)
-    lying(block, "nmos", STACK_X, STACK_Y, STACK_N)
-    lying(block, "nmos", STACK_X, INVERTER_N_Y, STACK_N)
-    stack_right = STACK_X + float(STACK_N["w"].rstrip("u"))
-    head(block, CODE_P_X + 2.0, INVERTER_P_Y, "right", CODE_COLUMN, GATE_PAD_Y, GATE_PAD_Y)
-    head(block, STACK_X, STACK_Y, "left", CODE_COLUMN, GATE_PAD_Y, GATE_PAD_Y)
-    head(block, PDB_P_X, INVERTER_P_Y, "left", PDB_COLUMN, GATE_PAD_Y, GATE_PAD_Y)
-    head(block, stack_right, INVERTER_N_Y, "right", PDB_COLUMN, GATE_PAD_Y, GATE_PAD_Y)
-    code_pad = sum(CODE_COLUMN) / 2
-    pdb_pad = sum(PDB_COLUMN) / 2
-    gate_contact(block, code_pad, GATE_PAD_Y)
-    gate_contact(block, pdb_pad, GATE_PAD_Y)
-
-    # codeb on the two pMOS drains and the lower nMOS's drain
-    drain_strip = (INVERTER_P_Y + STRIP_HIGH["inverter"][0] - COVER, INVERTER_P_Y + STRIP_HIGH["inverter"][1] + COVER)
-    block.box("metal1", CODE_P_X, drain_strip[0], PDB_P_X + 2.0, drain_strip[1])
-    block.box("metal1", STACK_X + 0.1, drain_strip[0], stack_right - 0.1, STACK_Y + STRIP_LOW[1] + COVER)
-
     # CODE INPUT
-    via1(block, code_pad, GATE_PAD_Y)
-    block.box("metal2", CODE_COLUMN[0], 0.0, CODE_COLUMN[1], GATE_PAD_Y + WIRE / 2)
-    block.pin("metal2", "code", CODE_COLUMN[0], 0.0, CODE_COLUMN[1], 0.5)
+    # code crosses the pd inverter on Metal2 over the vdd rail and rises to Metal1 either side of it.
+    span = (VDD_RAIL[1] - 0.64, VDD_RAIL[1] - 0.34)
+    block.box("metal2", CODE_PIN[0], 0.0, CODE_PIN[1], span[1])
+    block.pin("metal2", "code", CODE_PIN[0], 0.0, CODE_PIN[1], 0.5)
+    block.box("metal2", CODE_RISERS[0] - WIRE / 2, span[0], CODE_RISERS[1] + WIRE / 2, span[1])
+    for x in CODE_RISERS:
+        block.box("metal2", x - WIRE / 2, span[0], x + WIRE / 2, CODE_Y + WIRE / 2)
+        via1(block, x, CODE_Y)
+        pad(block, "metal1", x, CODE_Y)
     drain_x, drain_y = protection(block, CODE_PROTECTION_X)
-    block.box("metal1", drain_x - WIRE, GATE_PAD_Y - WIRE / 2, drain_x, drain_y)
-    block.box("metal1", drain_x - WIRE, GATE_PAD_Y - WIRE / 2, CODE_COLUMN[1], GATE_PAD_Y + WIRE / 2)
+    block.box("metal1", CODE_RISERS[0] - WIRE / 2, CODE_Y - WIRE / 2, CODE_RISERS[0] + WIRE / 2, drain_y + 0.13)
 
     # PD INPUT AND ITS INVERTER
     # The pd inverter's gate column runs down to the pd rail and takes pd there on a contact.
     pd_pad, pdb = inverter(block, PD_INVERTER_X, sum(PD_RAIL) / 2)
-    block.box("metal1", pdb_pad - WIRE / 2, GATE_PAD_Y - WIRE / 2, pdb + 0.4, GATE_PAD_Y + WIRE / 2)
-    block.label("metal1", "pdb", (pdb_pad + pd_pad) / 2, GATE_PAD_Y)
     drain_x, drain_y = protection(block, PD_PROTECTION_X)
     pad(block, "metal1", drain_x - 0.5, drain_y)
     via1(block, drain_x - 0.5, drain_y)
     via1(block, drain_x - 0.5, sum(PD_RAIL) / 2)
     block.box("metal2", drain_x - 0.65, PD_RAIL[0] + 0.05, drain_x - 0.35, drain_y + WIRE / 2)
 
+    # PASS GATE AND HOLD
+    # The pass nMOS lies under the hold, sharing its codeg strip. Both take their gates from the left,
+    # pd along the pd inverter's nMOS finger and pdb on a contact beside the stack. The pass pMOS stands
+    # clear of the vdd rail in a raised part of the well, so neither of its strips is on vdd.
+    pass_right = STACK_X + float(PASS["w"].rstrip("u"))
+    lying(block, "nmos", STACK_X, STACK_Y, PASS)
+    lying(block, "nmos", STACK_X, INVERTER_N_Y, PASS)
+    lying(block, "pmos", PASS_P_X, RAISED_P_Y, PASS)
+    hold_finger = (INVERTER_N_Y + INVERTER_GATE[0], INVERTER_N_Y + INVERTER_GATE[1])
+    block.box("gatpoly", PD_INVERTER_X + 1.0 + 0.18, hold_finger[0], STACK_X - 0.18, hold_finger[1])
+    block.box("gatpoly", pass_right + 0.18, hold_finger[0], HOLD_COLUMN[1], hold_finger[1])
+    head(block, PASS_P_X + 1.0, RAISED_P_Y, "right", HOLD_COLUMN, hold_finger[0], hold_finger[1])
+    gate_contact(block, PDB_PAD_X, PDB_PAD_Y)
+    block.box("gatpoly", PDB_PAD_X, STACK_Y + INVERTER_GATE[0], STACK_X - 0.18, STACK_Y + INVERTER_GATE[1])
+    block.box("metal1", pdb - 0.4, PDB_PAD_Y - WIRE / 2, PDB_PAD_X + WIRE / 2, PDB_PAD_Y + WIRE / 2)
+    block.box("metal1", pdb - 0.4, PDB_PAD_Y, PD_INVERTER_X + 1.0, INVERTER_N_Y + STRIP_LOW[1] + COVER)  # fills the M1.b notch at the drain strip's end
+    block.label("metal1", "pdb", (pdb + PDB_PAD_X) / 2, PDB_PAD_Y)
+
+    # code on the pass nMOS's lower strip and the pass pMOS's lower strip
+    block.box("metal1", CODE_RISERS[1] - WIRE / 2, CODE_Y - WIRE / 2, PASS_P_X + 1.0, CODE_Y + WIRE / 2)
+    block.box("metal1", STACK_X + 0.1, CODE_Y - WIRE / 2, pass_right - 0.1, STACK_Y + STRIP_LOW[1] + COVER)
+
+    # CODEB INVERTER
+    # codeg runs on Metal1 from the shared strip over the pass pMOS's upper strip to the input pad.
+    codeg_pad, codeb = inverter(block, CODEB_INVERTER_X, LOGIC_Y)
+    block.box("metal1", STACK_X + 0.1, LOGIC_Y - WIRE / 2, codeg_pad, LOGIC_Y + WIRE / 2)
+    block.box("metal1", PASS_P_X + 0.1, RAISED_P_Y + STRIP_HIGH["inverter"][0] - COVER, PASS_P_X + 0.9, LOGIC_Y)
+    block.label("metal1", "codeg", (pass_right + PASS_P_X) / 2, LOGIC_Y)
+
     # CODEP INVERTER
-    codeb_pad, codep = inverter(block, CODEP_INVERTER_X, INPUT_Y)
-    via1(block, PDB_P_X + 1.0, CODEB_Y)
-    via1(block, codeb_pad, INPUT_Y)
-    block.box("metal2", PDB_P_X + 0.85, CODEB_Y - WIRE / 2, codeb_pad + WIRE / 2, CODEB_Y + WIRE / 2)
-    block.box("metal2", codeb_pad - WIRE / 2, CODEB_Y - WIRE / 2, codeb_pad + WIRE / 2, INPUT_Y + WIRE / 2)
+    codeb_pad, codep = inverter(block, CODEP_INVERTER_X, LOGIC_Y)
 
     # Every pMOS implant in the right well stands closer than pSD.b allows to the next, so one implant covers them.
-    block.box("psd", PDB_P_X - 0.3, INVERTER_P_Y - 0.18, CODEP_INVERTER_X + 2.3, INVERTER_P_Y + INVERTER_ACTIV + 0.18)
+    block.box("psd", CODEB_INVERTER_X - 0.3, INVERTER_P_Y - 0.18, CODEP_INVERTER_X + 2.3, INVERTER_P_Y + INVERTER_ACTIV + 0.18)
 
-    # codeb to its column on Metal2
-    via1(block, CODE_P_X + 0.5, CODEB_Y)
-    block.box("metal2", CODEB_COLUMN - WIRE / 2, CODEB_Y - WIRE / 2, CODE_P_X + 0.65, CODEB_Y + WIRE / 2)
+    # codeb on Metal2 to its column and to the codep inverter
+    for x in (codeb, codeb_pad):
+        via1(block, x, LOGIC_Y)
+        block.box("metal2", x - WIRE / 2, LOGIC_Y - WIRE / 2, x + WIRE / 2, CODEB_LINE + WIRE / 2)
+    block.box("metal2", CODEB_COLUMN - WIRE / 2, CODEB_LINE - WIRE / 2, codeb_pad + WIRE / 2, CODEB_LINE + WIRE / 2)
 
     # codep to its column on Metal1
     block.box("metal1", codep, INPUT_Y - WIRE / 2, CODEP_COLUMN + WIRE / 2, INPUT_Y + WIRE / 2)
@@ -282,7 +296,7 @@ def draw(path):
     via1(block, CODEB_COLUMN, PMOS_VREF_PAD)
     via1(block, CODEP_COLUMN, NMOS_VREF_PAD)
     via1(block, CODEP_COLUMN, PMOS_VSS_PAD)
-    block.box("metal2", CODEB_COLUMN - WIRE / 2, CODEB_Y - WIRE / 2, CODEB_COLUMN + WIRE / 2, PMOS_VREF_PAD + WIRE / 2)
+    block.box("metal2", CODEB_COLUMN - WIRE / 2, CODEB_LINE - WIRE / 2, CODEB_COLUMN + WIRE / 2, PMOS_VREF_PAD + WIRE / 2)
     block.box("metal2", CODEP_COLUMN - WIRE / 2, INPUT_Y - WIRE / 2, CODEP_COLUMN + WIRE / 2, PMOS_VSS_PAD + WIRE / 2)
     block.label("metal2", "codeb", CODEB_COLUMN, VREF_RAIL[0])
     block.label("metal2", "codep", CODEP_COLUMN, VREF_RAIL[0])

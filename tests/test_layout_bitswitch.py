@@ -15,8 +15,9 @@ SCRIPT = ROOT / "layout" / "bitswitch.py"
 NETLIST = ROOT / "cells" / "bitswitch.spice"
 
 PORTS = ["code", "pd", "leg", "vref", "vdd", "vss"]
-INNER = ["codeb", "codep", "pdb"]
+INNER = ["codeb", "codeg", "codep", "pdb"]
 INPUTS = {"code": "metal2", "pd": "metal1"}  # each input and the metal of its label
+DIODES = {"code": 2, "pd": 1}  # the pass nMOS's code strip is a diode of code beside the protection's drain
 METALS = {"metal1": 8, "metal2": 10}
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -313,13 +314,14 @@ def test_rails_cross_at_promised_heights(top, script):
 
 def test_devices_and_fingers_match_netlist(top):
     expected = netlist_fingers()
-    assert sum(expected.values()) == 14
+    assert sum(expected.values()) == 15
     assert drawn_fingers(top) == expected
 
 
 def test_netlist_reader_counts_fingers():
     assert netlist_fingers()[(30.0, 0.13)] == 4
-    assert netlist_fingers()[(2.0, 0.13)] == 6
+    assert netlist_fingers()[(2.0, 0.13)] == 3
+    assert netlist_fingers()[(1.0, 0.13)] == 8
 
 
 @pytest.mark.parametrize("net", INPUTS)
@@ -327,11 +329,12 @@ def test_input_is_protected(top, net):
     ((name, width, length),) = netlist_protection(net)
     assert (width, length) == (1.0, 0.13)
     diodes = input_diodes(top, net)
-    assert diodes.count() == 1, f"the {net} net needs exactly the protection nMOS's drain"
-    area = diodes.area() * DBU * DBU
-    assert area > ANT_G
-    # the PCell's drain strip is 0.34 um deep, so one drain and not the source as well
-    assert area == pytest.approx(width * 0.34, abs=0.005)
+    assert diodes.count() == DIODES[net], f"the {net} net needs exactly the protection nMOS's drain"
+    for diode in diodes.each():
+        area = diode.area() * DBU * DBU
+        assert area > ANT_G
+        # the PCell's drain strip is 0.34 um deep, so one drain and not the source as well
+        assert area == pytest.approx(width * 0.34, abs=0.005)
 
     # the leg is a net of its own, so the walk does not run everywhere
     (leg,) = [point for metal, point in labels(top)["leg"] if metal == "metal2"]
