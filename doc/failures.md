@@ -259,3 +259,21 @@ Each variant below is the whole DAC's schematic at slow (`signoff sim` without K
 A smaller s clamp (0.15/0.13 um) left the bias dead after the supply ramp at slow and was dropped. The buffer now takes the 28 um Cc with Rz in 28 segments, which keeps every pin and the outline. The tail stays at three units, because a fourth would change the current-source array and add 0.11 uA at fast.
 
 The macro extracted with capacitance then woke in 19.55 us at slow, 1.2 us slower than its schematic, which left 2 % of margin. The bias's start-up now also pulls ibias down through MS4 (0.5/2 um, gate on s) while s is high, beside the sink, so the buffer's sources come on with the core instead of 1 us after it. On the schematic that gave 17.74 us at slow, and on the macro 18.72 us (`signoff sim signoff/ginra.toml wakeup --corner slow`). MS4 leaks a few nA into ibias at fast with s near vss, which the buffer's mirrors turn into 64 nA more current there (6.652 against 6.588 uA on the macro). A 0.5/6 um MS4 leaked half as much but gave back the gain (18.32 us on the schematic), so it stays at 2 um.
+
+## Linearity sweep slowed by the pd NAND
+
+The bit switch first formed code and not pd with a NAND of code and pdb. Its two series nMOS made every point of the whole DAC's linearity DC sweep fail Newton and fall back to dynamic gmin stepping, and the sweep on the extracted macro at tt took 155 s against about 17 s before. On the whole DAC's schematic, codes 100 to 140 at tt, the NAND stepped gmin at 41 of 41 points (22.7 s), a NOR of the inverted code and pd at 11 of 41 (7.7 s) and the inverter-only switch at 4 of 41 (3.2 s).
+
+The code now reaches codeg through a CMOS pass gate (nMOS on pdb, pMOS on pd), an nMOS on pd holds codeg at vss in power-down, and codeg drives the two inverters as before. No device is stacked, so the sweep converges as with the inverter-only switch, at 4 of 41 points on the schematic. On the rebuilt macro the linearity bench (`signoff sim signoff/ginra.toml linearity --corner tt --samples 0 -j 1`) stepped gmin at 31 of 248 points and ran in 27 s, about 5 s of it the macro's extraction. The switch times and power-down currents on the schematic are below, with a 100 fF leg and 1 kohm in the code and pd lines.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| code to leg, rising | 0.48 ns | 0.78 ns | 0.33 ns |
+| code to leg, falling | 0.27 ns | 0.39 ns | 0.20 ns |
+| pd rising to leg at vss | 0.27 ns | 0.39 ns | 0.20 ns |
+| pd falling to leg at vref | 0.51 ns | 0.82 ns | 0.36 ns |
+| vdd current in power-down, code high | 1.44 nA | 0.14 nA | 21.8 nA |
+| vref current in power-down, code high | 1.74 nA | 0.02 nA | 55.0 nA |
+| code pin current in power-down, code high | 0.10 nA | 0.001 nA | 4.71 nA |
+
+The code pin now sees an off pass gate in power-down, so at fast it draws 4.71 nA against 1.08 nA with the NAND.
