@@ -219,12 +219,12 @@ def draw(path):
         block.box("metal2", x - WIRE / 2, span[0], x + WIRE / 2, CODE_Y + WIRE / 2)
         via1(block, x, CODE_Y)
         pad(block, "metal1", x, CODE_Y)
-    drain_x, drain_y = protection(block, CODE_PROTECTION_X)
+    _, drain_y = protection(block, CODE_PROTECTION_X)
     block.box("metal1", CODE_RISERS[0] - WIRE / 2, CODE_Y - WIRE / 2, CODE_RISERS[0] + WIRE / 2, drain_y + 0.13)
 
     # PD INPUT AND ITS INVERTER
     # The pd inverter's gate column runs down to the pd rail and takes pd there on a contact.
-    pd_pad, pdb = inverter(block, PD_INVERTER_X, sum(PD_RAIL) / 2)
+    _, pdb = inverter(block, PD_INVERTER_X, sum(PD_RAIL) / 2)
     drain_x, drain_y = protection(block, PD_PROTECTION_X)
     pad(block, "metal1", drain_x - 0.5, drain_y)
     via1(block, drain_x - 0.5, drain_y)
