@@ -1,20 +1,20 @@
 # ginra
 
-ginra is an 8-bit, microwatt R-2R voltage DAC with a unity-gain output buffer in IHP SG13G2. It sets the electrode-offset cancellation level in the front end of an ECG patch, and it must meet its DNL untrimmed. The ladder divides a 0.5 V reference between ground and vref, so one LSB is 1.953 mV, and the buffer drives 20 pF from 15.6 mV (code 8) to 498 mV (code 255). Supply is 1.08 to 1.32 V and temperature 0 to 70 C.
+ginra is an 8-bit, microwatt R-2R voltage DAC with a unity-gain output buffer in IHP SG13G2. It sets the electrode-offset cancellation level in the front end of an ECG patch, and it must meet its DNL untrimmed. The ladder divides a 0.5 V reference between ground and vref, so one LSB is 1.953 mV, and the buffer drives 20 pF from 15.6 mV (code 8) to 498 mV (code 255). Supply is 1.08 to 1.32 V and temperature 0 to 70 C. The settled current stays within 7 uA at every corner, and a power-down pin (pd, active high) stops every current source, takes every leg to vss and holds the output at vss.
 
 ```
   vref (0.5 V, 100 ohm)
     |
   b0..b7 --> bitswitch x8 ------ leg0..leg7 --+
   vss -----> bitswitch (term) -- term --------+--> ladder --lad--> (+)
-                                                                    buffer ------> out pin ---+--> 20 pF
+  pd ------> every bitswitch, buffer, bias                          buffer ------> out pin ---+--> 20 pF
                                                              fb pin --> (-)                   |
                                                                |                              |
                                                                +------- joined at the load ---+
   bias: sinks ibias (100 nA) out of the buffer's PMOS diode
 ```
 
-Every ratio comes from matched units. The ladder is 25 identical rhigh units (4.7/1329 um, 6246 um² each) plus a dummy at each end, with R as one unit and 2R as two in series. Every leg, the terminating one too, is switched by the same transmission-gate cell, so every leg sees the same Ron. The bias is a weak-inversion beta multiplier whose resistor is rhigh of 1 um width, and the buffer's Miller nulling resistor is the same rhigh, so Rz tracks 1/gm2 over process and temperature. Every leaf block is drawn, the ladder by a gdstk script and the bit switch, buffer and bias over the kit's own PCells, and the macro `ginra` places and routes them. Every row below is met on the macro extracted as one cell.
+Every ratio comes from matched units. The ladder is 25 identical rhigh units (4.7/1329 um, 6246 um² each) plus a dummy at each end, with R as one unit and 2R as two in series. Every leg, the terminating one too, is switched by the same transmission-gate cell, so every leg sees the same Ron. The bias is a weak-inversion beta multiplier whose resistor is rppd of 0.5 um width, and the buffer's Miller nulling resistor is the same rppd, so Rz tracks 1/gm2 over process and temperature. rppd's sheet moves by 0.9 to 1.1 over the corners and its TC1 is +170 ppm/K, so the bias current and every buffer current move far less over the corners than they did on rhigh. Every leaf block is drawn, the ladder by a gdstk script and the bit switch, buffer and bias over the kit's own PCells, and the macro `ginra` places and routes them. Every row below is met on the macro extracted as one cell.
 
 ## Results
 
@@ -77,7 +77,8 @@ The walk at tt settles as follows (`make`, macro extracted (c), on this commit's
 | vdd, vss | supply | 1.08 to 1.32 V | |
 | vref | input | 0.5 V | bench reference through 100 ohm |
 | b0 .. b7 | input | vss or vdd | static code, b7 is the MSB |
-| out | output | 15.6 to 498 mV | codes 8 to 255, 20 pF load |
+| pd | input | vss or vdd | power-down, active high, a static level like the code pins |
+| out | output | 15.6 to 498 mV | codes 8 to 255, 20 pF load, held at vss in power-down |
 | fb | input | joined to out | the buffer's inverting input, a sense pin that must be joined to out at the load |
 
 ## Blocks
