@@ -22,37 +22,44 @@ Every row figure below comes from `signoff run signoff/NAME.toml --release` on t
 
 | row | netlist | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| DNL, codes 8 to 255 | macro extracted (c) | at most 0.5 | 0.204 | 0.210 | 0.199 | LSB |
-| DNL, stretch | macro extracted (c) | at most 0.25 | 0.204 | 0.210 | 0.199 | LSB |
-| INL, endpoint line of codes 8 and 255 | macro extracted (c) | at most 1 | 0.169 | 0.171 | 0.175 | LSB |
-| offset, out minus lad at codes 8, 128, 255 | macro extracted (c) | at most 10 | 2.56 | 2.62 | 3.08 | mV |
-| settling, code 127 to 128 | macro extracted (c) | at most 20 | 7.28 | 10.40 | 4.37 | us |
-| phase margin, codes 8, 128, 255 | macro extracted (c) | at least 55 | 87.4 | 89.6 | 77.7 | deg |
-| start-up, 20 us supply ramp | macro extracted (c) | at most 100 | 21.2 | 32.1 | 20.5 | us |
-| code walk from power-up | macro extracted (c) | at most 5 | 0.098 | 0.129 | 0.203 | LSB |
-| settled supply plus reference current | macro extracted (c) | at most 7 | 4.59 | | | uA |
-| model against transistors, codes 8 to 255 | model against the macro extracted (c) | at most 0.25 | 0.049 | | | LSB |
-| macro alone, code walk at tt (macro_function_tt) | macro extracted (rc) | at most 5 | 0.100 | | | LSB |
+| DNL, codes 8 to 255 | macro extracted (c) | at most 0.5 | 0.203 | 0.193 | 0.209 | LSB |
+| DNL, stretch | macro extracted (c) | at most 0.25 | 0.203 | 0.193 | 0.209 | LSB |
+| INL, endpoint line of codes 8 and 255 | macro extracted (c) | at most 1 | 0.149 | 0.162 | 0.149 | LSB |
+| offset, out minus lad at codes 8, 128, 255 | macro extracted (c) | at most 10 | 1.92 | 2.01 | 3.58 | mV |
+| settling, code 127 to 128 | macro extracted (c) | at most 20 | 6.01 | 7.96 | 3.91 | us |
+| phase margin, codes 8, 128, 255 | macro extracted (c) | at least 55 | 78.0 | 80.8 | 68.6 | deg |
+| start-up, 20 us supply ramp | macro extracted (c) | at most 100 | 20.9 | 28.4 | 20.3 | us |
+| code walk from power-up | macro extracted (c) | at most 5 | 0.107 | 0.152 | 0.170 | LSB |
+| settled supply plus reference current | macro extracted (c) | at most 7 | 3.97 | | | uA |
+| model against transistors, codes 8 to 255 | model against the macro extracted (c) | at most 0.25 | 0.048 | | | LSB |
+| macro alone, code walk at tt (macro_function_tt) | macro extracted (rc) | at most 5 | 0.109 | | | LSB |
 | ladder alone, DNL at lad (ladder_dnl) | extracted ladder alone (rc) | at most 0.5 | 0.190 | 0.192 | 0.186 | LSB |
-| switch alone, vref-side Ron at 0.5 V (switch_ron) | extracted switch alone (rc) | at most 380 | 66.8 | 193.0 | 44.3 | ohm |
-| bias alone, start-up from its held zero-current state (bias_start) | extracted bias alone (c), buffer schematic as load | at most 5 | 0.051 | 0.047 | 0.059 | us |
-| buffer alone in unity gain, phase margin (buffer_pm) | extracted buffer alone (c), bias schematic | at least 55 | 89.0 | 90.8 | 79.5 | deg |
+| switch alone, vref-side Ron at 0.5 V (switch_ron) | extracted switch alone (rc) | at most 380 | 72.2 | 298.9 | 40.4 | ohm |
+| bias alone, start-up from its held zero-current state (bias_start) | extracted bias alone (c), buffer schematic as load | at most 5 | 0.056 | 0.049 | 0.071 | us |
+| buffer alone in unity gain, phase margin (buffer_pm) | extracted buffer alone (c), bias schematic | at least 55 | 79.9 | 82.5 | 70.6 | deg |
 
 Rows of our own:
 
 | row | netlist | bound | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| DNL held at the stretch bound (dnl_held) | macro extracted (c) | at most 0.25 | 0.204 | 0.210 | 0.199 | LSB |
-| start-up from the held zero-current state (startup_dead) | macro extracted (c) | at most 5 | 0.050 | 0.046 | 0.058 | us |
-| code-walk error (walk_error) | macro extracted (c) | at most 0.25 | 0.098 | 0.129 | 0.203 | LSB |
-| buffer loop gain at codes 128 and 255 (loop_gain) | macro extracted (c) | at least 60 | 79.1 | 78.0 | 75.3 | dB |
-| model's 127 to 128 settling over the transistors' (model_settling) | model against the macro extracted (c) | 0.7 to 1.4 | 1.054 | | | |
+| DNL held at the stretch bound (dnl_held) | macro extracted (c) | at most 0.25 | 0.203 | 0.193 | 0.209 | LSB |
+| start-up from the held zero-current state (startup_dead) | macro extracted (c) | at most 5 | 0.055 | 0.048 | 0.069 | us |
+| code-walk error (walk_error) | macro extracted (c) | at most 0.25 | 0.107 | 0.152 | 0.170 | LSB |
+| buffer loop gain at codes 128 and 255 (loop_gain) | macro extracted (c) | at least 60 | 80.2 | 80.5 | 75.5 | dB |
+| model's 127 to 128 settling over the transistors' (model_settling) | model against the macro extracted (c) | 0.7 to 1.4 | 1.276 | | | |
+| settled supply plus reference current, worst code of the walk (current_corners) | macro extracted (c) | at most 7 | 3.97 | 2.85 | 6.62 | uA |
+| vdd plus vref current in power-down at tt (pd_current_tt) | macro extracted (c) | at most 0.1 | 0.034 | | | uA |
+| vdd plus vref current in power-down (pd_current) | macro extracted (c) | at most 1 | 0.034 | 0.002 | 0.749 | uA |
+| out in power-down (pd_level) | macro extracted (c) | at most 2 | 0.005 | 0.002 | 0.067 | mV |
+| wake-up from pd falling at code 255 (wakeup) | macro extracted (c) | at most 20 | 13.2 | 18.7 | 8.0 | us |
 | sigma of the ladder's DNL at code 128 (ladder_dnl128_sigma) | extracted ladder alone (rc) | at least 0.0364 | 0.086 | | | |
-| overshoot of cascode3 and cascode4 after a 1 mV step on ibias (inner_overshoot) | extracted buffer alone (c) | at most 10 | 0.211 | 0.231 | 0.069 | % |
+| overshoot of cascode3 and cascode4 after a 1 mV step on ibias (inner_overshoot) | extracted buffer alone (c) | at most 10 | 0.107 | 0.153 | 0.068 | % |
 
-The bias_start figures are the worst of 40 samples at each corner. Every nominal figure of the whole DAC lies within 10 % of the one taken on the four extracted leaf blocks with estimated routing (walk 0.212 to 0.203 LSB and phase margin 77.8 to 77.7 deg at fast, settling 10.40 us at slow, current 4.61 to 4.59 uA at tt). The drawn routing loads the nets more than the estimates that it replaces (each leg carries 34 to 51 fF in all against 4 fF estimated for its route, lad 50 fF against 8 fF), and still no nominal figure moved by 10 %. The sampled figures moved more (worst DNL 0.170 LSB before), because the flat macro lists its devices in another order, so each seed draws a fresh set of units. Without mismatch the DNL and INL at tt read 0.0191 and 0.0675 LSB on the macro (`signoff sim signoff/ginra.toml linearity --corner tt --samples 0`) against 0.0185 and 0.0675 LSB on the four extracted leaf blocks. The macro alone with wire resistance (`rc`) walks within 0.100 LSB at tt against 0.098 LSB with capacitance alone.
+The power-down current is the mean over the last 10 us of 50 us after pd rises from code 255, and the level is |out| over the last 1 us of the same run. The wake-up runs from pd falling (5 ns edge through 1 kohm) after 50 us in power-down, with the supply settled and code 255 held, until out stays within 0.5 LSB of the level that it settles to. Each comes from a transient that starts at power-up, never from an operating point alone.
 
-The stretch DNL row is printed and gates nothing, so the row dnl_held of our own holds the same bound as a gate. The model's two samples settle in 7.72 and 7.71 us against the transistors' 7.32 and 7.32 us (ratios 1.054 and 1.053).
+The bias_start figures are the worst of 40 samples at each corner. The current at fast fell from 9.59 to 6.62 uA and at tt from 4.59 to 3.97 uA, because RB and Rz moved to rppd, the output stage went from 34 to 26 units and the switches' gates to 0.13 um (the split by branch is in the design failures). Several nominal figures moved by more than 10 % on purpose. The smaller Cc (28 against 36.5 um), chosen for the wake-up at slow, took the settling at slow from 10.40 to 7.96 us and the phase margin at fast from 77.7 to 68.6 deg, and it lets the transistors' step settle sooner than the model's, whose ratio rose from 1.054 to 1.276. Without mismatch the DNL and INL at tt read 0.0192 and 0.0715 LSB on the macro (`signoff sim signoff/ginra.toml linearity --corner tt --samples 0`). The macro alone with wire resistance (`rc`) walks within 0.109 LSB at tt against 0.107 LSB with capacitance alone.
+
+The stretch DNL row is printed and gates nothing, so the row dnl_held of our own holds the same bound as a gate. The model's two samples settle in 7.66 and 7.67 us against the transistors' 6.00 and 6.01 us (ratios 1.276 and 1.276).
 
 The datasheet `doc/datasheet.md` adds the figures that an ECG front end needs, from `make datasheet`: output noise in the ECG band, supply rejection at 50 Hz and 1 kHz, the glitch at the 127 to 128 step and the current against code. `make yield` takes the model's DNL and INL over 1000 seeds at tt and 200 at slow and fast with parameters from each seed's block runs (`doc/yield.md`).
 
@@ -86,10 +93,10 @@ The walk at tt settles as follows (`make`, macro extracted (c), on this commit's
 | cell | files | content | drawn outline |
 |---|---|---|---|
 | ladder | `cells/ladder.spice`, `layout/ladder.py` | 25 rhigh units and 2 dummies, typed out by `cells/ladder.py` and drawn by `layout/ladder.py` | 162.2 by 1357.0 um, 0.220 mm² |
-| bitswitch | `cells/bitswitch.spice`, `layout/bitswitch.py` | two inverters, a 30/0.17 um transmission gate to vref and one to vss, each device one finger, and an off 1/0.13 um nMOS whose drain protects the code input against antenna charge | 32.0 by 8.34 um, 267 um² |
-| buffer | `cells/buffer.spice`, `layout/buffer.py` | PMOS pair 4/10.5 um as two halves a side, NMOS mirror with regulated cascodes, NMOS output 12/0.26 um, Cc of 2 pF in cap_cmim, Rz in six rhigh segments | 147.6 by 97.4 um, 0.0144 mm² |
-| bias | `cells/bias.spice`, `layout/bias.py` | NMOS beta multiplier with K = 4 and RB of four 1/93.75 um rhigh segments, NMOS output sink, start-up that acts in DC | 107.6 by 36.8 um, 0.0040 mm² |
-| ginra | `cells/ginra.spice`, `layout/ginra.py` | the macro: nine bit switches, ladder, buffer, bias and the routing between them, with fb brought out as a pin | 184.2 by 1550.2 um, 0.286 mm² |
+| bitswitch | `cells/bitswitch.spice`, `layout/bitswitch.py` | a pass gate that lets code through while pd is low and a hold that takes its output to vss in power-down, two inverters, a 30/0.13 um transmission gate to vref and one to vss, each device one finger, and an off 1/0.13 um nMOS on code and on pd whose drains protect both inputs against antenna charge | 32.0 by 8.39 um, 268 um² |
+| buffer | `cells/buffer.spice`, `layout/buffer.py` | PMOS pair 4/10.5 um as two halves a side, NMOS mirror with regulated cascodes, 26 output source units and NMOS output 9.18/0.26 um, Cc of 1.2 pF in cap_cmim, Rz in 28 rppd segments, an nMOS that holds out at vss in power-down | 147.6 by 97.4 um, 0.0144 mm² |
+| bias | `cells/bias.spice`, `layout/bias.py` | NMOS beta multiplier with K = 4 and RB of eight 0.5/136.3 um rppd segments, NMOS output sink, start-up that acts in DC and also pulls ibias down while it acts, power-down clamps on n1, n2, s and ibias | 144.2 by 37.4 um, 0.0054 mm² |
+| ginra | `cells/ginra.spice`, `layout/ginra.py` | the macro: nine bit switches, ladder, buffer, bias and the routing between them, with fb brought out as a pin | 186.7 by 1550.3 um, 0.289 mm² |
 
 The outlines are the bounding boxes of the generated GDS, except the bias's area, which is the figure that signoff's LVS reports (its implant and well overhangs reach past the drawn box). The device comments cite the gm/ID tables that `make tables` writes to `build/gmid/` (sg13_lv_nmos and sg13_lv_pmos, L from 0.13 to 4 um, tt at 27 C and ss at 0 C). No cell carries estimated wire loads, because every configuration simulates the drawn layouts as extracted. No project subcircuit uses `m=`.
 
@@ -102,27 +109,39 @@ The outlines are the bounding boxes of the generated GDS, except the bias's area
 | cell | N+ areas | worst distance to a tie | wide Metal1 spaces, margin | wide Metal2 spaces, margin | violations |
 |---|---|---|---|---|---|
 | ladder | 0 (no N+ Activ) | | 208, 4.98 um | 0 | 0 |
-| bitswitch | 4 | 7.93 um | 12, 0.02 um | 17, 0.21 um | 0 |
-| buffer | 11 | 10.85 um | 44, 3.78 um | 0 | 0 |
-| bias | 10 | 15.40 um | 60, 0.23 um | 12, 0.36 um | 0 |
-| ginra (macro) | 57 | 15.40 um | 509, 0.02 um | 298, 0.21 um | 0 |
+| bitswitch | 7 | 16.20 um | 17, 0.00 um | 20, 0.21 um | 0 |
+| buffer | 12 | 10.85 um | 62, 3.78 um | 0 | 0 |
+| bias | 14 | 15.40 um | 62, 0.08 um | 16, 0.36 um | 0 |
+| ginra (macro) | 89 | 16.12 um | 570, 0.00 um | 318, 0.21 um | 0 |
 
-On the macro the wide spaces on Metal3, Metal4 and Metal5 have margins of 0.16, 0.16 and 5.04 um, and the kit's antenna deck reports no violation.
+A margin of 0.00 um means a space drawn at exactly the rule. On the macro the wide spaces on Metal3, Metal4 and Metal5 have margins of 0.16, 0.16 and 5.25 um, and the kit's antenna deck reports no violation.
 
 ### Macro
 
 ![macro layout](doc/ginra_layout.png)
 
-`layout/ginra.py` reads the four leaf GDS files and places them as drawn, each as a cell of its own, and draws straight routes with no general router. The ladder stands in the middle. Five switches (leg0, leg2, leg4, leg6 and term, whose code is tied to vss) abut in a row above its top end and four (leg1, leg3, leg5, leg7) below its bottom end, each row flipped so that its legs face the ladder, and every leg runs on Metal3 to its ladder port without crossing another. The buffer and the bias sit below the bottom row. vdd, vss and vref run on TopMetal2 in a 16 um channel on the left from the bottom edge to both switch rows, and the code lines to the top row run on Metal4 up the right side. A grounded Metal3 line runs between lad and the bottom row's code tracks. Every pin (vdd, vss, vref, b0 to b7, fb, out) sits on the bottom edge on metal and is labelled, and lad, ibias and the bias's nets rb, n1, n2 and s are labelled in the top cell under their flat names (`xbias_rb` and so on), because the benches probe or hold them. A substrate-tie ring closes the macro.
+`layout/ginra.py` reads the four leaf GDS files and places them as drawn, each as a cell of its own, and draws straight routes with no general router. The ladder stands in the middle. Five switches (leg0, leg2, leg4, leg6 and term, whose code is tied to vss) abut in a row above its top end and four (leg1, leg3, leg5, leg7) below its bottom end, each row flipped so that its legs face the ladder, and every leg runs on Metal3 to its ladder port without crossing another. The buffer and the bias sit below the bottom row. vdd, vss and vref run on TopMetal2 in a 17.1 um channel on the left from the bottom edge to both switch rows, and the code lines to the top row run on Metal4 up the right side. pd runs on Metal4 up the right edge and feeds the pd rail of each switch row at its right end, where the abutted switches join it, and the pd pins of the bias and the buffer. A grounded Metal3 line runs between lad and the bottom row's code tracks. Every pin (vdd, vss, vref, pd, b0 to b7, fb, out) sits on the bottom edge on metal and is labelled, and lad, ibias and the bias's nets rb, n1, n2 and s are labelled in the top cell under their flat names (`xbias_rb` and so on), because the benches probe or hold them. A substrate-tie ring closes the macro.
 
 The no-fill layers of Metal1 to TopMetal2 cover the ladder, so that the chip's metal fill keeps off its units, and a no-fill frame runs round the outline. `make lef` writes `build/lef/ginra.lef` from the macro's GDS with Magic (built, not committed). Every routing layer is obstructed over the whole outline except the access gaps beside the pins, so that no route or fill of the chip crosses the ladder, and `python3 -m ginra.wiring lef` fails the target if any routing layer is left open above the pins.
 
-`tests/test_layout_ginra.py` checks what LVS does not. Each placed leaf equals a fresh drawing of it. Each leaf's vss, vdd and vref rails reach the pin of that name through Metal1 to TopMetal2 and their vias alone, because every leaf ties vss to the substrate and LVS takes a tie as a wire. The drawn resistance of each rail and leg route, computed by `ginra.wiring` from the drawn lengths and widths and the sheet and via resistances of the kit's Magic extraction deck, stays within its budget:
+Each pin carries its direction and use, set as Magic port properties from one pin table in `ginra.wiring` before `lef write`, and the LEF declares `SYMMETRY X Y`, because every matched group flips with the macro and the pins stay on one edge.
+
+| pin | LEF direction | LEF use |
+|---|---|---|
+| vdd | INOUT | POWER |
+| vss | INOUT | GROUND |
+| vref, fb | INPUT | ANALOG |
+| out | OUTPUT | ANALOG |
+| pd, b0 to b7 | INPUT | SIGNAL |
+
+vdd, vss and vref are 3.5 um wide and 3.0 um tall on TopMetal2, 2.5 um apart, with TopMetal1 and a TopVia2 under each so that a router can also come in on TopMetal1. `make lef` then routes the macro as a chip flow would: `layout/lef_route.tcl` reads the kit's technology LEF and the macro's LEF in OpenROAD, places the macro in a small top cell whose ports reach every signal pin, runs global and detailed routing, and records each pin's use before anything connects the supplies. `python3 -m ginra.wiring route` fails the target on an OpenROAD error or crash, a missing or cut report, an unknown warning, any routing violation, a net that does not reach both ends, or vdd and vss not reading as power and ground. On this drawing 12 of 12 signal nets route with no violation in about 1 s.
+
+`tests/test_layout_ginra.py` checks what LVS does not. Each placed leaf equals a fresh drawing of it. Each leaf's vss, vdd, vref and pd rails reach the pin of that name through Metal1 to TopMetal2 and their vias alone, because every leaf ties vss to the substrate and LVS takes a tie as a wire. The drawn resistance of each rail and leg route, computed by `ginra.wiring` from the drawn lengths and widths and the sheet and via resistances of the kit's Magic extraction deck, stays within its budget:
 
 | route | drawn resistance | budget |
 |---|---|---|
 | vref, pin to the top and bottom switch rows | 8.67 and 4.31 ohm | at most 15 ohm |
-| vss, pin to the top and bottom switch rows | 8.98 and 4.61 ohm | at most 15 ohm |
+| vss, pin to the top and bottom switch rows | 9.03 and 4.66 ohm | at most 15 ohm |
 | legs leg0 to leg7 and term, switch to ladder port | 4.96 to 6.84 ohm | at most 10 ohm |
 
 ### Ladder
@@ -135,21 +154,21 @@ The 27 stripes stand side by side at a pitch of 5.7 um, the unit's 4.7 um width 
 
 ![bit switch layout](doc/bitswitch_layout.png)
 
-Every MOS lies on its side, so each 30 um gate is one finger running along the cell, and the nine switches of the macro hold 72 transistors in place of the 252 of six-finger gates. From the bottom, the vdd rail, the two inverters and the protecting off nMOS stand below the vss rail, the two nMOS of the gates share one drain strip between the vss and vref rails, and the two pMOS share one above the vref rail in their own n-well. Metal2 straps join both drain strips to the leg pin on the top edge. The vdd, vss and vref rails run the full width on Metal1 at fixed heights (0 to 1.33, 3.01 to 4.15 and 4.99 to 6.17 um), and only they reach the side edges, so instances abut in a row. The code pin sits on the bottom edge.
+Every MOS lies on its side, so each 30 um gate is one finger running along the cell, and the nine switches of the macro hold 72 switch transistors in place of the 252 of six-finger gates. From the bottom, the pd and vdd rails, the logic band and the two protecting off nMOS stand below the vss rail, the two nMOS of the gates share one drain strip between the vss and vref rails, and the two pMOS share one above the vref rail in their own n-well. Metal2 straps join both drain strips to the leg pin on the top edge. The pd, vdd, vss and vref rails run the full width on Metal1 at fixed heights (0 to 0.30, 0.52 to 1.54, 3.22 to 4.36 and 5.12 to 6.30 um), and only they reach the side edges, so instances abut in a row and each row's pd rail is fed at one end. The code pin sits on the bottom edge.
 
-A single wide finger has a lower threshold than six narrow ones, and at L = 0.3 um its off gate leaked 388 nA from vref at fast against 142 nA. The gates are therefore 0.17 um long, where the leakage falls to 128 nA and Ron at slow is 192 ohm (see the design failures). The code input carries the drain of an off nMOS (0.34 um² of N+ Activ), which the kit's antenna deck counts as a protection diode, because the macro's code lines to the top row run about 1.5 mm. The kit's `dantenna` was drawn first and dropped, because ngspice's transient stalls on its model and Magic's resistance extraction crashes on it. The extracted switch (`rc`) adds about 1.2 ohm to each side's Ron, and the layout test computes 1.03 and 1.04 ohm from the drawn wiring.
+The code reaches the inverters through a pass gate that is on while pd is low, and an nMOS holds its output at vss while pd is high, so every leg goes to vss in power-down whatever its code. A NAND of code and pd was drawn first and sent every point of the whole DAC's linearity sweep to gmin stepping (155 s a run against 27 s now, see the design failures). The gates are 0.13 um long, where the off gate leaks 55 nA from vref at fast and Ron at slow is 299 ohm on the extracted cell, against 128 nA and 193 ohm at 0.17 um. Both inputs carry the drain of an off nMOS (0.34 um² of N+ Activ), which the kit's antenna deck counts as a protection diode, because the macro's code and pd lines to the top row run about 1.5 mm. The kit's `dantenna` was drawn first and dropped, because ngspice's transient stalls on its model and Magic's resistance extraction crashes on it.
 
 ### Buffer
 
 ![buffer layout](doc/buffer_layout.png)
 
-From the top, the 41 current-source units of 2/2 um stand in one row with the two diode units beside the centre, the three tail units around them, the two regulator sources next, and two dummies at each end. Below them the input pair is a common-centroid row of 2/10.5 um halves (dummy, XM1a, XM2a, XM2b, XM1b, dummy), then the mirror halves and cascode halves are interdigitated beside the regulators and the output device. Cc (one 36.5 um cmim) and Rz (six 1/28.3 um rhigh segments) sit at the bottom. Every net has its own Metal3 trunk at the right edge, and cascode3, cascode4, out1, tail and d3c are labelled on metal.
+From the top, the current-source units of 2/2 um stand in one row: the two diode units and three tail units in the middle, a regulator source on each side of them, 13 output units on each side of those and six dummies at each end, so the row keeps the width that it had with 34 output units. Below them the input pair is a common-centroid row of 2/10.5 um halves (dummy, XM1a, XM2a, XM2b, XM1b, dummy), then the mirror halves and cascode halves are interdigitated beside the regulators and the output device. Cc (one 28 um cmim) and Rz (28 rppd segments of 0.5/32.17 um) sit at the bottom, with the nMOS that holds out at vss in power-down to their right. Every net has its own Metal3 trunk at the right edge, pd has a Metal2 pin there, and cascode3, cascode4, out1, tail and d3c are labelled on metal.
 
 ### Bias
 
 ![bias layout](doc/bias_layout.png)
 
-RB is four 1/93.75 um rhigh segments stacked at a 2 um pitch and joined at alternate ends on Metal1. Above it the NMOS row stands in common centroid (dummy, MN2a, MN2b, MN1, MN2c, MN2d, dummy) beside the sink MN3 and the start-up devices, and the PMOS mirror is interdigitated (MP1a, MP2a, MP2b, MP1b). A substrate-tie ring surrounds the cell, and n1, n2, rb and s are labelled on metal, because the dead-state benches hold them by `.ic` and the alive checks probe rb.
+RB is eight 0.5/136.3 um rppd segments at a 0.8 um pitch, joined at alternate ends on Metal1, where the implant and blocking layers of neighbours merge. Above it the NMOS row stands in common centroid (dummy, MN2a, MN2b, MN1, MN2c, MN2d, dummy) beside the sink MN3, the start-up devices and the power-down clamps, and the PMOS mirror is interdigitated (MP1a, MP2a, MP2b, MP1b) beside the pMOS clamps. The clamp on n1 is the kit's thick-oxide nMOS, because a thin-oxide one leaked 2.9 nA at fast and lowered every buffer current by 2 %. A substrate-tie ring surrounds the cell, ibias and pd have Metal2 pins on the right edge, and n1, n2, rb and s are labelled on metal, because the dead-state benches hold them by `.ic` and the alive checks probe rb.
 
 ## Use
 
@@ -161,7 +180,7 @@ make test     # the macro's LEF, the pytest suite, the layout rule script on eve
               # signoff run on every configuration in signoff/ side by side, the pending list
 ```
 
-`make model` compiles the Verilog-A model `model/ginra.va` with OpenVAF into `build/model/ginra.osdi`. `make datasheet` runs the datasheet's records (`benches/datasheet.toml`) and draws its PNGs into `doc/`, and `make yield` writes the linearity yield record `doc/yield.md`. Both run outside CI. `make gds` draws the leaf blocks and the macro, `make lef` writes the macro's LEF, `make plots` the layout PNGs, `make tables` writes the gm/ID tables, and `make crossings` runs the crossings record outside CI (`doc/crossings.md`). `make inner-loops` writes the buffer with its two regulator gates opened, for the reference deck `benches/inner_loops.sp`, which runs under ngspice by hand. `make clean` removes `build/`. CI (`.ci/run`) runs both commands on its clean checkout, `make` first. The tools are ngspice, OpenVAF, KLayout, Magic and netgen (through `signoff`), Python 3 with pytest, gdstk, matplotlib and the klayout module (installed by `make` and `make test` when missing) and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
+`make model` compiles the Verilog-A model `model/ginra.va` with OpenVAF into `build/model/ginra.osdi`. `make datasheet` runs the datasheet's records (`benches/datasheet.toml`) and draws its PNGs into `doc/`, and `make yield` writes the linearity yield record `doc/yield.md`. Both run outside CI. `make gds` draws the leaf blocks and the macro, `make lef` writes the macro's LEF and routes it in OpenROAD, `make plots` the layout PNGs, `make tables` writes the gm/ID tables, and `make crossings` runs the crossings record outside CI (`doc/crossings.md`). `make inner-loops` writes the buffer with its two regulator gates opened, for the reference deck `benches/inner_loops.sp`, which runs under ngspice by hand. `make clean` removes `build/`. CI (`.ci/run`) runs both commands on its clean checkout, `make` first. The tools are ngspice, OpenVAF, KLayout, Magic, OpenROAD and netgen (through `signoff`), Python 3 with pytest, gdstk, matplotlib and the klayout module (installed by `make` and `make test` when missing) and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.
 
 ## Sign-off
 
@@ -176,9 +195,9 @@ The project needs the command `signoff`, the sign-off tool installed on this mac
 | `signoff/bias.toml` | analog | the drawn bias alone: DRC, LVS, extraction (`c`) and the row bias_start, with the buffer's schematic as its load |
 | `signoff/buffer.toml` | analog | the drawn buffer alone: DRC, LVS, extraction (`c`), the row buffer_pm and a row of our own on its two inner loops, fed by the bias's schematic |
 
-The whole DAC takes the macro with capacitance alone. The vref rail (8.67 ohm drawn to the top row) lies in series with the reference's 100 ohm and carries at most 1.3 uA that depends on the code, which moves the output by about 11 uV (0.006 LSB), and the ground return moves it less. The macro's own configuration extracts it with `rc`, and its walk at tt reads 0.100 LSB of error against 0.098 LSB for the whole DAC on `c`. signoff notes that the block benches hold kit devices that are in no layout: the ladder's output resistance and the bias in the buffer's bench, and the buffer in the bias's bench. Each configuration's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list holds no row of the six configurations. It names the parts that are not built yet: a flatter current over the corners and a power-down pin.
+The whole DAC takes the macro with capacitance alone. The vref rail (8.67 ohm drawn to the top row) lies in series with the reference's 100 ohm and carries at most 1.3 uA that depends on the code, which moves the output by about 11 uV (0.006 LSB), and the ground return moves it less. The macro's own configuration extracts it with `rc`, and its walk at tt reads 0.100 LSB of error against 0.098 LSB for the whole DAC on `c`. signoff notes that the block benches hold kit devices that are in no layout: the ladder's output resistance and the bias in the buffer's bench, and the buffer in the bias's bench. Each configuration's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list `signoff/pending`, which CI prints. The list holds no row of the six configurations.
 
-ginra has no logic. The code pins are static, and the IP has no clock, register or reset, so no OpenROAD flow, Icarus reset test or logic fault applies.
+ginra has no clocked logic. The code and pd pins are static, and the IP has no clock, register or reset, so no OpenROAD synthesis flow, Icarus reset test or logic fault applies. The gating of code by pd inside each switch is a pass gate and a hold, simulated with the rest of the circuit.
 
 ## Planted faults
 

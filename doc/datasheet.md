@@ -1,12 +1,12 @@
 # ginra datasheet
 
-ginra is an 8-bit R-2R voltage DAC with a unity-gain buffer in IHP SG13G2, drawing under 5 uA at typical. It sets the electrode-offset cancellation level in the ECG front end of a wearable patch, and it meets its DNL without trim. The ladder divides the reference between vss and vref in 256 steps, so one LSB is vref/256 (1.953 mV at 0.5 V). A PMOS-input two-stage Miller amplifier with a nulling resistor buffers the ladder node and drives up to 20 pF. A self-biased beta-multiplier current reference with its own start-up biases the buffer.
+ginra is an 8-bit R-2R voltage DAC with a unity-gain buffer in IHP SG13G2, drawing under 5 uA at typical and under 7 uA at every corner, with a power-down pin. It sets the electrode-offset cancellation level in the ECG front end of a wearable patch, and it meets its DNL without trim. The ladder divides the reference between vss and vref in 256 steps, so one LSB is vref/256 (1.953 mV at 0.5 V). A PMOS-input two-stage Miller amplifier with a nulling resistor buffers the ladder node and drives up to 20 pF. A self-biased beta-multiplier current reference with its own start-up biases the buffer.
 
 ## Operation
 
 The code is applied as static CMOS levels on b0 to b7 (b7 is the MSB), and the output settles to code x LSB plus the buffer offset. The specified range is codes 8 to 255 (15.6 mV to 498 mV). Below code 8 the buffer's output device leaves saturation and the offset grows, to 3.6 mV at code 0 (model bench block runs of the release run, tt, sample 1, on the four extracted leaf blocks before the macro was drawn).
 
-The DAC starts by itself when the supply ramps up, and no enable or reset pin exists. With the supply already up, the bias core held at zero current comes alive within 0.06 us of release at every corner (row startup_dead of our own). After a code change the output settles within 10.5 us at every corner. The 127 to 128 step, where every leg switches, overshoots by about 25 LSB with its peak about 1.5 us after the code edge, and it is within 0.5 LSB of its final level 7.3 us after the edge at tt (see the figures below).
+The DAC starts by itself when the supply ramps up, and it needs no reset. With the supply already up, the bias core held at zero current comes alive within 0.06 us of release at every corner (row startup_dead of our own). After a code change the output settles within 10.5 us at every corner. The 127 to 128 step, where every leg switches, overshoots by about 25 LSB with its peak about 1.5 us after the code edge, and it is within 0.5 LSB of its final level 7.3 us after the edge at tt (see the figures below).
 
 The reference must come from a source of 100 ohm or less, the impedance at which every row was run. The ladder's current from vref changes with the code. The fb pin must be joined to out at the load.
 
@@ -17,7 +17,8 @@ The reference must come from a source of 100 ohm or less, the impedance at which
 | vdd, vss | supply | 1.08 to 1.32 V | |
 | vref | input | 0.5 V | through 100 ohm or less |
 | b0 .. b7 | input | vss or vdd | static code, b7 is the MSB |
-| out | output | 15.6 to 498 mV | codes 8 to 255, up to 20 pF |
+| pd | input | vss or vdd | power-down, active high, a static level like the code pins |
+| out | output | 15.6 to 498 mV | codes 8 to 255, up to 20 pF, held at vss in power-down |
 | fb | input | joined to out | the buffer's inverting input, a sense pin that must be joined to out at the load, so that the wire to the load sits inside the loop |
 
 ## Operating conditions
@@ -86,7 +87,7 @@ These figures come from `make datasheet` on this commit's circuit, which runs `b
 
 ## Model
 
-`model/ginra.va` is a Verilog-A model with the DAC's pins, compiled by `make model` with OpenVAF into `build/model/ginra.osdi`. It holds the ladder level at code 0, the eight bit weights, the buffer offset at codes 8, 128 and 255 with a quadratic in the output level between them, and one pole at the closed-loop bandwidth (148 kHz, the loop's unity gain at code 128 at tt from the stability bench). Each bit weight reaches the ladder level through its own first-order lag, so the MSB leg arrives ahead of the others and the major carries glitch. Bits are read with a tanh threshold at half the supply. The levels scale with V(vref). The model uses only continuous expressions and ddt, and draws a constant supply current of 4.6 uA.
+`model/ginra.va` is a Verilog-A model with the DAC's pins, compiled by `make model` with OpenVAF into `build/model/ginra.osdi`. It holds the ladder level at code 0, the eight bit weights, the buffer offset at codes 8, 128 and 255 with a quadratic in the output level between them, and one pole at the closed-loop bandwidth (148 kHz, the loop's unity gain at code 128 at tt from the stability bench). Each bit weight reaches the ladder level through its own first-order lag, so the MSB leg arrives ahead of the others and the major carries glitch. Bits and pd are read with a tanh threshold at half the supply. The levels scale with V(vref). With pd high the output falls to vss through the same pole and the supply current goes from 4.6 uA to the power-down figure, 30 nA by default. The model's wake-up is not timed against the transistors: it returns through its pole and lags alone, with no start-up of a bias. The model uses only continuous expressions and ddt.
 
 The model bench takes the parameters from runs of signoff's own netlist of the extracted macro at the corner and seed of the run, with no copy of the schematic beside it. Block runs give lad at code 0 and at the eight one-hot codes, and out minus lad at codes 8, 128 and 255. A steps deck sets one bit at a time and takes each lag's time constant where that leg's step at lad enters 10 % of the step for good. A sweep deck runs the transistors over codes 8 to 255, and the model is then swept with the parameters just taken. The bench refuses to print a figure unless lad at code 128 agrees within 1 uV between the block runs, the steps deck and the sweep. In the release run the two samples read 0.049 and 0.043 LSB of worst difference (model against the macro extracted, c). The lags at sample 1 run from 0.61 us (bit 7) to 1.81 us (bit 0).
 

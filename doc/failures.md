@@ -239,6 +239,19 @@ The bias core's current rose by 1.68 from tt to fast on rhigh, and every buffer 
 
 The row's own bench (`current`, schematic, no KLU) reads 4.590, 2.875 and 9.597 uA before and 3.996, 2.850 and 7.240 uA after. At fast the row still misses 7 uA with today's switch. A switch at L = 0.13 um saves about 0.66 uA of the off-gate leakage, which would bring it to about 6.6 uA.
 
+The same deck on the final schematic (switch at L = 0.13 um with its pass gate, 26 output units, 28 um Cc, the ibias kick) splits as follows at code 85.
+
+| branch (uA) | tt | slow | fast |
+|---|---|---|---|
+| output stage | 1.934 | 1.359 | 3.003 |
+| buffer diode, tail and regulators | 0.514 | 0.361 | 0.799 |
+| bias core | 0.193 | 0.149 | 0.275 |
+| start-up leak | 0.029 | 0.019 | 0.038 |
+| ladder | 1.277 | 0.961 | 1.881 |
+| off-gate leakage from vref | 0.016 | 0.000 | 0.492 |
+| switch logic from vdd | 0.008 | 0.001 | 0.127 |
+| total | 3.971 | 2.849 | 6.616 |
+
 ## Wake-up at slow over 20 us
 
 With the bias and buffer above and the L = 0.13 um switch, the whole DAC's schematic woke in 20.11 us at slow (14.0 us at tt, 8.8 us at fast), over the 20 us of the row wakeup. A probe of the slow run showed where the time went. The core comes alive 1.5 us after pd falls and ibias reaches its level 1 us later. The output then rises at 62 mV/us, which is the output stage's 1.36 uA into 20 pF and Cc, not the tail's slew. During that rise the first stage holds out1 near 75 mV and the regulator pulls cascode4 to vdd, and once out passes its level out1 has to climb back to XM6's VGS of 0.33 V at I_tail/Cc. The output keeps rising meanwhile and overshoots by 137 mV, and the last 6 us of the figure are its decay.
