@@ -69,13 +69,13 @@ The walk at tt settles as follows (`make`, macro extracted (c), on this commit's
 
 | code | ideal (mV) | out (mV) | error (LSB) | current (uA) |
 |---|---|---|---|---|
-| 8 | 15.625 | 15.815 | +0.098 | 3.751 |
-| 64 | 125.000 | 125.027 | +0.014 | 3.719 |
-| 85 | 166.016 | 166.001 | -0.008 | 4.589 |
-| 127 | 248.047 | 248.027 | -0.010 | 4.047 |
-| 128 | 250.000 | 249.991 | -0.004 | 3.633 |
-| 171 | 333.984 | 333.899 | -0.044 | 4.576 |
-| 255 | 498.047 | 498.001 | -0.024 | 3.707 |
+| 8 | 15.625 | 15.834 | +0.107 | 3.129 |
+| 64 | 125.000 | 125.035 | +0.018 | 3.097 |
+| 85 | 166.016 | 166.008 | -0.004 | 3.970 |
+| 127 | 248.047 | 248.033 | -0.007 | 3.433 |
+| 128 | 250.000 | 249.997 | -0.001 | 3.011 |
+| 171 | 333.984 | 333.904 | -0.041 | 3.961 |
+| 255 | 498.047 | 498.007 | -0.021 | 3.097 |
 
 ## Pins
 
@@ -206,8 +206,9 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | fault | configuration | slip | must fail | result |
 |---|---|---|---|---|
 | startup_never_released | ginra | the start-up sense device's gate tied to vss, so the start-up device never lets go | row startup | caught at tt, slow and fast (bias not alive) |
-| startup_gate_vss | ginra | the start-up device's gate tied to vss | row startup_dead | caught at tt (8.12 us against 5 us) and at slow (bias not alive after 60 us). At fast leakage starts the core in 0.63 us. The ramp row cannot see this slip (see the design failures) |
-| switch_nmos_gate_vss | ginra | the bit switch's nMOS to vref has its gate on vss, so every leg reaches vref through the pMOS alone (87 kohm at tt against 22 ohm to vss) | row model_agreement | caught at tt: the model bench prints no figure at either sample, because the output at code 8 reads 3.19 mV, more than 5 LSB from its code |
+| startup_gate_vss | ginra | the start-up device's gate tied to vss | row startup_dead | caught at tt (8.37 us against 5 us) and at slow (bias not alive after 60 us). At fast leakage starts the core in 0.63 us. The ramp row cannot see this slip (see the design failures) |
+| startup_ungated_in_pd | ginra | the start-up left ungated in power-down: the leak device's gate on vss instead of pd and the hold on node s with its gate on vss, in the schematic and the layout script alike | row pd_current | caught at tt, slow and fast (93.5, 85.0 and 45.4 uA against 1 uA), because the start-up pulls against the clamps that hold the core |
+| switch_nmos_gate_vss | ginra | the bit switch's nMOS to vref has its gate on vss, so every leg reaches vref through the pMOS alone (about 84 kohm at tt against 19 ohm to vss) | row model_agreement | caught at tt: the model bench prints no figure at either sample, because the output at code 8 reads 4.97 and 4.43 mV, more than 5 LSB from its code |
 | ladder_wrong_node | ladder | one leg unit joined to the wrong ladder node in the layout script | lvs | caught by LVS |
 | bitswitch_layout_gate_vdd | bitswitch | the gate of the pMOS to vss joined to the vdd strap, in the layout script alone | lvs | caught by LVS |
 | macro_legs_exchanged | macro | the routes of leg2 and leg4 exchanged in `layout/ginra.py` alone, which crosses and shorts them on Metal3 | lvs | caught by LVS (61 nets against 62) |
