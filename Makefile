@@ -132,10 +132,7 @@ build/inner_loops/buffer_open.spice: cells/buffer.spice
 	grep -q '^XMR3 cascode3 gate3 ' $@ && grep -q '^XMR4 cascode4 gate4 ' $@ && grep -q '^\.subckt buffer_open' $@
 
 # TESTS AND SIGN-OFF
-# pytest and the rule checks use a core each for about a minute, so they run beside the configurations
-# rather than ahead of them. Each target's output is kept together.
-test: lef
-	$(MAKE) --no-print-directory -j3 --output-sync=target pytest rules signoff
+test: lef pytest rules signoff
 
 packages:
 	$(PYTHON) -c "import pytest, gdstk, matplotlib, klayout.db" 2>/dev/null || \

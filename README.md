@@ -57,7 +57,7 @@ Rows of our own:
 
 The power-down current is the mean over the last 10 us of 50 us after pd rises from code 255, and the level is |out| over the last 1 us of the same run. The wake-up runs from pd falling (5 ns edge through 1 kohm) after 50 us in power-down, with the supply settled and code 255 held, until out stays within 0.5 LSB of the level that it settles to. Each comes from a transient that starts at power-up, never from an operating point alone.
 
-The bias_start figures are the worst of 40 samples at each corner. The current at fast fell from 9.59 to 6.62 uA and at tt from 4.59 to 3.97 uA, because RB and Rz moved to rppd, the output stage went from 34 to 26 units and the switches' gates to 0.13 um (the split by branch is in the design failures). Several nominal figures moved by more than 10 % on purpose. The redesigned buffer, whose smaller Cc (28 against 36.5 um) was chosen for the wake-up at slow, took the settling at slow from 10.40 to 7.96 us and the phase margin at fast from 77.7 to 68.6 deg, and its step now settles sooner than the model's, whose ratio rose from 1.054 to 1.276. Without mismatch the DNL and INL at tt read 0.0192 and 0.0715 LSB on the macro (`signoff sim signoff/ginra.toml linearity --corner tt --samples 0`). The macro alone with wire resistance (`rc`) walks within 0.109 LSB at tt against 0.107 LSB with capacitance alone.
+The bias_start figures are the worst of 40 samples at each corner. The current at fast fell from 9.59 to 6.62 uA and at tt from 4.59 to 3.97 uA, because RB and Rz moved to rppd, the output stage went from 34 to 26 units and the switches' gates to 0.13 um (the split by branch is in the design failures). Several nominal figures moved by more than 10 % on purpose. The smaller Cc (28 against 36.5 um), chosen for the wake-up at slow, took the settling at slow from 10.40 to 7.96 us and the phase margin at fast from 77.7 to 68.6 deg, and it lets the transistors' step settle sooner than the model's, whose ratio rose from 1.054 to 1.276. Without mismatch the DNL and INL at tt read 0.0192 and 0.0715 LSB on the macro (`signoff sim signoff/ginra.toml linearity --corner tt --samples 0`). The macro alone with wire resistance (`rc`) walks within 0.109 LSB at tt against 0.107 LSB with capacitance alone.
 
 The stretch DNL row is printed and gates nothing, so the row dnl_held of our own holds the same bound as a gate. The model's two samples settle in 7.66 and 7.67 us against the transistors' 6.00 and 6.01 us (ratios 1.276 and 1.276).
 
@@ -176,8 +176,8 @@ Two commands do all the set-up on a fresh machine. Each installs what it needs.
 
 ```
 make          # draws every leaf block and the macro, then the whole DAC at tt through its code walk: prints the rows it meets and the transfer
-make test     # the macro's LEF and its OpenROAD route, then side by side: the pytest suite, the layout rule script on every drawn
-              # cell with the kit's antenna deck on the macro, and signoff run on every configuration in signoff/; the pending list
+make test     # the macro's LEF, the pytest suite, the layout rule script on every drawn cell and the kit's antenna deck on the macro,
+              # signoff run on every configuration in signoff/ side by side, the pending list
 ```
 
 `make model` compiles the Verilog-A model `model/ginra.va` with OpenVAF into `build/model/ginra.osdi`. `make datasheet` runs the datasheet's records (`benches/datasheet.toml`) and draws its PNGs into `doc/`, and `make yield` writes the linearity yield record `doc/yield.md`. Both run outside CI. `make gds` draws the leaf blocks and the macro, `make lef` writes the macro's LEF and routes it in OpenROAD, `make plots` the layout PNGs, `make tables` writes the gm/ID tables, and `make crossings` runs the crossings record outside CI (`doc/crossings.md`). `make inner-loops` writes the buffer with its two regulator gates opened, for the reference deck `benches/inner_loops.sp`, which runs under ngspice by hand. `make clean` removes `build/`. CI (`.ci/run`) runs both commands on its clean checkout, `make` first. The tools are ngspice, OpenVAF, KLayout, Magic, OpenROAD and netgen (through `signoff`), Python 3 with pytest, gdstk, matplotlib and the klayout module (installed by `make` and `make test` when missing) and `signoff`, with the IHP SG13G2 kit under `PDK_ROOT`. The Makefile sets `PDK=ihp-sg13g2`.

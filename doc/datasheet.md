@@ -127,7 +127,7 @@ These figures come from `make datasheet` on this commit's circuit, which runs `b
 
 The model bench takes the parameters from runs of signoff's own netlist of the extracted macro at the corner and seed of the run, with no copy of the schematic beside it. Block runs give lad at code 0 and at the eight one-hot codes, and out minus lad at codes 8, 128 and 255. A steps deck sets one bit at a time and takes each lag's time constant where that leg's step at lad enters 10 % of the step for good. A sweep deck runs the transistors over codes 8 to 255, and the model is then swept with the parameters just taken. The bench refuses to print a figure unless lad at code 128 agrees within 1 uV between the block runs, the steps deck and the sweep. In the release run the two samples read 0.044 and 0.048 LSB of worst difference (model against the macro extracted, c).
 
-The model's 127 to 128 step settles in 7.66 and 7.67 us at the two samples, against the transistors' 6.00 and 6.01 us at the same seeds (release run, ratio 1.276 within the row's 0.7 to 1.4). The ratio rose from 1.05 with the redesigned buffer (28 um Cc, 26 output units), because the transistors now settle in 6.0 us against 7.3 us before while the model, whose lags are fitted at lad, settles as before. Its glitch peak is smaller than the transistors', because a first-order lag holds no delay through the ladder.
+The model's 127 to 128 step settles in 7.66 and 7.67 us at the two samples, against the transistors' 6.00 and 6.01 us at the same seeds (release run, ratio 1.276 within the row's 0.7 to 1.4). The ratio rose from 1.05 when Cc went from 36.5 to 28 um, because the transistors now settle sooner while the lags, fitted at lad, do not see the buffer. Its glitch peak is smaller than the transistors', because a first-order lag holds no delay through the ladder.
 
 ## Linearity yield
 
