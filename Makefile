@@ -143,16 +143,20 @@ pytest: packages model gds
 
 # Every configuration runs at once, each into a folder of its own outside the project, because the
 # fault checks of each configuration copy the project tree and a run empties its folder first. The whole
-# DAC takes every core and the block configurations two each, so the short ones finish while the whole
-# DAC's linearity runs. The logs are printed one after another once all have ended, with their times.
-# The pending list is printed whatever the verdict, and a failed configuration fails the target.
+# DAC takes every core and sets the run's length, so the block configurations run at a lower priority
+# and take the cores that its faults leave idle. The logs are printed one after another once all have
+# ended, with their times. The pending list is printed whatever the verdict, and a failed configuration
+# fails the target.
 SIGNOFF_JOBS ?= ginra=8 macro=2 bias=2 buffer=2 ladder=2 bitswitch=2
+SIGNOFF_NICE ?= ginra=0
 
 signoff: netlists gds model lef
 	@out=$$(mktemp -d /var/tmp/ginra-signoff.XXXXXX); echo "signoff runs into $$out"; \
 	for config in $(RUNS); do name=$$(basename $$config .toml); \
 	  cores=$$(echo "$(SIGNOFF_JOBS)" | tr ' ' '\n' | sed -n "s/^$$name=//p"); \
-	  ( start=$$(date +%s); $(SIGNOFF) run $$config -j $${cores:-2} --out $$out/$$name > $$out/$$name.log 2>&1; \
+	  level=$$(echo "$(SIGNOFF_NICE)" | tr ' ' '\n' | sed -n "s/^$$name=//p"); \
+	  ( start=$$(date +%s); nice -n $${level:-10} $(SIGNOFF) run $$config -j $${cores:-2} --out $$out/$$name \
+	    > $$out/$$name.log 2>&1; \
 	    echo $$? > $$out/$$name.status; echo $$(( $$(date +%s) - start )) > $$out/$$name.seconds ) & \
 	done; wait; \
 	status=0; for config in $(RUNS); do name=$$(basename $$config .toml); \
