@@ -216,16 +216,17 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Run time
 
-The CI run (`.ci/run` on a clean clone of the last commit before this record, with an empty HOME, no build/ and the shared folder beside it) took 10 min 48 s on 8 cores and ended with every configuration in SIGNOFF PASS, with the same figures as the release runs above. An earlier clean-clone run of the commit that recorded the release runs took 11 min 34 s with the same verdicts. The stages of the later run were:
+The CI run (`.ci/run` on a clean clone, with an empty HOME, no build/ and the shared folder beside it) was taken three times on 8 cores while the power-down circuit was closed, and each ended with every configuration in SIGNOFF PASS and the same figures as the release runs above.
 
-| stage | time |
-|---|---|
-| `make` (four leaf GDS files, the macro, the walk at tt) | 31 s |
-| `make test`, all of it | 615 s |
-| of which pytest (371 tests) | 31 s |
-| of which `signoff run`, the six configurations side by side | about 10 min, set by `ginra.toml` |
+| commit under test | `make` | `make test` | all | `ginra.toml` inside it |
+|---|---|---|---|---|
+| the release circuit, pytest and rules ahead of the configurations | 43 s | 818 s | 863 s (14 min 23 s) | 765 s |
+| pytest and rules beside the configurations (reverted) | 49 s | 858 s | 908 s | 851 s |
+| the block configurations at lower priority (this commit's Makefile) | 51 s | 920 s | 973 s (16 min 13 s) | 859 s |
 
-Inside the side-by-side run, `ginra.toml` took 566 s (its spec check 403 s, its faults 163 s), `bias.toml` 320 s, `macro.toml` 201 s (its extraction with `rc` 129 s, its spec check, the walk, 191 s), `ladder.toml` 101 s, `buffer.toml` 36 s and `bitswitch.toml` 19 s. The whole DAC's configuration takes every core, each block configuration two, so the block configurations finish while the whole DAC's linearity runs, and each writes into its own folder outside the project, where the fault copies of the others do not reach. The earlier CI run of the four extracted leaf blocks, one configuration after another, took 28 min 23 s on this kind of host. One-finger switch gates took the linearity run of two samples at tt only from 41.7 to 37.3 s (see the design failures). How the rest of the gain divides between the side-by-side runs, the macro's netlist and the host was not measured. `make crossings` took 1 min 45 s and `make datasheet` 2 min 34 s with eight jobs (its first run stopped at the plots until `ginra.datasheet` learned the macro's netlist, and a second whole run then gave the same figures and plots). `make yield` was not run on the drawn blocks or the macro.
+The host's speed moved between these runs. One linearity run of the whole DAC at tt without mismatch (`signoff sim signoff/ginra.toml linearity --corner tt --samples 0 -j 1`) took 26.8 s before the first run and 32.4 s after the third on the same commit's circuit, so the third run is not a fair comparison with the first. The priority change lets the whole DAC's configuration, which sets the length of the side-by-side run, take the cores first. Whether it gains on an unloaded host was not measured. Running pytest beside the configurations made both slower (pytest 84 s against 38 s) and was taken back.
+
+In the first run, `ginra.toml` took 765 s, `bias.toml` 360 s, `macro.toml` 218 s, `ladder.toml` 101 s, `buffer.toml` 50 s and `bitswitch.toml` 17 s. In the release run the whole DAC's spec check took 459 s and its four faults 250 s. Its 120 linearity runs take about 27 s each on the extracted macro. The bit switch's first pd gate, a NAND, sent every point of that sweep to gmin stepping and took each run to 155 s, which is why the switch now gates its code with a pass gate (see the design failures). `make crossings` took 3 min 46 s and `make datasheet` 3 min 31 s with eight jobs. `make yield` was not run on the drawn blocks or the macro.
 
 ## Records
 
