@@ -472,7 +472,7 @@ OpenROAD trial. No limit was eased.
      - A series gate between the vref pin and the rail has no cell, and inside the switch it would
        take Ron at slow over switch_ron's bound.
      - moderate
-     - No series gate is used. With the 0.13 um switch the whole DAC draws 0.76 uA in power-down at
+     - No series gate is used. With the 0.13 um switch the whole DAC draws 0.75 uA in power-down at
        fast (0.50 uA of it from vref through the nine off gates) and 0.034 uA at tt, inside both
        power-down rows, so the gate would add Ron for no row.
      - Rows ``pd_current_tt`` and ``pd_current``. The rails test keeps following metal from the

@@ -220,7 +220,7 @@ The first n1 clamp was a thin-oxide 0.5/1 um nMOS. Off with 0.22 V across it at 
 
 ## Slew at slow below 75 mV/us
 
-The plan expected a slew of about 79 mV/us at slow, but the tail's 128 nA into Cc, which is 2.20 pF at the wcs corner of cap_cmim, gave 57.9 mV/us on the landed buffer. With rppd the tail carries 154 nA at slow, still only 69.7 mV/us. Cc is now a 34 um cmim (1.74 pF at tt, 1.91 pF at slow), so the slew at slow is 80.4 mV/us. The figures come from an operating point of the bias and buffer schematics with an ammeter in the tail sources, and an AC run on the capacitor alone. The phase margin at fast fell from 82.9 to 78.4 deg on the schematic DAC and the settling at slow went from 9.91 to 9.11 us.
+The plan expected a slew of about 79 mV/us at slow, but the tail's 128 nA into Cc, which is 2.20 pF at the wcs corner of cap_cmim, gave 57.9 mV/us on the landed buffer. With rppd the tail carries 154 nA at slow, still only 69.7 mV/us. Cc then became a 34 um cmim (1.74 pF at tt, 1.91 pF at slow), so the slew at slow was 80.4 mV/us. It is 28 um since the wake-up entry below. The figures come from an operating point of the bias and buffer schematics with an ammeter in the tail sources, and an AC run on the capacitor alone. The phase margin at fast fell from 82.9 to 78.4 deg on the schematic DAC and the settling at slow went from 9.91 to 9.11 us.
 
 ## Current over the corners
 
