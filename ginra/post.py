@@ -78,9 +78,10 @@ def figures(bench, directory, vref):
         return measure.ladder(data["code"], data["lad"])
     if bench == "deadstate":
         return measure.dead_start(*(data[name] for name in COLUMNS[bench]), vref)
-    if bench in ("powerdown", "wakeup"):
-        compute = measure.power_down if bench == "powerdown" else measure.wakeup
-        return compute(*(data[name] for name in COLUMNS[bench]), vref)
+    if bench == "powerdown":
+        return measure.power_down(*(data[name] for name in COLUMNS[bench]), vref)
+    if bench == "wakeup":
+        return measure.wakeup(*(data[name] for name in COLUMNS[bench]), vref)
     if bench == "bias_start":
         return measure.bias_start(*(data[name] for name in COLUMNS[bench]))
     return measure.startup(data["time"], data["vdd"], data["code"], data["out"], data["alive"], vref)
