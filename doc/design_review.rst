@@ -508,3 +508,9 @@ OpenROAD trial. No limit was eased.
        the placed macro in OpenROAD with the kit's technology LEF and fails on any access error,
        violation, unrouted net, or a supply pin that does not read as power or ground.
      - ``make lef`` in CI, through ``make test``.
+   * - X8
+     - The datasheet gave 8 us of settling for every code change, but a bench times only the 127
+       to 128 step.
+     - note
+     - The datasheet's Operation section bounds that step alone.
+     - Row ``settling``, for that step only.

@@ -6,7 +6,9 @@ ginra is an 8-bit R-2R voltage DAC with a unity-gain buffer in IHP SG13G2, drawi
 
 The code is applied as static CMOS levels on b0 to b7 (b7 is the MSB), and the output settles to code x LSB plus the buffer offset. The specified range is codes 8 to 255 (15.6 mV to 498 mV). Below code 8 the buffer's output device leaves saturation and the offset grows, to 3.6 mV at code 0 (model bench block runs of the release run, tt, sample 1, on the four extracted leaf blocks before the macro was drawn).
 
-The DAC starts by itself when the supply ramps up, and it needs no reset. With the supply already up, the bias core held at zero current comes alive within 0.06 us of release at every corner (row startup_dead of our own). After a code change the output settles within 8 us at every corner. The 127 to 128 step, where every leg switches, overshoots by about 34 LSB with its peak about 1.5 us after the code edge, and it is within 0.5 LSB of its final level 6.0 us after the edge at tt (see the figures below).
+The DAC starts by itself when the supply ramps up, and it needs no reset. With the supply already up, the bias core held at zero current comes alive within 0.06 us of release at every corner (row startup_dead of our own). The 127 to 128 step, where every leg switches, settles within 8 us at every corner (row settling). It overshoots by about 34 LSB with its peak about 1.5 us after the code edge, and it is within 0.5 LSB of its final level 6.0 us after the edge at tt (see the figures below).
+
+No bench times a larger step, so the 8 us is not given for one. The output rises no faster than the output stage's current into 20 pF allows, about 62 mV/us at slow in the wake-up probe of the schematic (see the design failures), so at slow the rise from code 8 to 255 alone takes about 8 us before the output settles. That figure is an estimate from the rate, not a run.
 
 The reference must come from a source of 100 ohm or less, the impedance at which every row was run. The ladder's current from vref changes with the code. The fb pin must be joined to out at the load.
 
